@@ -1,0 +1,5 @@
+"""Measurements for the Balqua pixel benches."""
+
+from balqua.measure import MeasureError
+
+__all__ = ["MeasureError"]

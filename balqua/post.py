@@ -1,0 +1,232 @@
+"""Post scripts of the Balqua benches: python3 -m balqua.post BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from balqua import measure
+from balqua.measure import MeasureError
+from balqua.netlist import mos_devices
+from balqua.raw import read_raw
+
+PHOTON_LEVEL = 0.5
+AVALANCHE_THRESHOLD = 100e-6
+CODE_STEP = 8e-9 / 7
+HOLDOFF_FIXED = 2e-9
+ANODE_SETTLED = 0.05
+RAILS = ("vdd", "vq", "vk", "vkl")
+
+
+def _vector(record, name):
+    if name not in record:
+        raise MeasureError(f"vector {name} is missing from the record")
+    return record[name]
+
+
+def _photons(record):
+    return measure.crossings(record["time"], _vector(record, "ph"), PHOTON_LEVEL, "rise")
+
+
+def pixel(record):
+    time = record["time"]
+    photons = _photons(record)
+    if not photons.size:
+        raise MeasureError("the record holds no photon")
+    photon = float(photons[0])
+    vdd = measure.value_at(time, _vector(record, "vdd"), photon)
+    vq = measure.value_at(time, _vector(record, "vq"), photon)
+    vk = measure.value_at(time, _vector(record, "vk"), photon)
+    vkl = measure.value_at(time, _vector(record, "vkl"), photon)
+    stop = float(photons[1]) if photons.size > 1 else time[-1]
+
+    # charge per detection, 2T and 1T
+    charge = measure.integrate(time, _vector(record, "avalanche"), photon - 1e-9, stop)
+    charge_ref = measure.integrate(time, _vector(record, "avalanche_ref"), photon - 1e-9, stop)
+
+    # quench delay to 90% of VQ
+    anode = _vector(record, "anode")
+    lifted = measure.crossing(time, anode, 0.9 * vq, "rise", after=photon, what="anode")
+
+    # releases, each at 90% of its swing toward off
+    reset_rise = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=photon, what="reset gate")
+    reset_off = measure.crossing(time, _vector(record, "rg"), 0.1 * vdd, "fall", after=reset_rise, what="reset gate")
+    switch_on = measure.crossing(time, _vector(record, "swg"), (vk + vkl) / 2, "fall", after=photon, what="switch gate")
+    switch_off = measure.crossing(time, _vector(record, "swg"), vkl + 0.9 * (vk - vkl), "rise",
+                                  after=switch_on, what="switch gate")
+    released = max(reset_off, switch_off)
+
+    # The SPAD has recovered only once its anode is back near 0 V as well.
+    residue = measure.value_at(time, anode, released)
+    settled = released
+    if abs(residue) > ANODE_SETTLED:
+        settled = measure.crossing(time, anode, ANODE_SETTLED, "fall", after=released, what="anode")
+    cathode_error = abs(measure.value_at(time, _vector(record, "cathode"), released) - vk)
+
+    # energy per rail, idle power taken over the 15 ns before the photon
+    idle = (photon - 15e-9, photon - 1e-9)
+    window = (photon - 1e-9, stop)
+    energies = {rail: measure.event_energy(time, _vector(record, rail), _vector(record, rail + "_i"), idle, window)
+                for rail in RAILS}
+
+    figures = {
+        "charge_fc": charge * 1e15,
+        "charge_1t_fc": charge_ref * 1e15,
+        "charge_ratio": charge / charge_ref,
+        "quench_delay_ns": (lifted - photon) * 1e9,
+        "dead_time_ns": (settled - photon) * 1e9,
+        "cathode_error_mv": cathode_error * 1e3,
+        "anode_residue_mv": abs(residue) * 1e3,
+        "switch_lag_ns": (switch_off - reset_off) * 1e9,
+        "energy_pj": sum(energies.values()) * 1e12,
+    }
+    figures.update({f"energy_{rail}_pj": value * 1e12 for rail, value in energies.items()})
+
+    # photon-in-reset variant: the second photon's charge and the counts
+    if photons.size > 1:
+        avalanche = _vector(record, "avalanche")
+        figures["reset_photon_ns"] = (photons[1] - reset_rise) * 1e9
+        figures["reset_photon_charge_fc"] = measure.integrate(time, avalanche, photons[1], time[-1]) * 1e15
+        starts = [start for start, _ in measure.pulses(time, avalanche, AVALANCHE_THRESHOLD)]
+        outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
+        figures["count_errors"] = measure.count_errors(starts, outputs, 8e-9)
+        figures["out_pulses"] = len(outputs)
+    return figures
+
+
+def function(record):
+    time = record["time"]
+    vdd = float(np.median(_vector(record, "vdd")[-100:]))
+    vq = float(np.median(_vector(record, "vq")[-100:]))
+    photons = _photons(record)
+    if not photons.size:
+        raise MeasureError("the record holds no photon")
+
+    # Counting starts with the photon sequence; the power-up cycles before it are reported apart.
+    begin = photons[0] - 5e-9
+    starts = [start for start, _ in measure.pulses(time, _vector(record, "avalanche"), AVALANCHE_THRESHOLD)]
+    outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
+    early = [start for start in outputs if start < begin]
+    starts = [start for start in starts if start >= begin]
+    outputs = [start for start in outputs if start >= begin]
+    if not starts:
+        raise MeasureError("no avalanche in the photon sequence")
+
+    # Quench conducts with its gate below VQ less a threshold, reset with its gate above one.
+    threshold = 0.7
+    both = (_vector(record, "qg") < vq - threshold) & (_vector(record, "rg") > threshold)
+    overlap = measure.integrate(time, both.astype(float), time[0], time[-1])
+    return {
+        "count_errors": measure.count_errors(starts, outputs, 8e-9),
+        "avalanches": len(starts),
+        "out_pulses": len(outputs),
+        "power_up_pulses": len(early),
+        "overlap_ns": overlap * 1e9,
+    }
+
+
+def holdoff(record):
+    time = record["time"]
+    photons = _photons(record)
+    if photons.size != 8:
+        raise MeasureError(f"expected 8 photons, found {photons.size}")
+    vdd = float(np.median(_vector(record, "vdd")[-100:]))
+    measured = []
+    for code, photon in enumerate(photons):
+        start = measure.crossing(time, _vector(record, "qg"), vdd / 2, "fall", after=photon, what=f"quench gate, code {code}")
+        end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, code {code}")
+        if code < 7 and end > photons[code + 1]:
+            raise MeasureError(f"code {code}: the hold-off runs into the next photon")
+        measured.append(end - start)
+    nominal = HOLDOFF_FIXED + CODE_STEP * np.arange(8)
+    error, reversals = measure.holdoff_errors(measured, nominal)
+    figures = {"error_pct": error, "reversals": reversals}
+    figures.update({f"code{code}_ns": value * 1e9 for code, value in enumerate(measured)})
+    return figures
+
+
+def quiescent(record):
+    time = record["time"]
+    window = (time[-1] - 100e-9, time[-1])
+    currents = {rail: measure.mean(time, _vector(record, rail + "_i"), *window) for rail in RAILS}
+    figures = {"current_ua": sum(abs(value) for value in currents.values()) * 1e6}
+    figures.update({f"current_{rail}_ua": value * 1e6 for rail, value in currents.items()})
+    figures["current_bias_ua"] = measure.mean(time, _vector(record, "bias_i"), *window) * 1e6
+    return figures
+
+
+def sense(record):
+    anode = _vector(record, "anode")
+    sn = _vector(record, "sn")
+    vdd = float(_vector(record, "vdd")[0])
+    return {"threshold_v": measure.crossing(anode, sn, vdd / 2, "fall", what="sense output")}
+
+
+def stress(record, folder):
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        path = folder / name
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing; the stress figures need the netlist")
+        text += path.read_text() + "\n"
+    devices = mos_devices(text)
+
+    def node(name):
+        if name == "0":
+            return np.zeros_like(record["time"])
+        for key in (name, f"v({name})"):
+            if key in record:
+                return record[key]
+        raise MeasureError(f"node {name} is missing from the record")
+
+    gate_worst, body_worst = (0.0, ""), (0.0, "")
+    for path, terminals in devices:
+        volts = {terminal: node(name) for terminal, name in terminals.items()}
+        gate = max(np.max(np.abs(volts["g"] - volts[other])) for other in "dsb")
+        body = max(np.max(np.abs(volts[side] - volts["b"])) for side in "ds")
+        gate_worst = max(gate_worst, (float(gate), path))
+        body_worst = max(body_worst, (float(body), path))
+    print(f"# worst gate pair on {gate_worst[1]}, worst junction on {body_worst[1]}")
+    return {"gate_v": gate_worst[0], "body_v": body_worst[0], "devices": len(devices)}
+
+
+BENCHES = {
+    "pixel": pixel,
+    "function": function,
+    "holdoff": holdoff,
+    "quiescent": quiescent,
+    "sense": sense,
+}
+
+
+def run(bench, folder):
+    folder = Path(folder)
+    record = read_raw(folder / f"{bench}.raw")
+    if "time" not in record and bench != "sense":
+        raise MeasureError(f"{bench}.raw holds no time vector")
+    if bench == "stress":
+        return stress(record, folder)
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench}")
+    return BENCHES[bench](record)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m balqua.post BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = run(argv[0], folder)
+    except MeasureError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

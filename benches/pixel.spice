@@ -1,0 +1,55 @@
+Balqua pixel bench: 2T pixel and 1T reference, one photon at code 3
+.include cells/pixel.spice
+.include benches/spad.spice
+.include benches/rails.spice
+
+.param photon = 1.5u
+
+* 2T pixel
+xrails VDD VQ VK VKL IBIAS 0 rails
+xcode HO2 HO1 HO0 VDD 0 code_pins code=3
+xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
+xspad CATHODE ANODE PH spad
+COUT OUT 0 20f
+
+* 1T reference, cathode tied to VK, own rails
+xrails_ref VDD_REF VQ_REF VK_REF VKL_REF IBIAS_REF 0 rails
+xcode_ref HO2_REF HO1_REF HO0_REF VDD_REF 0 code_pins code=3
+xpixel_ref ANODE_REF VK_REF VDD_REF VQ_REF 0 VK_REF VKL_REF IBIAS_REF HO2_REF HO1_REF HO0_REF OUT_REF pixel
+xspad_ref VK_REF ANODE_REF PH spad
+COUT_REF OUT_REF 0 20f
+
+* photon, 50 ps edges
+VPH PH_FIRST 0 pwl(0 0 {photon} 0 {photon + 50p} 1 {photon + 150p} 1 {photon + 200p} 0)
+
+* Optional second photon, reset_photon seconds after the reset gate rises
+* (negative: none). A latch arms on the first reset and a 1 V/ns ramp times
+* the offset, so the photon lands in reset at every corner.
+.param reset_photon = -1
+BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(xpixel.xaqc.rg) > v(VDD) / 2 && time > {photon})) ? 1 : 0
+RARM ARM_SET ARM 5k
+CARM ARM 0 1f
+BRAMP 0 RAMP I = v(ARM) > 0.5 ? 1m : 0
+CRAMP RAMP 0 1p
+BSECOND PH_SECOND_SET 0 V = (({reset_photon}) >= 0 && v(RAMP) > ({reset_photon * 1e9}) && v(RAMP) < ({reset_photon * 1e9 + 0.15})) ? 1 : 0
+RSECOND PH_SECOND_SET PH_SECOND 1k
+CSECOND PH_SECOND 0 20f
+BPHOTON PH 0 V = max(v(PH_FIRST), v(PH_SECOND))
+
+.tran 1n 1.525u
+
+.control
+run
+let avalanche = v.xspad.vaval#branch
+let avalanche_ref = v.xspad_ref.vaval#branch
+let vdd_i = -v.xrails.vdd#branch
+let vq_i = -v.xrails.vq#branch
+let vk_i = -v.xrails.vk#branch
+let vkl_i = -v.xrails.vkl#branch
+let bias_i = v.xrails.vbias_feed#branch
+let qg = v(xpixel.xaqc.qg)
+let rg = v(xpixel.xaqc.rg)
+let swg = v(xpixel.swg)
+write pixel.raw ph out anode cathode qg rg swg avalanche avalanche_ref vdd vq vk vkl ibias vdd_i vq_i vk_i vkl_i bias_i
+.endc
+.end

@@ -1,0 +1,16 @@
+Balqua sense bench: threshold of the sense inverter, loaded by the sequencer
+VDD VDD 0 {vdd}
+VQ VQ 0 {vq}
+VANODE ANODE 0 0
+VDONE DONE 0 0
+xaqc ANODE DONE START LSP OUT 0 VQ VDD 0 aqc
+COUT OUT 0 20f
+
+.dc VANODE 0 2 2m
+
+.control
+run
+let sn = v(xaqc.sn)
+write sense.raw anode sn vdd
+.endc
+.end

@@ -1,0 +1,8 @@
+* Balqua sense inverter
+.subckt sense A SN VDD VSS
+
+* strong nMOS against a weak long pMOS puts the trip point near 1 V,
+* well inside the passive anode swing, for about 10 fF on the anode
+XMN_SENSE SN A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP_SENSE SN A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sense

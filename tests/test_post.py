@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from balqua import post
+from balqua.measure import MeasureError
+from balqua.netlist import mos_devices
+
+TIME = np.linspace(0, 65e-9, 65001)
+
+
+def edge(points):
+    times, values = zip(*points)
+    return np.interp(TIME, np.array(times) * 1e-9, values)
+
+
+def pixel_record():
+    record = {"time": TIME}
+    record["ph"] = edge([(40, 0), (40.05, 1), (40.15, 1), (40.2, 0)])
+    record["avalanche"] = np.where((TIME >= 40.0e-9) & (TIME < 40.405e-9), 1e-3, 0.0)
+    record["avalanche_ref"] = np.where((TIME >= 40.0e-9) & (TIME < 40.461e-9), 1e-3, 0.0)
+    record["anode"] = edge([(40, 0), (41, 4), (47, 4), (47.5, 0)])
+    record["rg"] = edge([(46.9, 0), (46.95, 5), (47.6, 5), (47.65, 0)])
+    record["swg"] = edge([(46.5, 10), (46.55, 5), (48.0, 5), (48.05, 10)])
+    record["cathode"] = edge([(40, 10), (41, 9), (47, 9.98), (65, 9.98)])
+    record["qg"] = edge([(40.5, 5), (40.55, 0), (46.7, 0), (46.75, 5)])
+    for rail, volts in (("vdd", 5.0), ("vq", 4.0), ("vk", 10.0), ("vkl", 5.0)):
+        record[rail] = np.full_like(TIME, volts)
+        record[rail + "_i"] = np.full_like(TIME, 1e-6)
+    record["vdd_i"] = record["vdd_i"] + np.where((TIME >= 41e-9) & (TIME < 42e-9), 1e-3, 0.0)
+    return record
+
+
+def test_pixel_figures():
+    figures = post.pixel(pixel_record())
+    assert figures["charge_fc"] == pytest.approx(405, rel=0.01)
+    assert figures["charge_1t_fc"] == pytest.approx(461, rel=0.01)
+    assert figures["charge_ratio"] == pytest.approx(405 / 461, rel=0.01)
+    # the photon crosses 0.5 at 40.025 ns
+    assert figures["quench_delay_ns"] == pytest.approx(0.875, abs=0.005)
+    # the switch releases last: its gate passes 9.5 V at 48.045 ns
+    assert figures["dead_time_ns"] == pytest.approx(8.02, abs=0.005)
+    assert figures["cathode_error_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["energy_pj"] == pytest.approx(5.0, rel=0.01)
+    assert figures["energy_vdd_pj"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_pixel_slow_anode_extends_dead_time():
+    record = pixel_record()
+    # anode left at 0.3 V after the releases, back within 50 mV only at 60 ns
+    record["anode"] = edge([(40, 0), (41, 4), (47, 4), (47.5, 0.3), (55, 0.3), (60, 0.0)])
+    figures = post.pixel(record)
+    assert figures["anode_residue_mv"] == pytest.approx(300, abs=5)
+    assert figures["dead_time_ns"] == pytest.approx(60 - (50 / 300) * 5 - 40.025, abs=0.01)
+
+
+def test_pixel_missing_event():
+    record = pixel_record()
+    record["rg"] = np.zeros_like(TIME)
+    with pytest.raises(MeasureError, match="reset gate"):
+        post.pixel(record)
+
+
+def test_holdoff_figures():
+    record = {"time": np.linspace(0, 200e-9, 200001), "vdd": None}
+    time = record["time"]
+    record["vdd"] = np.full_like(time, 5.0)
+    photons = 40e-9 + 20e-9 * np.arange(8)
+    nominal = 2e-9 + 8e-9 / 7 * np.arange(8)
+    measured = nominal * np.array([1.2, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.9])
+    ph = np.zeros_like(time)
+    qg = np.full_like(time, 5.0)
+    rg = np.zeros_like(time)
+    for photon, holdoff in zip(photons, measured):
+        ph[(time >= photon) & (time < photon + 0.1e-9)] = 1
+        qg[(time >= photon + 1e-9) & (time < photon + 1e-9 + holdoff)] = 0
+        rg[(time >= photon + 1e-9 + holdoff) & (time < photon + 1.6e-9 + holdoff)] = 5
+    record.update(ph=ph, qg=qg, rg=rg)
+    figures = post.holdoff(record)
+    assert figures["error_pct"] == pytest.approx(20, abs=0.2)
+    assert figures["reversals"] == 0
+    assert figures["code0_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_main_fails_without_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["pixel"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_netlist_flattening():
+    text = """title
+.subckt inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2
++ l=0.5
+.ends inv
+.subckt pair IN OUT VDD VSS
+x1 IN MID VDD VSS inv
+x2 MID OUT VDD VSS inv
+.ends pair
+xtop a y vdd 0 pair
+"""
+    devices = dict(mos_devices(text))
+    assert devices["xtop.x1.xmn"] == {"d": "xtop.mid", "g": "a", "s": "0", "b": "0"}
+    assert devices["xtop.x2.xmp"] == {"d": "y", "g": "xtop.mid", "s": "vdd", "b": "vdd"}
+    assert len(devices) == 4
