@@ -1,3 +1,6 @@
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +23,21 @@ def write_binary(path, names, table):
     path.write_bytes(header.encode() + np.asarray(table, dtype="<f8").tobytes())
 
 
-def test_ngspice_ascii_file():
-    record = read_raw(CASES / "rc_step.raw")
+@pytest.fixture(scope="module")
+def rc_step(tmp_path_factory):
+    """The RC deck of tests/cases, run by ngspice into a fresh folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(CASES / "rc_step.spice", folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    subprocess.run(["ngspice", "-b", "rc_step.spice"], cwd=folder, env=environment,
+                   check=True, capture_output=True, timeout=60)
+    return folder / "rc_step.raw"
+
+
+def test_ngspice_ascii_file(rc_step):
+    record = read_raw(rc_step)
     assert {"time", "v(out)", "out", "charge_current"} <= set(record)
     charge = measure.integrate(record["time"], record["charge_current"], 0, record["time"][-1])
     assert charge == pytest.approx(1e-12, rel=0.02)
@@ -41,14 +57,18 @@ def test_missing_file(tmp_path):
         read_raw(tmp_path / "absent.raw")
 
 
-def test_cut_ascii_file():
+def test_cut_ascii_file(rc_step, tmp_path):
+    (tmp_path / "cut.raw").write_bytes(rc_step.read_bytes()[:400])
     with pytest.raises(MeasureError):
-        read_raw(CASES / "garbled.raw")
+        read_raw(tmp_path / "cut.raw")
 
 
-def test_garbled_ascii_value():
+def test_garbled_ascii_value(tmp_path):
+    (tmp_path / "bad.raw").write_text(
+        "Title: cut\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+        "Values:\n 0\t0.0\n\t1.0\n 1\t1e-9\n\tabc\n")
     with pytest.raises(MeasureError, match="garbled"):
-        read_raw(CASES / "garbled_value.raw")
+        read_raw(tmp_path / "bad.raw")
 
 
 def test_cut_binary_file(tmp_path):

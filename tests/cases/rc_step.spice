@@ -1,4 +1,4 @@
-RC step, the generator of rc_step.raw: 1 V into 1 kOhm and 1 pF stores 1 pC
+RC step for the raw-file tests: 1 V into 1 kOhm and 1 pF stores 1 pC
 V1 IN 0 pwl(0 0 1n 0 1.1n 1)
 R1 IN OUT 1k
 C1 OUT 0 1p
