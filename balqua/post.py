@@ -95,7 +95,7 @@ def pixel(record):
     return figures
 
 
-def function(record):
+def function(record, from_start=False):
     time = record["time"]
     vdd = float(np.median(_vector(record, "vdd")[-100:]))
     vq = float(np.median(_vector(record, "vq")[-100:]))
@@ -104,7 +104,7 @@ def function(record):
         raise MeasureError("the record holds no photon")
 
     # Counting starts with the photon sequence; the power-up cycles before it are reported apart.
-    begin = photons[0] - 5e-9
+    begin = time[0] if from_start else photons[0] - 5e-9
     starts = [start for start, _ in measure.pulses(time, _vector(record, "avalanche"), AVALANCHE_THRESHOLD)]
     outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
     early = [start for start in outputs if start < begin]
@@ -191,9 +191,16 @@ def stress(record, folder):
     return {"gate_v": gate_worst[0], "body_v": body_worst[0], "devices": len(devices)}
 
 
+def powerup(record):
+    figures = function(record, from_start=True)
+    del figures["power_up_pulses"]
+    return figures
+
+
 BENCHES = {
     "pixel": pixel,
     "function": function,
+    "powerup": powerup,
     "holdoff": holdoff,
     "quiescent": quiescent,
     "sense": sense,

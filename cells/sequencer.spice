@@ -51,10 +51,15 @@ XMP_OUT OUT OUT_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87
 * about 0.65 ns through the level shifter) already holds the cathode when the
 * anode starts to fall. Otherwise the cathode dips and its recovery lifts the
 * anode again after the reset release.
-XMN_QG_DELAY1 QG_DELAY1 QG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_QG_DELAY1 QG_DELAY1 QG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_QG_DELAY2 QG_DELAYED QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_QG_DELAY2 QG_DELAYED QG_DELAY1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_QG_DELAY1 QG_DELAY1 QG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_QG_DELAY1 QG_DELAY1 QG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_QG_DELAY2 QG_DELAYED QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_QG_DELAY2 QG_DELAYED QG_DELAY1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Short devices into gate capacitors set the delay: long-channel inverters
+* let QG's edge couple through their overlap and push QG_DELAY1 0.5 V past
+* the rails at ff.
+XMN_QG_DELAY1_CAP VSS QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_QG_DELAYED_CAP VSS QG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reset gate: on once the flag is set and QG is high (series nMOS give a high
 * trip point, so the quench pMOS is off first), off at RG_DONE

@@ -1,0 +1,142 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix that went in. Block runs were made on scratch benches at tt, ss_hot and
+ff_cold; whole-pixel runs are the benches of this project through ``signoff sim``.
+
+Anode AQC
+---------
+
+START stuck at 0.67 V
+   A scratch bench loaded START with 1 kOhm of its delay line. START is now
+   buffered in that bench. No cell change.
+
+DONE to RG took 1.0 ns and RG was 1.1 ns wide
+   FLAG_N had a heavy fan-out and the skewed detectors were weak. The latch
+   reset now takes a lightly loaded copy (ARM), and the reset gate reads QG
+   directly through series nMOS.
+
+FLAG dipped to -0.45 V at DONE
+   Falling gate outputs coupled into FLAG through an open pMOS channel gated by
+   FLAG. DONE now sits next to the output in the pMOS stacks.
+
+IDLE_SLOW dipped to -0.2 V
+   IDLE coupled through the long nMOS gate into a node whose gate capacitor is
+   off near 0 V. The long nMOS now has its gate on VDD with a small switch below
+   it.
+
+Reset kick of -40 to -56 mV on the anode
+   The reset nMOS released with a fast edge and dumped its channel charge on the
+   anode. A weaker RG pull-down gives a 0.2 to 0.3 ns release edge and about half
+   the kick.
+
+SENSED bootstrapped to 6 V
+   LATCH_N rose under an on nMOS whose gate was weakly held. ARM now sits at the
+   top of the stack, and the redundant RG input of the latch was removed.
+
+The latch came up set from the operating point
+   After that removal one net was left with only a wire capacitor and the
+   operating point failed silently. The net was deleted.
+
+CLEAR inverter drew 0.6 pJ of crowbar current
+   Its input ramps slowly through the trip point. It is now small and long, and
+   the timer capacitor was cut so the blanking time stays near 1.5 ns at tt.
+
+Hold-off timer
+--------------
+
+Mirror drains on the ramp
+   In the first cut the mirror drains followed the ramp and added 35 to 45 fF,
+   about 5 ns at code 0. A cascode fed from the bias stack now holds them near
+   1 V.
+
+Sink charge taken from the ramp
+   At START the mirror drains rose from 0 V and took their charge from the ramp,
+   which dropped by 0.5 to 3 V. The precharge now releases about 0.5 ns late and
+   holds the ramp while the drains charge.
+
+NB kick at START
+   Each time the mirror left triode it kicked NB up by about 0.1 V, a 30% current
+   error that took tens of ns to recover. Dummy nMOS on NB form a channel at the
+   same moment, driven from VQ so the cancel does not move with VDD.
+
+Cascode gate pulled down at switch-on
+   The surge dragged the IBIAS node down and the sink took 5 ns to charge. IBIAS
+   got its own decoupling.
+
+Slow DONE fall
+   Waiting for the ramp made DONE fall 0.7 to 0.8 ns after START. DONE is now a
+   NOR with the inverted START.
+
+Crowbar in the level stage, trip too low
+   The slow trip output drove the cross-coupled stage directly (spikes of
+   360 uA), and the first trip inverter tripped near 1.5 V on the moving ramp.
+   An extra sharpening inverter went in, and the trip inverter was re-skewed to
+   about 2.1 V.
+
+Bias took 1 us to settle
+   The NB decoupling capacitor (20/20) and the mirror gates put about 2.7 pF on
+   a 2 uA bias, and the pixel sat in its power-up hold-off for about 1 us. The
+   decoupling was cut to 10/10, which the NB charge cancel allows, and the bias
+   now settles in about 0.8 us. The benches place their first photon at 1.5 us.
+
+Cathode side
+------------
+
+Idle current in the level shifter
+   The diode load crept back toward VK in subthreshold, so the receiver pMOS
+   kept drawing about 1 uA for hundreds of ns. An always-on weak pMOS pull-up
+   returns SHIFT to VK.
+
+Slow level-shifter turn-on
+   A keeper gated by the receiver output fought the sink and pushed the delay to
+   0.53 ns. It was replaced by the always-on pull-up.
+
+Monostable too long and too costly
+   Long inverters driving 2/2 capacitors gave 2.3 ns and 10 pJ from VK through
+   crowbar current. Two inverters starved only on the timing edge, 1/1
+   capacitors and skewed squaring stages replaced them.
+
+Slow switch release
+   The clear went through the latch before reaching the driver. SWG is now the
+   latch's second NAND, so the release takes one stage (85 ps at tt).
+
+Q kicked 0.9 V above VK
+   Q floated high while SWG rose. An nMOS now clears Q one stage ahead of the
+   release.
+
+Whole pixel
+-----------
+
+Keeper current off by the unit size
+   The keeper was drawn as 2/4 against a 2/4 diode unit, but the diode is 5/5.
+   It is now 2.5/5, half a diode unit.
+
+Cathode dip at the start of reset
+   The switch came on 0.2 ns after the reset nMOS, so the falling anode pulled
+   the cathode down by 0.6 V through the junction. The cathode then recovered
+   after the reset release and lifted the anode to 80 to 150 mV, which the 1 uA
+   keeper removes only over tens of ns. RG now waits about 0.3 ns after QG rises,
+   and the reset lasts about 0.9 ns at tt.
+
+Cathode spike at the release instant
+   The dummy's gate trailed the switch's by 56 ps, so the switch's overlap kick
+   (about 45 mV) stood on the cathode just when the dead time is read. The
+   dummy driver's pull-down went from 1 to 3 um, and the reading fell to 7 mV.
+
+QG delay overshoot
+   Long-channel inverters in the new QG delay let QG's edge couple through their
+   overlap and pushed their outputs 0.5 V past the rails at ff_cold. They are now
+   short devices into gate capacitors, which cut the overshoot to 0.3 V.
+
+False gate-pair voltages
+   The stress bench first showed 8.9 V on a pMOS stack node. The trapezoidal rule
+   rang on that floating node at the long time steps of the bias settling; a run
+   with 50 ps steps showed 5.5 V. All runs now use gear integration, which agrees
+   with the fine-step run.
+
+13 V on a code pin
+   The bench's code driver wrote a parameter expression inside a behavioural
+   source without parentheses, and ngspice substitutes it as text, so HO0 got
+   5 x 3 - 2 V. The expressions are now in parentheses.

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases
+through it by reading and arithmetic (R1 to R13). A second reading of the plan
+raised two more cases (S1, S2). The table keeps each finding with its failing
+case, its severity, the fix that went into the first cut, and the run that covers
+it. Figures are schematic; the run names are the sign-off benches of
+``signoff/balqua.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - DONE lasted 0.3 ns, shorter than the sense recovery, so the latch set
+       again with RG high and quench and reset conducted together.
+     - Serious
+     - DONE sets a blanking flag that clears a fixed time (about 1.5 ns at tt)
+       after latch, DONE and RG are all low.
+     - function bench: count_errors and overlap_ns, every corner
+     - Closed on the schematic
+   * - R2
+     - Blanking that ended on the anode level left the pixel blind after a
+       photon in reset.
+     - Serious
+     - Blanking ends on time, and the sense level then sets the latch.
+     - function bench: photons at four points of reset, every corner
+     - Closed on the schematic
+   * - R3
+     - A ramp charged to a trip inverter on VDD with MIM units missed 25% at the
+       allowed crossings.
+     - Serious
+     - Ramp precharged to VQ, discharged by an nMOS mirror gated in its drain,
+       thick-oxide nMOS capacitors, trip inverter on VQ.
+     - holdoff bench, every corner; crossings not yet run
+     - Open: crossings to run, code 0 error at the corners
+   * - R4
+     - The switch's release kick was 70 to 97 mV, and a slow release edge broke
+       the dead time.
+     - Serious
+     - The switch turns on before the reset nMOS, the reset releases first, the
+       switch releases at least 0.2 ns later with a fast edge and a half-size
+       dummy driven on the complementary edge.
+     - pixel bench: cathode_error_mv, dead_time_ns, switch_lag_ns, every corner
+     - Closed on the schematic; the edge sweep is not yet run
+   * - R5
+     - The level-shifter sink saw 9.4 V from gate to drain.
+     - Serious
+     - Sink cascoded by an nMOS with its gate at VKL; VKL ramps with VK.
+     - stress bench: gate_v and body_v, every corner
+     - Closed for the level shifter; see R11 for the logic
+   * - R6
+     - A photon during a long reset gave 2.1 to 2.6 pC.
+     - Serious
+     - The reset nMOS is on only until the anode is near 0 V; the switch stays on
+       after it.
+     - ``make photon-in-reset``, recorded in the datasheet
+     - Closed on the schematic
+   * - R7
+     - No mismatch run on the hold-off, whose small mirror had 8.6% sigma.
+     - Serious
+     - 20-sample mismatch row; 5/5 mirror units drawn as separate instances,
+       gated in their drain.
+     - holdoff bench, 20 samples at tt
+     - Closed on the schematic
+   * - R8
+     - A fold-over bias branch broke the quiescent row.
+     - Serious
+     - The ramp runs downward; every mirror and the keeper hang off the IBIAS
+       diode.
+     - quiescent bench, rail by rail
+     - Closed on the schematic
+   * - R9
+     - Energy lines were missing (keeper, timer branch, trip crowbar).
+     - Minor
+     - 1 uA keeper, long trip inverter, energy printed rail by rail.
+     - pixel bench: energy_pj and its rails
+     - The row is met at tt; the 12 pJ stretch is missed
+   * - R10
+     - The charge ratio estimate was too hopeful.
+     - Minor
+     - Estimate corrected; no anode capacitance is added to improve it.
+     - pixel bench: charge_ratio (stretch)
+     - Stretch missed, as expected
+   * - R11
+     - Gate pairs reached 5.57 V after the reset release at ff.
+     - Minor
+     - Release order of R4, reset nMOS no larger than needed, weaker RG
+       pull-down, stress bench.
+     - stress bench: gate_v, every corner
+     - Open: logic nodes overshoot their rails at ff
+   * - R12
+     - The avalanche reaches Ith after the quench lift begins.
+     - Minor
+     - The model must accept either order of the two events.
+     - model bench at ff_cold
+     - Not built yet (model)
+   * - R13
+     - ff_hot is not the fast corner.
+     - Minor
+     - ff_cold added as a fifth corner.
+     - every bench
+     - Closed
+   * - S1
+     - The blanking flag could power up set with nothing to clear it, leaving
+       the pixel blind.
+     - Serious
+     - The flag clears by level, once latch, DONE and RG have all been low for
+       the blanking time, so a flag that powers up set clears by itself.
+     - AQC block run with the flag forced set at power-up (tt, ss_hot, ff_cold);
+       no sign-off bench forces the flag yet
+     - Fixed; forced power-up bench still to add
+   * - S2
+     - No figure checked that reset returns the anode to 0 V.
+     - Serious
+     - Project row on the anode's distance from 0 V when reset ends (the later
+       release), at most 50 mV; the dead time counts only once the anode is
+       within it.
+     - pixel bench: anode_residue_mv, every corner
+     - Closed on the schematic
