@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim test photon-in-reset clean
+.PHONY: deps sim test photon-in-reset plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,11 +22,22 @@ test: deps
 		signoff run $$config || exit 1; \
 	done
 
-# R6: the pixel with a second photon at four points of reset, every corner
+# R6: a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner
 photon-in-reset: deps
+	@mkdir -p build
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) || exit 1; \
-	done
+		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) \
+			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1 & \
+	done; wait
+	@cat $(foreach corner,$(CORNERS),build/photon_in_reset_$(corner).txt) | grep -v '^row'
+
+# datasheet curves at tt
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/balqua.toml pixel --corner tt --out build/signoff/plots_pixel
+	signoff sim signoff/balqua.toml holdoff --corner tt --samples 0 --out build/signoff/plots_holdoff
+	$(PYTHON) -m balqua.plots build/signoff/plots_pixel/spec/pixel/tt/pixel.raw \
+		build/signoff/plots_holdoff/spec/holdoff/tt/holdoff.raw doc
 
 clean:
-	rm -rf build spec
+	rm -rf build

@@ -43,7 +43,7 @@ VPH PH 0 pwl(0 0
 + {t11} 0 {t11 + 50p} 1 {t11 + 150p} 1 {t11 + 200p} 0
 + {t12} 0 {t12 + 50p} 1 {t12 + 150p} 1 {t12 + 200p} 0)
 
-.tran 1n 1.62u
+.tran 1n 1.62u 0 100p
 
 .control
 run

@@ -30,7 +30,7 @@ RHO2 HO2_DRIVE HO2 1k
 * photons, one a cycle
 VPH PH 0 pulse(0 1 {first} 50p 50p 100p {cycle} 8)
 
-.tran 1n {first + 8 * cycle}
+.tran 1n {first + 8 * cycle} 0 100p
 
 .control
 run

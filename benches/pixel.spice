@@ -36,7 +36,7 @@ RSECOND PH_SECOND_SET PH_SECOND 1k
 CSECOND PH_SECOND 0 20f
 BPHOTON PH 0 V = max(v(PH_FIRST), v(PH_SECOND))
 
-.tran 1n 1.58u
+.tran 1n 1.58u 0 100p
 
 .control
 run

@@ -11,7 +11,7 @@ COUT OUT 0 20f
 
 VPH PH 0 pwl(0 0 1.5u 0 1.50005u 1 1.50015u 1 1.5002u 0)
 
-.tran 1n 1.52u
+.tran 1n 1.52u 0 100p
 
 * Every node is kept: the post script reads each device's terminals.
 .control

@@ -47,21 +47,30 @@ XMK8 SK NB SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.
 XMK9 SK NB SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * dummy driver on VQ, so the cancel charge does not move with VDD
+* The pull-up is sized so SK rises about as fast as the sink pull-down below
+* empties the mirror drains, which keeps the NB kick at START fall short.
 XKN SK START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKP SK START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKP SK START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* drain switch and cascode
+* drain switch, sink pull-down and cascode
 * The cascode holds the sink at about 1 V, so the mirror drains stay off the ramp.
-XMS CAS START SINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMC RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Switch and cascode are wide so the mirror's triode charge is drawn within
+* the precharge hold and not from the ramp.
+* The pull-down empties the sink right after START falls. Left to the mirror
+* alone it took about 5 ns, NB stayed high meanwhile and lost charge through
+* its filter, and the ramp current fell by about 1% a cycle at 50 MHz.
+XMS CAS START SINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMR SINK SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start inverter and late precharge release
-* The weak pull-up holds the precharge on for about 0.5 ns after START, so the
-* sink node charges from VQ and not from the ramp.
-XSN SB START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The weak pull-up holds the precharge on for about 0.3 ns after START, so the
+* sink node charges from VQ and not from the ramp. A longer hold adds logic
+* delay that spreads code 0 over the corners.
+XSN SB START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP SB START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGN PG SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP PG SB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP PG SB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * precharge sized to hold the ramp against the sink charging surge
 XMP RAMP PG VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -120,9 +129,10 @@ CW_NBD NBD VSS 2f
 CW_SINK SINK VSS 3f
 CW_CAS CAS VSS 1f
 CW_RAMP RAMP VSS 2f
+* code nets run along their units
 CW_U0 U0 VSS 1f
-CW_U1 U1 VSS 1f
-CW_U2 U2 VSS 1f
+CW_U1 U1 VSS 2f
+CW_U2 U2 VSS 4f
 CW_SB SB VSS 2f
 CW_SK SK VSS 2f
 CW_PG PG VSS 1f

@@ -40,9 +40,9 @@ XMDN SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6
 * that times the pulse; the recovery edges run at full speed
 XMW1P WIDTH1 Q VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW1N WIDTH1 Q STARVE1 VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW1S STARVE1 VK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW1S STARVE1 VK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW1C VKL WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW2S STARVE2 VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW2S STARVE2 VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2P WIDTH2 WIDTH1 STARVE2 VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2N WIDTH2 WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW2C VKL WIDTH2 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
