@@ -59,8 +59,8 @@ XMP_QG_DELAY2 QG_DELAYED QG_DELAY1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l
 * Short devices into gate capacitors set the delay: long-channel inverters
 * let QG's edge couple through their overlap and push QG_DELAY1 0.5 V past
 * the rails at ff.
-XMN_QG_DELAY1_CAP VSS QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_QG_DELAYED_CAP VSS QG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_QG_DELAY1_CAP VSS QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN_QG_DELAYED_CAP VSS QG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset gate: on once the flag is set and QG is high (series nMOS give a high
 * trip point, so the quench pMOS is off first), off at RG_DONE
@@ -91,10 +91,10 @@ XMP_RG_DELAY3 RG_DELAY3 RG_DELAY2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=
 XMN_RG_DELAY4 RG_DELAYED RG_DELAY3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG_DELAY4 RG_DELAYED RG_DELAY3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * short devices into gate capacitors, so no stage overshoots its rails
-XMN_RG_DELAY1_CAP VSS RG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_RG_DELAY2_CAP VSS RG_DELAY2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_RG_DELAY3_CAP VSS RG_DELAY3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_RG_DELAYED_CAP VSS RG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_RG_DELAY1_CAP VSS RG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_RG_DELAY2_CAP VSS RG_DELAY2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_RG_DELAY3_CAP VSS RG_DELAY3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_RG_DELAYED_CAP VSS RG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset done latch, set by the delayed RG, cleared once the flag clears
 XMN_RG_DONE_N_DELAY RG_DONE_N RG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
