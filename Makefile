@@ -27,8 +27,8 @@ photon-in-reset: deps
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) \
-			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1 & \
-	done; wait
+			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1 || exit 1; \
+	done
 	@cat $(foreach corner,$(CORNERS),build/photon_in_reset_$(corner).txt) | grep -v '^row'
 
 # datasheet curves at tt

@@ -39,7 +39,10 @@ def pixel(record):
     vq = measure.value_at(time, _vector(record, "vq"), photon)
     vk = measure.value_at(time, _vector(record, "vk"), photon)
     vkl = measure.value_at(time, _vector(record, "vkl"), photon)
-    stop = float(photons[1]) if photons.size > 1 else time[-1]
+    # A second photon (photon-in-reset variant) closes the first window a little
+    # early: its avalanche can start before the coarsely saved photon edge.
+    split = float(photons[1]) - 0.3e-9 if photons.size > 1 else None
+    stop = split if split is not None else time[-1]
 
     # charge per detection, 2T and 1T
     charge = measure.integrate(time, _vector(record, "avalanche"), photon - 1e-9, stop)
@@ -87,9 +90,10 @@ def pixel(record):
     if photons.size > 1:
         avalanche = _vector(record, "avalanche")
         figures["reset_photon_ns"] = (photons[1] - reset_rise) * 1e9
-        figures["reset_photon_charge_fc"] = measure.integrate(time, avalanche, photons[1], time[-1]) * 1e15
-        starts = [start for start, _ in measure.pulses(time, avalanche, AVALANCHE_THRESHOLD)]
-        outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
+        figures["reset_photon_charge_fc"] = measure.integrate(time, avalanche, split, time[-1]) * 1e15
+        begin = photon - 5e-9
+        starts = [start for start, _ in measure.pulses(time, avalanche, AVALANCHE_THRESHOLD) if start >= begin]
+        outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2) if start >= begin]
         figures["count_errors"] = measure.count_errors(starts, outputs, 8e-9)
         figures["out_pulses"] = len(outputs)
     return figures

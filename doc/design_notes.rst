@@ -75,6 +75,28 @@ Crowbar in the level stage, trip too low
    An extra sharpening inverter went in, and the trip inverter was re-skewed to
    about 2.1 V.
 
+Hold-off slope too steep from cycle to cycle
+   After START fell the mirror alone took about 5 ns to empty its drains, NB
+   sat 80 mV high meanwhile, and each 20 ns cycle left NB about 1.3 mV lower.
+   In the hold-off bench the code steps with time, so the drift read as 8% of
+   extra slope. An nMOS gated by the inverted START now empties the sink at
+   once, and the charge-cancel driver was widened to match.
+
+Short first code step at the hot corners
+   With 0.42 um transmission gates each code group lagged the ramp, and the
+   step from code 0 to code 1 was 0.6 ns at ff_hot against 1.14 ns. The gates
+   are now 1, 2 and 4 um. A first try with a x20 mirror and larger units made
+   every step nonlinear for the same reason.
+
+Code 0 spread over the corners
+   The fixed part of the hold-off (precharge hold, trip chain, sequencer) moves
+   from 1.7 to 2.5 ns between ff_cold and ss_hot, which is most of the error
+   budget at code 0. The quench-off delay in the sequencer was cut to the
+   least that still turns the cathode switch on with the reset, which brought
+   the worst corner from 26.6% to 22.7%. A stronger precharge made the steps
+   linear but added 0.5 ns of spread at ss_hot, and a weaker one let the ramp
+   droop at the low codes. Both were reverted.
+
 Bias took 1 us to settle
    The NB decoupling capacitor (20/20) and the mirror gates put about 2.7 pF on
    a 2 uA bias, and the pixel sat in its power-up hold-off for about 1 us. The
@@ -110,25 +132,44 @@ Whole pixel
 -----------
 
 Keeper current off by the unit size
-   The keeper was drawn as 2/4 against a 2/4 diode unit, but the diode is 5/5.
-   It is now 2.5/5, half a diode unit.
+   The keeper was sized as half of an assumed 2 x 2/4 diode, but the hold-off's
+   diode is one 5/5 unit. It is now 2.5/5, half a diode unit.
 
 Cathode dip at the start of reset
    The switch came on 0.2 ns after the reset nMOS, so the falling anode pulled
    the cathode down by 0.6 V through the junction. The cathode then recovered
    after the reset release and lifted the anode to 80 to 150 mV, which the 1 uA
-   keeper removes only over tens of ns. RG now waits about 0.3 ns after QG rises,
-   and the reset lasts about 0.9 ns at tt.
+   keeper removes only over tens of ns. RG now waits for a short delay after QG
+   rises, and the reset lasts long enough for the cathode to recover under it.
 
 Cathode spike at the release instant
    The dummy's gate trailed the switch's by 56 ps, so the switch's overlap kick
    (about 45 mV) stood on the cathode just when the dead time is read. The
    dummy driver's pull-down went from 1 to 3 um, and the reading fell to 7 mV.
 
-QG delay overshoot
-   Long-channel inverters in the new QG delay let QG's edge couple through their
-   overlap and pushed their outputs 0.5 V past the rails at ff_cold. They are now
-   short devices into gate capacitors, which cut the overshoot to 0.3 V.
+Gate-pair stress at 5.5 V
+   The stress bench reads 5.5 to 6 V on logic nodes at ff_cold and ff_hot. Three
+   attempts are recorded here. The long-channel inverters of the QG delay let
+   QG's edge couple through their overlap (6.03 V); they became short devices
+   into gate capacitors (5.92 V). The sense output and several stacks were then
+   reordered so the input that turns a stack off sits next to its output, and
+   the sense nMOS got a cascode (the AQC's worst node fell from 5.81 to 5.67 V,
+   at the cost of 60 ps of quench delay). The pixel's worst node is now the
+   hold-off level restore at 5.88 V. At VDD = 5.5 V any overshoot above the rail
+   misses the row, so it stays pending.
+
+Time-step noise in the timing figures
+   With a 1 ns step limit ngspice stepped across the slow ramps, moved single
+   hold-off codes by up to 0.5 ns and, in one ff_cold mismatch sample, lost a
+   reset pulse. Every transient bench now limits the step to 100 ps; against a
+   20 ps limit the hold-off codes agree within about 0.05 ns.
+
+Anode left charged at ff_hot
+   With a 0.9 ns reset the cathode was still 50 mV low when the reset nMOS let
+   go, and its recovery lifted the anode to 47 mV at ff_hot. The reset-width
+   delay now drives larger gate capacitors (1.1 ns at tt), and the monostable's
+   starving devices went from 6 to 8 um long so the switch still releases at
+   least 0.55 ns after the reset at every corner.
 
 False gate-pair voltages
    The stress bench first showed 8.9 V on a pMOS stack node. The trapezoidal rule

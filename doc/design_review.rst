@@ -39,8 +39,9 @@ it. Figures are schematic; the run names are the sign-off benches of
      - Serious
      - Ramp precharged to VQ, discharged by an nMOS mirror gated in its drain,
        thick-oxide nMOS capacitors, trip inverter on VQ.
-     - holdoff bench, every corner; crossings not yet run
-     - Open: crossings to run, code 0 error at the corners
+     - holdoff bench, every corner (worst 22.7% at ss_hot); crossings not yet
+       run
+     - Met at the five corners; open until the crossings are run
    * - R4
      - The switch's release kick was 70 to 97 mV, and a slow release edge broke
        the dead time.
@@ -68,7 +69,7 @@ it. Figures are schematic; the run names are the sign-off benches of
      - Serious
      - 20-sample mismatch row; 5/5 mirror units drawn as separate instances,
        gated in their drain.
-     - holdoff bench, 20 samples at tt
+     - holdoff bench, 20 samples at tt (worst 9.4%)
      - Closed on the schematic
    * - R8
      - A fold-over bias branch broke the quiescent row.
@@ -95,7 +96,7 @@ it. Figures are schematic; the run names are the sign-off benches of
      - Release order of R4, reset nMOS no larger than needed, weaker RG
        pull-down, stress bench.
      - stress bench: gate_v, every corner
-     - Open: logic nodes overshoot their rails at ff
+     - Open: logic nodes overshoot their rails at ff (5.88 V at ff_cold)
    * - R12
      - The avalanche reaches Ith after the quench lift begins.
      - Minor
@@ -114,9 +115,9 @@ it. Figures are schematic; the run names are the sign-off benches of
      - Serious
      - The flag clears by level, once latch, DONE and RG have all been low for
        the blanking time, so a flag that powers up set clears by itself.
-     - AQC block run with the flag forced set at power-up (tt, ss_hot, ff_cold);
-       no sign-off bench forces the flag yet
-     - Fixed; forced power-up bench still to add
+     - powerup bench: flag and blanking timer forced set with the rails up, a
+       photon while the flag is set, every corner
+     - Closed on the schematic
    * - S2
      - No figure checked that reset returns the anode to 0 V.
      - Serious
