@@ -17,6 +17,8 @@ sim: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+	@echo "Pending, from signoff/pending:"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

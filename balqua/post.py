@@ -29,6 +29,15 @@ def _photons(record):
     return measure.crossings(record["time"], _vector(record, "ph"), PHOTON_LEVEL, "rise")
 
 
+def _detections(record, vdd, begin):
+    """Avalanche starts and OUT pulse starts from begin on, and the OUT pulses before it."""
+    time = record["time"]
+    starts = [start for start, _ in measure.pulses(time, _vector(record, "avalanche"), AVALANCHE_THRESHOLD)]
+    outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
+    early = [start for start in outputs if start < begin]
+    return ([start for start in starts if start >= begin], [start for start in outputs if start >= begin], early)
+
+
 def pixel(record):
     time = record["time"]
     photons = _photons(record)
@@ -91,9 +100,7 @@ def pixel(record):
         avalanche = _vector(record, "avalanche")
         figures["reset_photon_ns"] = (photons[1] - reset_rise) * 1e9
         figures["reset_photon_charge_fc"] = measure.integrate(time, avalanche, split, time[-1]) * 1e15
-        begin = photon - 5e-9
-        starts = [start for start, _ in measure.pulses(time, avalanche, AVALANCHE_THRESHOLD) if start >= begin]
-        outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2) if start >= begin]
+        starts, outputs, _ = _detections(record, vdd, photon - 5e-9)
         figures["count_errors"] = measure.count_errors(starts, outputs, 8e-9)
         figures["out_pulses"] = len(outputs)
     return figures
@@ -108,12 +115,7 @@ def function(record, from_start=False):
         raise MeasureError("the record holds no photon")
 
     # Counting starts with the photon sequence; the power-up cycles before it are reported apart.
-    begin = time[0] if from_start else photons[0] - 5e-9
-    starts = [start for start, _ in measure.pulses(time, _vector(record, "avalanche"), AVALANCHE_THRESHOLD)]
-    outputs = [start for start, _ in measure.pulses(time, _vector(record, "out"), vdd / 2)]
-    early = [start for start in outputs if start < begin]
-    starts = [start for start in starts if start >= begin]
-    outputs = [start for start in outputs if start >= begin]
+    starts, outputs, early = _detections(record, vdd, time[0] if from_start else photons[0] - 5e-9)
     if not starts:
         raise MeasureError("no avalanche in the photon sequence")
 

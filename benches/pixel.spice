@@ -31,6 +31,7 @@ RARM ARM_SET ARM 5k
 CARM ARM 0 1f
 BRAMP 0 RAMP I = v(ARM) > 0.5 ? 1m : 0
 CRAMP RAMP 0 1p
+RRAMP RAMP 0 1g
 BSECOND PH_SECOND_SET 0 V = (({reset_photon}) >= 0 && v(RAMP) > ({reset_photon * 1e9}) && v(RAMP) < ({reset_photon * 1e9 + 0.15})) ? 1 : 0
 RSECOND PH_SECOND_SET PH_SECOND 1k
 CSECOND PH_SECOND 0 20f

@@ -48,10 +48,9 @@ XMN_OUT OUT OUT_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0
 XMP_OUT OUT OUT_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * quench-off delay
-* RG waits about 0.3 ns after QG rises, so the cathode switch (DONE plus
-* about 0.65 ns through the level shifter) already holds the cathode when the
-* anode starts to fall. Otherwise the cathode dips and its recovery lifts the
-* anode again after the reset release.
+* RG waits a little after QG rises, so the cathode switch (DONE plus about
+* 0.65 ns through the level shifter) is turning on as the anode starts to
+* fall. Any longer and the hold-off's fixed part spreads further over corners.
 XMN_QG_DELAY1 QG_DELAY1 QG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_QG_DELAY1 QG_DELAY1 QG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_QG_DELAY2 QG_DELAYED QG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,8 +79,9 @@ XMN_RG_SET_QG RG_SET_STACK2 QG_DELAYED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 
 XMN_RG RG RG_SET_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG RG RG_SET_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reset width delay, 0.70 ns of RG at tt and 0.91 ns at ss_hot, so it
-* tracks the reset nMOS over corners
+* reset width delay, about 1.1 ns of RG at tt (0.9 to 1.45 ns over corners)
+* The reset holds the anode until the cathode has recovered from its dip, or
+* the recovery lifts the anode again after the release.
 XMN_RG_DELAY1 RG_DELAY1 RG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG_DELAY1 RG_DELAY1 RG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_RG_DELAY2 RG_DELAY2 RG_DELAY1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
