@@ -128,11 +128,11 @@ tt). All figures are schematic.
      - 8.73 ns (ss_hot)
    * - Cathode distance from VK when reset ends
      - 50 mV
-     - 5.8 mV
+     - 5.9 mV
      - 7.1 mV (ff_hot)
    * - Anode distance from 0 V when reset ends
      - 50 mV
-     - 6.8 mV
+     - 6.5 mV
      - 28 mV (ff_hot)
    * - Hold-off error, codes 0 to 7
      - 25%
@@ -152,7 +152,7 @@ tt). All figures are schematic.
      -
    * - Energy per detection at code 3
      - 30 pJ (12 pJ stretch)
-     - 27.4 pJ
+     - 27.3 pJ
      -
 
 Energy at tt splits by rail as 13.6 pJ from VDD, 4.1 pJ from VQ and 14.0 pJ

@@ -28,13 +28,13 @@ The table below is `spec/table.md` of the run `signoff run signoff/balqua.toml` 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 393.04 | fC | ff_cold | 385 | 393.04 | met on the schematic |
-| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 0.91425 | ns | ss_hot | 0.66672 | 0.91425 | met on the schematic |
-| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 8.7331 | ns | ss_hot | 7.1698 | 8.7331 | met on the schematic |
-| Cathode distance from VK when reset ends, code 3 | at most 50 | 7.1382 | mV | ff_hot | 4.5845 | 7.1382 | met on the schematic |
+| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 0.91429 | ns | ss_hot | 0.66673 | 0.91429 | met on the schematic |
+| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 8.733 | ns | ss_hot | 7.1698 | 8.733 | met on the schematic |
+| Cathode distance from VK when reset ends, code 3 | at most 50 | 7.1191 | mV | ff_hot | 4.2434 | 7.1191 | met on the schematic |
 | Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 22.721 | % | ss_hot | 6.9993 | 22.721 | met on the schematic |
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Quiescent current, all rails and the bias, no photons | at most 4 | 2.0314 | uA | tt | 2.0314 | 2.0314 | met on the schematic |
-| Energy per detection, all rails, code 3 | at most 30 | 27.357 | pJ | tt | 27.357 | 27.357 | met on the schematic |
+| Energy per detection, all rails, code 3 | at most 30 | 27.34 | pJ | tt | 27.34 | 27.34 | met on the schematic |
 | Model charge per detection against the transistors | at most 15 |  | % |  |  |  | not measured |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -42,12 +42,12 @@ The table below is `spec/table.md` of the run `signoff run signoff/balqua.toml` 
 | Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 9.3547 | % | tt sample 6 | 5.1814 | 9.3547 | met on the schematic |
 | Self-checks failed by the model's bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after power-on | at most 0 |  |  |  |  |  | not measured |
-| 2T charge over the 1T reference's | at most 0.85 | 0.90376 |  | ff_cold | 0.873 | 0.90376 | missed on the schematic (stretch) |
-| Energy per detection, stretch | at most 12 | 27.357 | pJ | tt | 27.357 | 27.357 | missed on the schematic (stretch) |
+| 2T charge over the 1T reference's | at most 0.85 | 0.90376 |  | ff_cold | 0.87299 | 0.90376 | missed on the schematic (stretch) |
+| Energy per detection, stretch | at most 12 | 27.34 | pJ | tt | 27.34 | 27.34 | missed on the schematic (stretch) |
 | Time with quench and reset both conducting, over the photon sequence | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious after a power-up with the blanking flag set | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Anode distance from 0 V when reset ends (the later release), code 3 | at most 50 | 28.031 | mV | ff_hot | 1.4032 | 28.031 | met on the schematic |
-| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.55773 | ns | ss_cold | 0.55773 | 1.118 | met on the schematic |
+| Anode distance from 0 V when reset ends (the later release), code 3 | at most 50 | 27.994 | mV | ff_hot | 1.3085 | 27.994 | met on the schematic |
+| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.55521 | ns | ss_cold | 0.55521 | 1.1179 | met on the schematic |
 | Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.8849 | V | ff_cold | 5.142 | 5.8849 | missed on the schematic |
 | Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.004 | V | tt | 10 | 10.004 | met on the schematic |
 
