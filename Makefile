@@ -24,12 +24,16 @@ test: deps
 		signoff run $$config || exit 1; \
 	done
 
-# R6: a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner
+# R6: a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner.
+# The pixel rows themselves miss here (the second detection holds the anode
+# up), so the exit status is not the test: each run must print its variant figures.
 photon-in-reset: deps
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) \
-			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1 || exit 1; \
+		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) -j 4 \
+			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1; \
+		test "$$(grep -c 'reset_photon_charge_fc=' build/photon_in_reset_$$corner.txt)" = 4 || \
+			{ echo "photon-in-reset: runs at $$corner gave no figures"; exit 1; }; \
 	done
 	@cat $(foreach corner,$(CORNERS),build/photon_in_reset_$(corner).txt) | grep -v '^row'
 

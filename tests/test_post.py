@@ -120,3 +120,49 @@ def test_pixel_second_photon_in_reset():
     assert figures["reset_photon_ns"] == pytest.approx(47.525 - 46.925, abs=0.005)
     assert figures["count_errors"] == 0
     assert figures["out_pulses"] == 2
+
+
+def test_pixel_later_release_in_both_orders():
+    # switch releases last (48.045 ns at 9.5 V) in pixel_record; here the reset releases last
+    record = pixel_record()
+    record["rg"] = edge([(46.9, 0), (46.95, 5), (48.5, 5), (48.55, 0)])
+    figures = post.pixel(record)
+    # reset gate at 10% of VDD on its way down at 48.545 ns
+    assert figures["dead_time_ns"] == pytest.approx(48.545 - 40.025, abs=0.005)
+    assert figures["switch_lag_ns"] < 0
+
+
+STRESS_DECK = """title
+.subckt pair IN OUT VDD VSS
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+.ends pair
+xa a y vdd 0 pair
+xb y z vdd 0 pair
+"""
+
+
+def stress_record(peak_a, peak_b):
+    time = np.linspace(0, 10e-9, 101)
+    record = {"time": time, "vdd": np.full_like(time, 5.0), "z": np.zeros_like(time)}
+    record["a"] = np.where(time > 5e-9, peak_a, 0.0)
+    record["y"] = np.where(time > 5e-9, peak_b, 5.0)
+    return record
+
+
+@pytest.mark.parametrize("peak_a, peak_b, worst", [(5.8, 5.0, 5.8), (5.0, 5.9, 5.9)])
+def test_stress_worst_in_both_orders(tmp_path, peak_a, peak_b, worst):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(STRESS_DECK)
+    figures = post.stress(stress_record(peak_a, peak_b), tmp_path)
+    assert figures["gate_v"] == pytest.approx(worst)
+    assert figures["devices"] == 4
+
+
+def test_stress_needs_every_node(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(STRESS_DECK)
+    record = stress_record(5.0, 5.0)
+    del record["y"]
+    with pytest.raises(MeasureError, match="node y is missing"):
+        post.stress(record, tmp_path)
