@@ -204,27 +204,27 @@ up to 150 mV above 0 V (see the design notes).
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 1050 fC, 0
-     - 1117 fC, 0
+     - 1048 fC, 0
+     - 1118 fC, 0
      - 1112 fC, 0
      - 998 fC, 0
      - 989 fC, 0
    * - 0.3 ns
-     - 1018 fC, 0
-     - 1091 fC, 0
-     - 1106 fC, 0
-     - 903 fC, 0
+     - 999 fC, 0
+     - 1092 fC, 0
+     - 1107 fC, 0
+     - 894 fC, 0
      - 950 fC, 0
    * - 0.6 ns
-     - 785 fC, 0
-     - 851 fC, 0
+     - 786 fC, 0
+     - 866 fC, 0
      - 968 fC, 0
      - 572 fC, 0
-     - 729 fC, 0
+     - 728 fC, 0
    * - 1.0 ns
-     - 439 fC, 0
-     - 465 fC, 0
-     - 630 fC, 0
+     - 420 fC, 0
+     - 461 fC, 0
+     - 631 fC, 0
      - 413 fC, 0
      - 419 fC, 0
 
