@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases
-through it by reading and arithmetic (R1 to R13). A second reading of the plan
-raised two more cases (S1, S2). The table keeps each finding with its failing
-case, its severity, the fix that went into the first cut, and the run that covers
-it. Figures are schematic; the run names are the sign-off benches of
-``signoff/balqua.toml``.
+Findings R1 to R13 come from the design review of the plan, made before design
+by working concrete cases through it by reading and arithmetic, with nothing
+simulated. A second reading of the plan raised two more cases, S1 and S2. The
+table keeps each finding with its failing case, its severity, the fix that went
+into the first cut and the run that covers it. Figures are schematic, from the
+sign-off benches of ``signoff/balqua.toml``.
 
 .. list-table::
    :header-rows: 1
