@@ -83,7 +83,7 @@ value is 2 ns + code x 8/7 ns.
 When the timer ends, the sequencer sets a blanking flag, turns the quench off
 and fires a 0.6 ns current pulse into the cathode domain. A cascoded sink and a
 pMOS diode load carry it across, and a monostable turns the shorting switch on
-for about 1.6 ns. The reset nMOS pulls the anode to 0 V for about 1.1 ns (tt),
+for about 1.8 ns (tt). The reset nMOS pulls the anode to 0 V for about 1.1 ns (tt),
 after a short delay that lets the switch hold the cathode first. The switch
 releases at least 0.55 ns after the reset, with a half-size dummy on the
 complementary edge to absorb its channel charge. The blanking flag clears about
