@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim test photon-in-reset plots clean
+.PHONY: deps sim layout test photon-in-reset plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,7 +17,17 @@ deps:
 sim: deps
 	signoff sim signoff/balqua.toml pixel --corner tt
 
-test: deps
+# each script draws its block and writes build/layout/BLOCK.gds
+layout:
+	@mkdir -p build/layout
+	@for block in $(LAYOUTS); do \
+		rm -f build/layout/$$block.gds; \
+		$(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
+		test -s build/layout/$$block.gds || { cat build/layout/$$block.log; echo "layout: $$block.gds was not written"; exit 1; }; \
+		echo "layout: build/layout/$$block.gds"; \
+	done
+
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending, from signoff/pending:"
 	@cat signoff/pending

@@ -63,18 +63,32 @@ def integrate(time, signal, start, stop):
     return float(trapezoid(values, points))
 
 
+def peak(time, signal, start, stop):
+    """Largest value of signal from start to stop, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if stop < start:
+        raise MeasureError("peak window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns leaves the record")
+    inside = signal[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, signal)
+    return float(np.max(np.concatenate((ends, inside))))
+
+
 def mean(time, signal, start, stop):
     """Time average over a window."""
     return integrate(time, signal, start, stop) / (stop - start)
 
 
 def event_energy(time, volts, amps, idle, window):
-    """Energy drawn by one rail over window, less its idle power over the same time.
+    """Energy that one rail delivers over window, less its idle power over the same time.
 
     amps is the current delivered by the rail; idle is the window (start, stop) of idle
-    power taken before the event.
+    power taken before the event. Only delivered power counts: whatever holds a rail that
+    takes current in burns that energy, so a sinking rail earns no credit.
     """
-    power = np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float)
+    power = np.clip(np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float), 0.0, None)
     idle_power = mean(time, power, *idle)
     start, stop = window
     return integrate(time, power, start, stop) - idle_power * (stop - start)

@@ -16,7 +16,10 @@ AVALANCHE_THRESHOLD = 100e-6
 CODE_STEP = 8e-9 / 7
 HOLDOFF_FIXED = 2e-9
 ANODE_SETTLED = 0.05
+RESET_GATE_ON = 1.0
 RAILS = ("vdd", "vq", "vk", "vkl")
+BLOCK_SUPPLIES = (("aqc", "vdd"), ("aqc", "vq"), ("holdoff", "vdd"), ("holdoff", "vq"), ("lshift", "vk"),
+                  ("lshift", "vkl"), ("mono", "vk"), ("mono", "vkl"), ("kswitch", "vk"))
 
 
 def _vector(record, name):
@@ -64,36 +67,51 @@ def pixel(record):
     # releases, each at 90% of its swing toward off
     reset_rise = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=photon, what="reset gate")
     reset_off = measure.crossing(time, _vector(record, "rg"), 0.1 * vdd, "fall", after=reset_rise, what="reset gate")
-    switch_on = measure.crossing(time, _vector(record, "swg"), (vk + vkl) / 2, "fall", after=photon, what="switch gate")
-    switch_off = measure.crossing(time, _vector(record, "swg"), vkl + 0.9 * (vk - vkl), "rise",
-                                  after=switch_on, what="switch gate")
-    released = max(reset_off, switch_off)
+    swg = _vector(record, "swg")
+    switch_on = measure.crossing(time, swg, (vk + vkl) / 2, "fall", after=photon, what="switch gate")
+    switch_middle = measure.crossing(time, swg, (vk + vkl) / 2, "rise", after=switch_on, what="switch gate")
+    switch_off = measure.crossing(time, swg, vkl + 0.9 * (vk - vkl), "rise", after=switch_on, what="switch gate")
+    # The switch must conduct (its gate past 90% of its swing) before the reset gate reaches 1 V.
+    switch_conducts = measure.crossing(time, swg, vkl + 0.1 * (vk - vkl), "fall", after=photon, what="switch gate")
+    reset_conducts = measure.crossing(time, _vector(record, "rg"), RESET_GATE_ON, "rise", after=photon,
+                                      what="reset gate")
+    flag_clear = measure.crossing(time, _vector(record, "flag"), vdd / 2, "fall", after=reset_rise,
+                                  what="blanking flag")
 
-    # The SPAD has recovered only once its anode is back near 0 V as well.
-    residue = measure.value_at(time, anode, released)
-    settled = released
-    if abs(residue) > ANODE_SETTLED:
-        settled = measure.crossing(time, anode, ANODE_SETTLED, "fall", after=released, what="anode")
-    cathode_error = abs(measure.value_at(time, _vector(record, "cathode"), released) - vk)
+    # Re-arm: both releases done, the blanking flag clear and the anode within 50 mV of 0 V.
+    ready = max(reset_off, switch_off, flag_clear)
+    rearm = ready
+    if abs(measure.value_at(time, anode, ready)) > ANODE_SETTLED:
+        rearm = measure.crossing(time, np.abs(anode), ANODE_SETTLED, "fall", after=ready, what="anode")
+    residue = measure.peak(time, np.abs(anode), reset_off, rearm)
+    cathode_error = measure.peak(time, np.abs(_vector(record, "cathode") - vk), switch_middle, rearm)
 
-    # energy per rail, idle power taken over the 15 ns before the photon
+    # energy per rail and per block, idle power taken over the 15 ns before the photon
     idle = (photon - 15e-9, photon - 1e-9)
     window = (photon - 1e-9, stop)
     energies = {rail: measure.event_energy(time, _vector(record, rail), _vector(record, rail + "_i"), idle, window)
                 for rail in RAILS}
+    blocks = {f"{block}_{rail}": measure.event_energy(time, _vector(record, rail),
+                                                       _vector(record, f"{block}_{rail}_i"), idle, window)
+              for block, rail in BLOCK_SUPPLIES if f"{block}_{rail}_i" in record}
+    sunk = {rail: -measure.integrate(time, np.clip(_vector(record, rail + "_i"), None, 0.0), *window)
+            for rail in RAILS}
 
     figures = {
         "charge_fc": charge * 1e15,
         "charge_1t_fc": charge_ref * 1e15,
         "charge_ratio": charge / charge_ref,
         "quench_delay_ns": (lifted - photon) * 1e9,
-        "dead_time_ns": (settled - photon) * 1e9,
+        "dead_time_ns": (rearm - photon) * 1e9,
         "cathode_error_mv": cathode_error * 1e3,
-        "anode_residue_mv": abs(residue) * 1e3,
+        "anode_residue_mv": residue * 1e3,
         "switch_lag_ns": (switch_off - reset_off) * 1e9,
+        "switch_lead_ns": (reset_conducts - switch_conducts) * 1e9,
         "energy_pj": sum(energies.values()) * 1e12,
     }
     figures.update({f"energy_{rail}_pj": value * 1e12 for rail, value in energies.items()})
+    figures.update({f"energy_{name}_pj": value * 1e12 for name, value in blocks.items()})
+    figures.update({f"sunk_{rail}_fc": value * 1e15 for rail, value in sunk.items()})
 
     # photon-in-reset variant: the second photon's charge and the counts
     if photons.size > 1:
@@ -186,15 +204,33 @@ def stress(record, folder):
                 return record[key]
         raise MeasureError(f"node {name} is missing from the record")
 
-    gate_worst, body_worst = (0.0, ""), (0.0, "")
+    worst = {"gate": (0.0, ""), "drain": (0.0, ""), "body": (0.0, "")}
+    blocks = {}
     for path, terminals in devices:
         volts = {terminal: node(name) for terminal, name in terminals.items()}
-        gate = max(np.max(np.abs(volts["g"] - volts[other])) for other in "dsb")
-        body = max(np.max(np.abs(volts[side] - volts["b"])) for side in "ds")
-        gate_worst = max(gate_worst, (float(gate), path))
-        body_worst = max(body_worst, (float(body), path))
-    print(f"# worst gate pair on {gate_worst[1]}, worst junction on {body_worst[1]}")
-    return {"gate_v": gate_worst[0], "body_v": body_worst[0], "devices": len(devices)}
+        found = {
+            "gate": max(np.max(np.abs(volts["g"] - volts[other])) for other in "dsb"),
+            "drain": np.max(np.abs(volts["d"] - volts["s"])),
+            "body": max(np.max(np.abs(volts[side] - volts["b"])) for side in "ds"),
+        }
+        block = _block_of(path)
+        for kind, value in found.items():
+            worst[kind] = max(worst[kind], (float(value), path))
+            blocks[(block, kind)] = max(blocks.get((block, kind), 0.0), float(value))
+    print(f"# worst gate pair on {worst['gate'][1]}, worst drain to source on {worst['drain'][1]}, "
+          f"worst junction on {worst['body'][1]}")
+    figures = {"gate_v": worst["gate"][0], "drain_v": worst["drain"][0], "body_v": worst["body"][0],
+               "devices": len(devices)}
+    figures.update({f"{kind}_{block}_v": value for (block, kind), value in sorted(blocks.items())})
+    return figures
+
+
+def _block_of(path):
+    """The pixel block that holds a device, from its instance path (xpixel.xaqc.xsequencer.xmn gives aqc)."""
+    parts = path.split(".")
+    if len(parts) > 2 and parts[0] == "xpixel":
+        return parts[1].removeprefix("x")
+    return parts[0].removeprefix("x") if len(parts) > 1 else "top"
 
 
 def powerup(record):

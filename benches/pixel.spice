@@ -51,6 +51,17 @@ let bias_i = v.xrails.vbias_feed#branch
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
 let swg = v(xpixel.swg)
-write pixel.raw ph out anode cathode qg rg swg avalanche avalanche_ref vdd vq vk vkl ibias vdd_i vq_i vk_i vkl_i bias_i
+let flag = v(xpixel.xaqc.xsequencer.flag)
+let aqc_vdd_i = v.xpixel.vaqc_vdd#branch
+let aqc_vq_i = v.xpixel.vaqc_vq#branch
+let holdoff_vdd_i = v.xpixel.vholdoff_vdd#branch
+let holdoff_vq_i = v.xpixel.vholdoff_vq#branch
+let lshift_vk_i = v.xpixel.vlshift_vk#branch
+let lshift_vkl_i = v.xpixel.vlshift_vkl#branch
+let mono_vk_i = v.xpixel.vmono_vk#branch
+let mono_vkl_i = v.xpixel.vmono_vkl#branch
+let kswitch_vk_i = v.xpixel.vkswitch_vk#branch
+write pixel.raw ph out anode cathode qg rg swg flag avalanche avalanche_ref vdd vq vk vkl ibias vdd_i vq_i vk_i vkl_i bias_i
++ aqc_vdd_i aqc_vq_i holdoff_vdd_i holdoff_vq_i lshift_vk_i lshift_vkl_i mono_vk_i mono_vkl_i kswitch_vk_i
 .endc
 .end

@@ -54,12 +54,21 @@ def test_event_energy_removes_idle_power():
     assert energy == pytest.approx(10e-12, rel=0.01)
 
 
-def test_event_energy_sign():
-    # a rail that takes current back gives negative energy
+def test_event_energy_sinking_rail_earns_no_credit():
+    # 4 V rail that takes 1 mA in for 2 ns and gives 0.5 mA for 2 ns: only the 4 pJ it gives counts
     time = np.linspace(0, 40e-9, 40001)
     volts = np.full_like(time, 4.0)
     amps = np.where((time >= 25e-9) & (time < 27e-9), -1e-3, 0.0)
-    assert measure.event_energy(time, volts, amps, (5e-9, 20e-9), (22e-9, 40e-9)) == pytest.approx(-8e-12, rel=0.01)
+    amps = amps + np.where((time >= 30e-9) & (time < 32e-9), 0.5e-3, 0.0)
+    energy = measure.event_energy(time, volts, amps, (5e-9, 20e-9), (22e-9, 40e-9))
+    assert energy == pytest.approx(4e-12, rel=0.01)
+
+
+def test_event_energy_sinking_rail_alone_is_zero():
+    time = np.linspace(0, 40e-9, 40001)
+    volts = np.full_like(time, 5.0)
+    amps = np.where((time >= 25e-9) & (time < 27e-9), -1e-3, 0.0)
+    assert measure.event_energy(time, volts, amps, (5e-9, 20e-9), (22e-9, 40e-9)) == pytest.approx(0, abs=1e-15)
 
 
 def test_holdoff_worst_in_both_orders():

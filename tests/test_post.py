@@ -23,10 +23,14 @@ def pixel_record():
     record["swg"] = edge([(46.5, 10), (46.55, 5), (48.0, 5), (48.05, 10)])
     record["cathode"] = edge([(40, 10), (41, 9), (47, 9.98), (65, 9.98)])
     record["qg"] = edge([(40.5, 5), (40.55, 0), (46.7, 0), (46.75, 5)])
+    record["flag"] = edge([(46.7, 0), (46.75, 5), (48.9, 5), (48.95, 0)])
     for rail, volts in (("vdd", 5.0), ("vq", 4.0), ("vk", 10.0), ("vkl", 5.0)):
         record[rail] = np.full_like(TIME, volts)
         record[rail + "_i"] = np.full_like(TIME, 1e-6)
     record["vdd_i"] = record["vdd_i"] + np.where((TIME >= 41e-9) & (TIME < 42e-9), 1e-3, 0.0)
+    record["aqc_vdd_i"] = record["vdd_i"] - 1e-6
+    # VKL takes 0.2 mA in for 2 ns: 400 fC sunk and no energy credit
+    record["vkl_i"] = record["vkl_i"] - np.where((TIME >= 47e-9) & (TIME < 49e-9), 0.2e-3, 0.0)
     return record
 
 
@@ -37,11 +41,17 @@ def test_pixel_figures():
     assert figures["charge_ratio"] == pytest.approx(405 / 461, rel=0.01)
     # the photon crosses 0.5 at 40.025 ns
     assert figures["quench_delay_ns"] == pytest.approx(0.875, abs=0.005)
-    # the switch releases last: its gate passes 9.5 V at 48.045 ns
-    assert figures["dead_time_ns"] == pytest.approx(8.02, abs=0.005)
+    # re-arm waits for the blanking flag, which clears last at 48.925 ns
+    assert figures["dead_time_ns"] == pytest.approx(8.9, abs=0.005)
     assert figures["cathode_error_mv"] == pytest.approx(20, abs=0.5)
+    # switch gate at 5.5 V at 46.545 ns, reset gate at 1 V at 46.91 ns
+    assert figures["switch_lead_ns"] == pytest.approx(0.365, abs=0.005)
     assert figures["energy_pj"] == pytest.approx(5.0, rel=0.01)
     assert figures["energy_vdd_pj"] == pytest.approx(5.0, rel=0.01)
+    assert figures["energy_aqc_vdd_pj"] == pytest.approx(5.0, rel=0.01)
+    # less the 1 uA of idle power it did not deliver for those 2 ns
+    assert figures["energy_vkl_pj"] == pytest.approx(-0.01, abs=0.001)
+    assert figures["sunk_vkl_fc"] == pytest.approx(400, rel=0.01)
 
 
 def test_pixel_slow_anode_extends_dead_time():
@@ -51,6 +61,27 @@ def test_pixel_slow_anode_extends_dead_time():
     figures = post.pixel(record)
     assert figures["anode_residue_mv"] == pytest.approx(300, abs=5)
     assert figures["dead_time_ns"] == pytest.approx(60 - (50 / 300) * 5 - 40.025, abs=0.01)
+
+
+def test_pixel_anode_residue_is_the_peak_until_rearm():
+    record = pixel_record()
+    # 40 mV at 48.5 ns lies between the reset release and re-arm; 45 mV at 52 ns comes after re-arm
+    record["anode"] = edge([(40, 0), (41, 4), (47, 4), (47.5, 0), (48.2, 0), (48.5, 0.04), (48.8, 0),
+                            (51.8, 0), (52, 0.045), (52.2, 0)])
+    figures = post.pixel(record)
+    assert figures["anode_residue_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["dead_time_ns"] == pytest.approx(8.9, abs=0.005)
+
+
+def test_pixel_cathode_error_from_switch_release_to_rearm():
+    record = pixel_record()
+    # 60 mV at 47.9 ns, before the switch gate's middle (48.025 ns), is left out; 35 mV
+    # at 48.5 ns counts; 80 mV at 50 ns, after re-arm, is left out
+    record["cathode"] = edge([(40, 10), (41, 9), (47, 9.98), (47.8, 9.98), (47.9, 10.06), (48.0, 9.98),
+                              (48.4, 9.98), (48.5, 9.965), (48.6, 9.98), (49.9, 9.98), (50, 10.08),
+                              (50.1, 9.98), (65, 9.98)])
+    figures = post.pixel(record)
+    assert figures["cathode_error_mv"] == pytest.approx(35, abs=0.5)
 
 
 def test_pixel_missing_event():
@@ -122,14 +153,25 @@ def test_pixel_second_photon_in_reset():
     assert figures["out_pulses"] == 2
 
 
-def test_pixel_later_release_in_both_orders():
-    # switch releases last (48.045 ns at 9.5 V) in pixel_record; here the reset releases last
+@pytest.mark.parametrize("reset_end, switch_end, flag_end, rearm", [
+    (48.5, 48.05, 48.0, 48.545),     # reset gate at 10% of VDD on its way down
+    (47.65, 48.05, 48.0, 48.045),    # switch gate at 9.5 V on its way up
+    (47.65, 48.05, 48.9, 48.925),    # blanking flag at VDD / 2
+])
+def test_pixel_rearm_is_the_latest_event(reset_end, switch_end, flag_end, rearm):
     record = pixel_record()
-    record["rg"] = edge([(46.9, 0), (46.95, 5), (48.5, 5), (48.55, 0)])
+    record["rg"] = edge([(46.9, 0), (46.95, 5), (reset_end, 5), (reset_end + 0.05, 0)])
+    record["swg"] = edge([(46.5, 10), (46.55, 5), (switch_end - 0.05, 5), (switch_end, 10)])
+    record["flag"] = edge([(46.7, 0), (46.75, 5), (flag_end, 5), (flag_end + 0.05, 0)])
     figures = post.pixel(record)
-    # reset gate at 10% of VDD on its way down at 48.545 ns
-    assert figures["dead_time_ns"] == pytest.approx(48.545 - 40.025, abs=0.005)
-    assert figures["switch_lag_ns"] < 0
+    assert figures["dead_time_ns"] == pytest.approx(rearm - 40.025, abs=0.005)
+
+
+def test_pixel_needs_the_blanking_flag():
+    record = pixel_record()
+    del record["flag"]
+    with pytest.raises(MeasureError, match="flag"):
+        post.pixel(record)
 
 
 STRESS_DECK = """title
@@ -157,6 +199,16 @@ def test_stress_worst_in_both_orders(tmp_path, peak_a, peak_b, worst):
     figures = post.stress(stress_record(peak_a, peak_b), tmp_path)
     assert figures["gate_v"] == pytest.approx(worst)
     assert figures["devices"] == 4
+
+
+@pytest.mark.parametrize("peak_a, peak_b, drain, drain_b", [(5.8, 5.0, 5.0, 5.0), (5.0, 6.2, 6.2, 6.2)])
+def test_stress_drain_to_source_in_both_orders(tmp_path, peak_a, peak_b, drain, drain_b):
+    # y is xa's output and xb's input; z is xb's output at 0 V, so xb's nMOS sees nothing
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(STRESS_DECK)
+    figures = post.stress(stress_record(peak_a, peak_b), tmp_path)
+    assert figures["drain_v"] == pytest.approx(drain)
+    assert figures["drain_a_v"] == pytest.approx(drain_b)
 
 
 def test_stress_needs_every_node(tmp_path):
