@@ -36,16 +36,14 @@ test: deps layout
 		signoff run $$config || exit 1; \
 	done
 
-# R6: a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner.
-# The pixel rows themselves miss here (the second detection holds the anode
-# up), so the exit status is not the test: each run must print its variant figures.
+# a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner
 photon-in-reset: deps
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/balqua.toml pixel --corner $$corner --at reset_photon=$(RESET_PHOTONS) -j 4 \
+		signoff sim signoff/balqua.toml reset_photon --corner $$corner --at reset_photon=$(RESET_PHOTONS) -j 4 \
 			--out build/signoff/photon_in_reset_$$corner > build/photon_in_reset_$$corner.txt 2>&1; \
 		test "$$(grep -c 'reset_photon_charge_fc=' build/photon_in_reset_$$corner.txt)" = 4 || \
-			{ echo "photon-in-reset: runs at $$corner gave no figures"; exit 1; }; \
+			{ cat build/photon_in_reset_$$corner.txt; echo "photon-in-reset: runs at $$corner gave no figures"; exit 1; }; \
 	done
 	@cat $(foreach corner,$(CORNERS),build/photon_in_reset_$(corner).txt) | grep -v '^row'
 

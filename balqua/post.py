@@ -51,10 +51,9 @@ def pixel(record):
     vq = measure.value_at(time, _vector(record, "vq"), photon)
     vk = measure.value_at(time, _vector(record, "vk"), photon)
     vkl = measure.value_at(time, _vector(record, "vkl"), photon)
-    # A second photon (photon-in-reset variant) closes the first window a little
-    # early: its avalanche can start before the coarsely saved photon edge.
-    split = float(photons[1]) - 0.3e-9 if photons.size > 1 else None
-    stop = split if split is not None else time[-1]
+    if photons.size != 1:
+        raise MeasureError(f"expected one photon, found {photons.size}")
+    stop = time[-1]
 
     # charge per detection, 2T and 1T
     charge = measure.integrate(time, _vector(record, "avalanche"), photon - 1e-9, stop)
@@ -113,15 +112,29 @@ def pixel(record):
     figures.update({f"energy_{name}_pj": value * 1e12 for name, value in blocks.items()})
     figures.update({f"sunk_{rail}_fc": value * 1e15 for rail, value in sunk.items()})
 
-    # photon-in-reset variant: the second photon's charge and the counts
-    if photons.size > 1:
-        avalanche = _vector(record, "avalanche")
-        figures["reset_photon_ns"] = (photons[1] - reset_rise) * 1e9
-        figures["reset_photon_charge_fc"] = measure.integrate(time, avalanche, split, time[-1]) * 1e15
-        starts, outputs, _ = _detections(record, vdd, photon - 5e-9)
-        figures["count_errors"] = measure.count_errors(starts, outputs, 8e-9)
-        figures["out_pulses"] = len(outputs)
     return figures
+
+
+def reset_photon(record):
+    """Charge and counts of a second photon that lands in the first detection's reset."""
+    time = record["time"]
+    photons = _photons(record)
+    if photons.size != 2:
+        raise MeasureError(f"expected two photons, found {photons.size}")
+    vdd = measure.value_at(time, _vector(record, "vdd"), photons[0])
+    reset_rise = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=photons[0], what="reset gate")
+
+    # The second avalanche can start a little before the saved photon edge.
+    split = float(photons[1]) - 0.3e-9
+    avalanche = _vector(record, "avalanche")
+    starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
+    return {
+        "reset_photon_ns": (photons[1] - reset_rise) * 1e9,
+        "reset_photon_charge_fc": measure.integrate(time, avalanche, split, time[-1]) * 1e15,
+        "first_charge_fc": measure.integrate(time, avalanche, photons[0] - 1e-9, split) * 1e15,
+        "count_errors": measure.count_errors(starts, outputs, 8e-9),
+        "out_pulses": len(outputs),
+    }
 
 
 def function(record, from_start=False):
@@ -241,6 +254,7 @@ def powerup(record):
 
 BENCHES = {
     "pixel": pixel,
+    "reset_photon": reset_photon,
     "function": function,
     "powerup": powerup,
     "holdoff": holdoff,

@@ -20,22 +20,7 @@ xspad_ref VK_REF ANODE_REF PH spad
 COUT_REF OUT_REF 0 20f
 
 * photon, 50 ps edges
-VPH PH_FIRST 0 pwl(0 0 {photon} 0 {photon + 50p} 1 {photon + 150p} 1 {photon + 200p} 0)
-
-* Optional second photon, reset_photon seconds after the reset gate rises
-* (negative: none). A latch arms on the first reset and a 1 V/ns ramp times
-* the offset, so the photon lands in reset at every corner.
-.param reset_photon = -1
-BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(xpixel.xaqc.rg) > v(VDD) / 2 && time > {photon})) ? 1 : 0
-RARM ARM_SET ARM 5k
-CARM ARM 0 1f
-BRAMP 0 RAMP I = v(ARM) > 0.5 ? 1m : 0
-CRAMP RAMP 0 1p
-RRAMP RAMP 0 1g
-BSECOND PH_SECOND_SET 0 V = (({reset_photon}) >= 0 && v(RAMP) > ({reset_photon * 1e9}) && v(RAMP) < ({reset_photon * 1e9 + 0.15})) ? 1 : 0
-RSECOND PH_SECOND_SET PH_SECOND 1k
-CSECOND PH_SECOND 0 20f
-BPHOTON PH 0 V = max(v(PH_FIRST), v(PH_SECOND))
+VPH PH 0 pwl(0 0 {photon} 0 {photon + 50p} 1 {photon + 150p} 1 {photon + 200p} 0)
 
 .tran 1n 1.58u 0 100p
 

@@ -137,20 +137,37 @@ xtop a y vdd 0 pair
     assert len(devices) == 4
 
 
-def test_pixel_second_photon_in_reset():
+def reset_photon_record(second_start, second_stop):
     record = pixel_record()
     # second photon at 47.5 ns; its avalanche starts 30 ps before the saved photon edge
     record["ph"] = record["ph"] + edge([(47.5, 0), (47.55, 1), (47.65, 1), (47.7, 0)])
-    record["avalanche"] = record["avalanche"] + np.where((TIME >= 47.495e-9) & (TIME < 48.495e-9), 1e-3, 0.0)
+    record["avalanche"] = record["avalanche"] + np.where((TIME >= second_start) & (TIME < second_stop), 1e-3, 0.0)
     # one output pulse a detection, plus a power-up pulse long before the first photon
     record["out"] = edge([(2, 0), (2.05, 5), (3, 5), (3.05, 0), (40.7, 0), (40.75, 5), (46.7, 5), (46.75, 0),
                           (49.5, 0), (49.55, 5), (55, 5), (55.05, 0)])
-    figures = post.pixel(record)
-    assert figures["charge_fc"] == pytest.approx(405, rel=0.01)
+    return record
+
+
+def test_reset_photon_figures():
+    figures = post.reset_photon(reset_photon_record(47.495e-9, 48.495e-9))
+    assert figures["first_charge_fc"] == pytest.approx(405, rel=0.01)
     assert figures["reset_photon_charge_fc"] == pytest.approx(1000, rel=0.01)
     assert figures["reset_photon_ns"] == pytest.approx(47.525 - 46.925, abs=0.005)
     assert figures["count_errors"] == 0
     assert figures["out_pulses"] == 2
+
+
+def test_reset_photon_not_counted():
+    record = reset_photon_record(47.495e-9, 47.9e-9)
+    record["out"] = edge([(40.7, 0), (40.75, 5), (46.7, 5), (46.75, 0)])
+    figures = post.reset_photon(record)
+    assert figures["reset_photon_charge_fc"] == pytest.approx(405, rel=0.01)
+    assert figures["count_errors"] == 1
+
+
+def test_pixel_refuses_a_second_photon():
+    with pytest.raises(MeasureError, match="one photon"):
+        post.pixel(reset_photon_record(47.495e-9, 48.495e-9))
 
 
 @pytest.mark.parametrize("reset_end, switch_end, flag_end, rearm", [
