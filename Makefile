@@ -7,7 +7,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim layout test photon-in-reset plots clean
+.PHONY: deps sim layout test photon-in-reset supply-order crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,6 +46,30 @@ photon-in-reset: deps
 			{ cat build/photon_in_reset_$$corner.txt; echo "photon-in-reset: runs at $$corner gave no figures"; exit 1; }; \
 	done
 	@cat $(foreach corner,$(CORNERS),build/photon_in_reset_$(corner).txt) | grep -v '^row'
+
+# the wrong supply order: VK up while VQ is held at 0 V, one photon
+supply-order: deps
+	$(PYTHON) -m balqua.config build/records --bench supply_order benches/supply_order.spice "python3 -m balqua.post supply_order"
+	@for corner in $(CORNERS); do \
+		signoff sim build/records/records.toml supply_order --corner $$corner --out build/signoff/supply_order_$$corner \
+			| grep '^supply_order' || exit 1; \
+	done
+
+# each block's shortest bench once at the crossings outside the locked corners
+CROSSINGS := ss_5v5_cold_high ff_4v5_hot_low ff_5v5_cold_high
+CROSSING_BENCHES := sense holdoff function
+crossings: deps layout
+	$(PYTHON) -m balqua.config build/crossings --crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			signoff sim build/crossings/records.toml $$bench --corner $$corner --samples 0 --out build/signoff/crossings_$${bench}_$$corner \
+				| grep "^$$bench " || exit 1; \
+		done; \
+	done
+	@for corner in sf_4v5_cold fs_5v5_hot; do \
+		signoff sim build/crossings/records.toml sense --corner $$corner --samples 0 --out build/signoff/crossings_sense_$$corner \
+			| grep '^sense ' || exit 1; \
+	done
 
 # datasheet curves at tt
 plots: deps

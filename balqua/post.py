@@ -137,6 +137,27 @@ def reset_photon(record):
     }
 
 
+def supply_order(record):
+    """The avalanche that a photon latches while VQ is still at 0 V, and when it ends."""
+    time = record["time"]
+    photons = _photons(record)
+    if photons.size != 1:
+        raise MeasureError(f"expected one photon, found {photons.size}")
+    vq_up = measure.crossing(time, _vector(record, "vq"), 1.0, "rise", what="VQ")
+    avalanche = _vector(record, "avalanche")
+    pulses = [pulse for pulse in measure.pulses(time, avalanche, AVALANCHE_THRESHOLD) if pulse[1] > photons[0]]
+    if not pulses:
+        raise MeasureError("the photon started no avalanche")
+    start, stop = pulses[0]
+    held = (start + 5e-9, min(stop, vq_up) - 5e-9)
+    return {
+        "latched_current_ua": measure.mean(time, avalanche, *held) * 1e6,
+        "latched_ns": (stop - start) * 1e9,
+        "latched_charge_pc": measure.integrate(time, avalanche, start, stop) * 1e12,
+        "ends_after_vq_ns": (stop - vq_up) * 1e9,
+    }
+
+
 def function(record, from_start=False):
     time = record["time"]
     vdd = float(np.median(_vector(record, "vdd")[-100:]))
@@ -255,6 +276,7 @@ def powerup(record):
 BENCHES = {
     "pixel": pixel,
     "reset_photon": reset_photon,
+    "supply_order": supply_order,
     "function": function,
     "powerup": powerup,
     "holdoff": holdoff,

@@ -235,3 +235,30 @@ def test_stress_needs_every_node(tmp_path):
     del record["y"]
     with pytest.raises(MeasureError, match="node y is missing"):
         post.stress(record, tmp_path)
+
+
+def supply_order_record(stop):
+    time = np.linspace(0, 400e-9, 40001)
+    record = {"time": time}
+    record["ph"] = np.interp(time, [100e-9, 100.05e-9, 100.15e-9, 100.2e-9], [0, 1, 1, 0])
+    record["vq"] = np.interp(time, [300e-9, 303e-9], [0, 4])
+    # 1 mA for 1 ns, then 180 uA held until stop
+    record["avalanche"] = np.where((time >= 100e-9) & (time < 101e-9), 1e-3, 0.0) + \
+        np.where((time >= 101e-9) & (time < stop), 180e-6, 0.0)
+    return record
+
+
+def test_supply_order_latched_avalanche():
+    figures = post.supply_order(supply_order_record(302e-9))
+    assert figures["latched_current_ua"] == pytest.approx(180, rel=0.01)
+    assert figures["latched_ns"] == pytest.approx(202, abs=0.05)
+    # VQ passes 1 V at 300.75 ns
+    assert figures["ends_after_vq_ns"] == pytest.approx(1.25, abs=0.05)
+    assert figures["latched_charge_pc"] == pytest.approx(1 + 0.18 * 201, rel=0.01)
+
+
+def test_supply_order_needs_an_avalanche():
+    record = supply_order_record(302e-9)
+    record["avalanche"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="no avalanche"):
+        post.supply_order(record)
