@@ -1,13 +1,14 @@
 # Balqua pixel front end
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim layout test photon-in-reset supply-order crossings plots clean
+.PHONY: deps sim layout layout-png test photon-in-reset supply-order crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +27,10 @@ layout:
 		test -s build/layout/$$block.gds || { cat build/layout/$$block.log; echo "layout: $$block.gds was not written"; exit 1; }; \
 		echo "layout: build/layout/$$block.gds"; \
 	done
+
+# datasheet pictures of the drawn blocks; the kit's Python has the klayout module
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py doc $(foreach block,$(LAYOUTS),build/layout/$(block).gds)
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests
