@@ -1,10 +1,13 @@
 import tomllib
+from pathlib import Path
 
 from balqua import config
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def test_records_keep_benches_and_drop_rows(tmp_path, monkeypatch):
-    monkeypatch.chdir(config.SOURCE.resolve().parent.parent)
+    monkeypatch.chdir(ROOT)
     path = config.write(tmp_path, False, [("extra", "benches/extra.spice", "python3 -m balqua.post extra")])
     text = tomllib.loads(path.read_text())
     limits = tomllib.loads((tmp_path / "records.limits.toml").read_text())
@@ -15,7 +18,7 @@ def test_records_keep_benches_and_drop_rows(tmp_path, monkeypatch):
 
 
 def test_crossings_are_outside_the_locked_corners(tmp_path, monkeypatch):
-    monkeypatch.chdir(config.SOURCE.resolve().parent.parent)
+    monkeypatch.chdir(ROOT)
     config.write(tmp_path, True, [])
     corners = tomllib.loads((tmp_path / "records.limits.toml").read_text())["corner"]
     found = {(corner["process"], corner["vdd"], corner["temp"], corner["cap"]) for corner in corners}
