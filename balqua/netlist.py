@@ -36,6 +36,8 @@ def parse(text):
     for line in _logical_lines(text):
         # Drop the title line's kind of text and inline comments.
         line = re.split(r"\s;|\$ ", line)[0]
+        # A braced expression can hold spaces and parentheses; only its place matters here.
+        line = re.sub(r"\{[^{}]*\}", "0", line)
         fields = line.replace("(", " ").replace(")", " ").split()
         keyword = fields[0].lower()
         if keyword == ".subckt":

@@ -122,7 +122,7 @@ def test_netlist_flattening():
     text = """title
 .subckt inv A Y VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2
+XMP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={2 * (1 + 0)}
 + l=0.5
 .ends inv
 .subckt pair IN OUT VDD VSS
