@@ -36,7 +36,7 @@ XMN_MIRROR_B5 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 XMN_SWITCH_A CAS START DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_SWITCH_B SOURCE_B START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_IDLE_A DRAIN_A START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_IDLE_B SOURCE_B START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_IDLE_B SOURCE_B START_N CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start inverter
@@ -50,15 +50,15 @@ XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * C0 sets code 0 together with the fixed delays (START, trip and the sequencer's
 * DONE to RG). Code 0 moves by about 0.1 ns for each 0.33 um of C0 width, so a
 * DONE to RG path 0.1 ns shorter needs C0 about 0.33 um wider.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.15 l=2 ad=1.2035 as=1.2035 pd=8.88 ps=8.88
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.55 l=2 ad=1.0295 as=1.0295 pd=7.68 ps=7.68
 * one unit (2/2) is about 1.14 ns at 32 uA over the 2 V swing
-XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
@@ -80,8 +80,8 @@ XMN_HO2_N HO2_N HO2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMP_HO2_N HO2_N HO2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trip inverter on VQ, threshold near 2 V
-XMN_TRIP TRIP RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN_TRIP TRIP RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * level restore to VDD
 * The pMOS is weak and long, because TRIP only reaches VQ and leaves it
