@@ -33,15 +33,26 @@ XMN_MIRROR_B5 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 
 * switches and cascode
 * The cascode holds the mirror drains near 0.9 V, about the diode's own drain voltage.
-XMN_SWITCH_A CAS START DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_SWITCH_B SOURCE_B START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_IDLE_A DRAIN_A START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_IDLE_B SOURCE_B START_N CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_SWITCH_A CAS START_D DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_SWITCH_B SOURCE_B START_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_IDLE_A DRAIN_A HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_IDLE_B SOURCE_B HOLD CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start inverter
-XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start inverters and idle hold
+* The switches close on START_D and the idle holds follow HOLD, a NOR of START
+* and START_D, so the holds open before the switches close and close after
+* they open. An overlap shorts the cascode node to ground, which took charge
+* from the ramp at the start and drew VQ current through the precharge at the end.
+XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_START_D START_D START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_START_D START_D START_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_HOLD_START HOLD START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_HOLD_START_D HOLD START_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* START, which ends the hold first, sits next to the output
+XMP_HOLD_START_D HOLD_STACK START_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_HOLD_START HOLD START HOLD_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp precharge to VQ, released by START itself
 XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,15 +61,15 @@ XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * C0 sets code 0 together with the fixed delays (START, trip and the sequencer's
 * DONE to RG). Code 0 moves by about 0.1 ns for each 0.33 um of C0 width, so a
 * DONE to RG path 0.1 ns shorter needs C0 about 0.33 um wider.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.55 l=2 ad=1.0295 as=1.0295 pd=7.68 ps=7.68
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.92 l=2 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
 * one unit (2/2) is about 1.14 ns at 32 uA over the 2 V swing
-XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
-XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.29 l=2 ad=0.6641 as=0.6641 pd=5.16 ps=5.16
+XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
@@ -71,12 +82,16 @@ XMP_HOLD1 UNIT1 HO1 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as
 XMP_SELECT2 UNIT2 HO2_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_HOLD2 UNIT2 HO2 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * code inverters
-* strong enough to hold the select gates while the ramp jumps back to VQ
-XMN_HO0_N HO0_N HO0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Strong, with gate capacitors, so the select gates stay inside the rails
+* while the ramp falls at START and jumps back to VQ.
+XMN_HO0_N HO0_N HO0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_HO0_N_CAP VSS HO0_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_HO0_N HO0_N HO0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_HO1_N HO1_N HO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_HO1_N HO1_N HO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_HO1_N_CAP VSS HO1_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_HO1_N HO1_N HO1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_HO2_N HO2_N HO2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_HO2_N HO2_N HO2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_HO2_N_CAP VSS HO2_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_HO2_N HO2_N HO2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trip inverter on VQ, threshold near 2 V
@@ -84,25 +99,26 @@ XMN_TRIP TRIP RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=
 XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * level restore to VDD
-* The pMOS is weak and long, because TRIP only reaches VQ and leaves it
+* The pMOS is weak, because TRIP only reaches VQ and leaves it
 * partly on while the strong nMOS holds TRIP_N low.
 XMN_TRIP_N TRIP_N TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output, a NOR with START_N so DONE falls right after START
-* START_N, which ends DONE, sits next to the output, so the stack node stays
-* at VDD and cannot pull TRIP_N below ground.
-XMN_DONE_TRIP DONE TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_DONE_START DONE START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP_DONE_TRIP DONE_STACK TRIP_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMP_DONE_START DONE START_N DONE_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* output
+* DONE follows the trip alone. It falls about 0.5 ns after START, as the
+* precharge lifts the ramp, which is long before the reset ends.
+XMN_DONE DONE TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_DONE DONE TRIP_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 CW_RAMP RAMP VSS 2f
 CW_CAS CAS VSS 1f
-CW_DRAIN_A DRAIN_A VSS 2f
 CW_SOURCE_B SOURCE_B VSS 1f
 CW_START_N START_N VSS 2f
+CW_START_D START_D VSS 2f
+CW_HOLD HOLD VSS 1f
+CW_HOLD_STACK HOLD_STACK VSS 0.5f
+CW_DRAIN_A DRAIN_A VSS 2f
 * code nets run along their units
 CW_UNIT0 UNIT0 VSS 1f
 CW_UNIT1 UNIT1 VSS 2f
@@ -112,5 +128,4 @@ CW_HO1_N HO1_N VSS 1f
 CW_HO2_N HO2_N VSS 1f
 CW_TRIP TRIP VSS 1f
 CW_TRIP_N TRIP_N VSS 1f
-CW_DONE_STACK DONE_STACK VSS 0.5f
 .ends
