@@ -51,8 +51,8 @@ XMP_START_D START_D START_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad
 XMN_HOLD_START HOLD START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_HOLD_START_D HOLD START_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * START, which ends the hold first, sits next to the output
-XMP_HOLD_START_D HOLD_STACK START_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_HOLD_START HOLD START HOLD_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_HOLD_START_D HOLD_STACK START_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_HOLD_START HOLD START HOLD_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ramp precharge to VQ, released by START itself
 XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
