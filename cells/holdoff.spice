@@ -8,12 +8,12 @@ XMN_DIODE NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=
 XMN_NB_CAP VSS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN_IBIAS_CAP VSS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ramp mirror, 16 units of the diode (32 uA)
-* Eleven units idle in triode with their drains at 0 V and five idle cut off
-* with the source at VQ. At START the first group gives up a third of its
-* channel charge to NB and the second takes two thirds of its own, so the
-* two cancel at every corner and NB needs no dummy. 11 : 5 is the ratio
-* with the least NB drift over the hold-off bench at tt, ss_hot and ff_cold.
+* ramp mirror, 14 units of the diode (28 uA)
+* Group A idles in triode with its drains at 0 V, group B idles cut off with
+* source and drain on the cascode node. At START group A gives up about a
+* third of its channel charge to NB and group B takes about two thirds of its
+* own, so the two cancel to first order at every corner and NB needs no
+* dummy. The 10 : 4 split gives the most even code steps over the corners.
 XMN_MIRROR_A1 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_A2 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_A3 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -24,12 +24,10 @@ XMN_MIRROR_A7 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as
 XMN_MIRROR_A8 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_A9 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_A10 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN_MIRROR_A11 DRAIN_A NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_B1 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_B2 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_B3 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_B4 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN_MIRROR_B5 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * switches and cascode
 * The cascode holds the mirror drains near 0.9 V, about the diode's own drain voltage.
@@ -59,17 +57,17 @@ XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V)
 * C0 sets code 0 together with the fixed delays (START, trip and the sequencer's
-* DONE to RG). Code 0 moves by about 0.1 ns for each 0.33 um of C0 width, so a
-* DONE to RG path 0.1 ns shorter needs C0 about 0.33 um wider.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.92 l=2 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
-* one unit (2/2) is about 1.14 ns at 32 uA over the 2 V swing
-XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
-XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.34 l=2 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+* DONE to RG). Code 0 moves by about 0.1 ns for each 0.3 um of C0 width, so a
+* DONE to RG path 0.1 ns shorter needs C0 about 0.3 um wider.
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+* one unit is about 1.14 ns at 28 uA over the 2 V swing
+XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
