@@ -46,62 +46,99 @@ CLEAR inverter drew 0.6 pJ of crowbar current
 Hold-off timer
 --------------
 
-Mirror drains on the ramp
-   In the first cut the mirror drains followed the ramp and added 35 to 45 fF,
-   about 5 ns at code 0. A cascode fed from the bias stack now holds them near
-   1 V.
+The ramp is precharged to VQ and, while START is high, discharged by a
+cascoded mirror of 14 units (28 uA) taken from the IBIAS diode. The ramp
+capacitance is C0 plus code x Cu, all thick-oxide nMOS in inversion, and a
+deselected code group is held at VQ by its own pMOS. A trip inverter on VQ
+fires near 2 V, a ratioed stage restores the level to VDD, and an inverter
+drives DONE. C0 is the knob for code 0: about 0.1 ns per 0.3 um of width, so
+if the sequencer's DONE to RG path gets 0.1 ns shorter, C0 gets 0.3 um wider.
 
-Sink charge taken from the ramp
-   At START the mirror drains rose from 0 V and took their charge from the ramp,
-   which dropped by 0.5 to 3 V. The precharge now releases about 0.5 ns late and
-   holds the ramp while the drains charge.
+The mirror is split. Ten units (group A) idle in triode with their drains at
+0 V, four (group B) idle cut off with source and drain on the cascode node.
+When the mirror starts, group A gives a third of its channel charge back to
+NB and group B takes two thirds of its own, so to first order the two cancel
+at every corner and NB needs no dummy devices. The switches close on START_D,
+two stages after START, and the idle holds follow a NOR of START and START_D,
+so the holds always open before the switches close and close after they open.
 
-NB kick at START
-   Each time the mirror left triode it kicked NB up by about 0.1 V, a 30% current
-   error that took tens of ns to recover. Dummy nMOS on NB form a channel at the
-   same moment, driven from VQ so the cancel does not move with VDD.
+The hold-off bench gave these figures with the committed cell (runs
+``ho_v22_*``, no mismatch samples):
 
-Cascode gate pulled down at switch-on
-   The surge dragged the IBIAS node down and the sink took 5 ns to charge. IBIAS
-   got its own decoupling.
+========  ===========  ===========  =========
+Corner    Code 0 (ns)  Code 7 (ns)  Error (%)
+========  ===========  ===========  =========
+tt        1.94         10.03        3.8
+ss_cold   1.80         9.86         9.8
+ss_hot    2.21         10.11        10.5
+ff_cold   1.88         10.02        6.9
+ff_hot    2.16         10.22        8.2
+========  ===========  ===========  =========
 
-Slow DONE fall
-   Waiting for the ramp made DONE fall 0.7 to 0.8 ns after START. DONE is now a
-   NOR with the inverted START.
+Mirror kick without the cancel dummies
+   Taking the cancel dummies out of the first cut gave code steps of 0.50 to
+   0.69 ns instead of 1.14 ns at tt, because the mirror leaving triode kicks NB
+   up and nearly doubles its current for tens of ns. Steering the mirror
+   into a dump node in idle would keep it in saturation, but it would then
+   draw its full 28 to 32 uA in idle against the 4 uA quiescent row. The
+   mirror was split into a triode group and a cut-off group whose charges
+   cancel (see above).
 
-Crowbar in the level stage, trip too low
-   The slow trip output drove the cross-coupled stage directly (spikes of
-   360 uA), and the first trip inverter tripped near 1.5 V on the moving ramp.
-   An extra sharpening inverter went in, and the trip inverter was re-skewed to
-   about 2.1 V.
+Cut-off group held on IBIAS
+   The first split held the cut-off group at the cascode gate (IBIAS). Each
+   cycle the holds took charge from that node, which fell to 0.54 V, starved
+   the diode and let NB drift by 30 mV. The group now idles on the cascode
+   node itself.
 
-Hold-off slope too steep from cycle to cycle
-   After START fell the mirror alone took about 5 ns to empty its drains, NB
-   sat 80 mV high meanwhile, and each 20 ns cycle left NB about 1.3 mV lower.
-   In the hold-off bench the code steps with time, so the drift read as 8% of
-   extra slope. An nMOS gated by the inverted START now empties the sink at
-   once, and the charge-cancel driver was widened to match.
+Code 0 set by the start transient
+   At START the drains of group A charge from 0 V to about 0.9 V, and that
+   charge comes from the ramp, about 1.5 to 1.9 V of the 2 V swing at code 0.
+   The drains settle higher at the cold corners (0.96 V at ss_cold against
+   0.80 V at ff_hot in a block run), so code 0 came out 0.65 ns shorter at
+   ss_cold than at ff_hot. Holding the cascode node at VQ in idle overshot the
+   other way and added about 2 ns to every code. The spread is now
+   0.4 ns at code 0 and is the largest error left (about 10% at ss_hot and
+   ss_cold); the other codes stay within about 5%.
 
-Short first code step at the hot corners
-   With 0.42 um transmission gates each code group lagged the ramp, and the
-   step from code 0 to code 1 was 0.6 ns at ff_hot against 1.14 ns. The gates
-   are now 1, 2 and 4 um. A first try with a x20 mirror and larger units made
-   every step nonlinear for the same reason.
+Crowbar current in the trip inverter
+   A 1/3 um trip inverter at L = 0.5 um conducted from both rails while the
+   ramp crossed from 3 V to 2 V and drew 0.34 pC of VQ per detection. It is
+   now 0.42/1.5 um at L = 1 um, and the hold-off's VQ energy at tt fell from
+   3.1 to 2.0 pJ. The DC trip level moves by about 0.13 V over the corners.
 
-Code 0 spread over the corners
-   The fixed part of the hold-off (precharge hold, trip chain, sequencer) moves
-   from 1.7 to 2.5 ns between ff_cold and ss_hot, which is most of the error
-   budget at code 0. The quench-off delay in the sequencer was cut to the
-   least that still turns the cathode switch on with the reset, which brought
-   the worst corner from 26.6% to 22.7%. A stronger precharge made the steps
-   linear but added 0.5 ns of spread at ss_hot, and a weaker one let the ramp
-   droop at the low codes. Both were reverted.
+Switch and idle hold overlap
+   With the switches on START and the idle holds on START_N, both conducted for
+   one gate delay at the start of the ramp and shorted the cascode node to
+   ground. Code 0 then depended on the speed of the START_N inverter, and a
+   gate capacitor on START_N moved code 0 by 0.26 ns at tt. The break-before-make
+   drive above removed the dependence.
 
-Bias took 1 us to settle
-   The NB decoupling capacitor (20/20) and the mirror gates put about 2.7 pF on
-   a 2 uA bias, and the pixel sat in its power-up hold-off for about 1 us. The
-   decoupling was cut to 10/10, which the NB charge cancel allows, and the bias
-   now settles in about 0.8 us. The benches place their first photon at 1.5 us.
+Idle hold of group A removed and restored
+   Without the idle pull-down, group A emptied its own drains after START fell.
+   The code steps grew from 1.10 to 1.35 ns over the hold-off bench, so the
+   pull-down went back.
+
+Gate pairs in the output stage
+   A NOR of TRIP_N and START_N on DONE left a floating stack node that pulled
+   TRIP_N to -0.19 V, and then START_N to -0.10 V when the stack was reordered
+   (5.74 and 5.60 V gate pairs at ff_cold). DONE now follows the trip alone
+   through an inverter. It falls about 0.5 ns after START, well before the reset
+   ends. The select gates were coupled below ground by the ramp and got
+   stronger inverters with gate capacitors. The worst gate pair left in the
+   timer is on START itself, which the sequencer's START inverter pushes 0.05
+   to 0.07 V above VDD when it switches (5.56 V at ff_cold, 5.55 V at ff_hot).
+   The same overshoot shows in the first cut's stress runs.
+
+History in the code 7 hold-off
+   Code 7 reads 9.5 to 9.9 ns in the code change bench, where it follows a
+   code 3 cycle, and 10.0 to 10.2 ns in the hold-off bench, where it follows
+   code 6. The cause was not isolated. Both benches space the photons by 20 ns.
+
+Bias settling
+   With 14 mirror units instead of 15 and no NB filter resistor, NB comes
+   within 1 mV of its final value 740 to 845 ns after power-up over the five
+   corners (1355 ns for the first cut at tt), and the power-up hold-off ends
+   after 430 to 475 ns.
 
 Cathode side
 ------------
