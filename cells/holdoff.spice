@@ -40,8 +40,8 @@ XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * start inverters and idle hold
 * The switches close on START_D and the idle holds follow HOLD, a NOR of START
 * and START_D, so the holds open before the switches close and close after
-* they open. An overlap shorts the cascode node to ground, which took charge
-* from the ramp at the start and drew VQ current through the precharge at the end.
+* they open. An overlap shorts the cascode node to ground and makes code 0
+* depend on the START_N edge.
 XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_START_D START_D START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,8 +71,8 @@ XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
-* is held at VQ, so a code change during a hold-off joins it charged as if
-* it had been selected from the start.
+* is held at VQ, so a code change during a hold-off gives a hold-off between
+* the two settings instead of pulling the ramp under the trip point.
 XMP_SELECT0 UNIT0 HO0_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_HOLD0 UNIT0 HO0 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_SELECT1 UNIT1 HO1_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
