@@ -22,7 +22,4 @@ XMPULL SHIFT VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.12
 XMRXP LSK SHIFT VK VK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRXN LSK SHIFT VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-CW_SINK SINK VSS 1f
-CW_SHIFT SHIFT VKL 2f
 .ends lshift

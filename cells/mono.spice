@@ -1,28 +1,32 @@
 * Balqua cathode monostable
-.subckt mono LSK SWG SWD VK VKL
+.subckt mono LSK SWG SWD VK VKL release=3
 
-* switch driver, SWG = NOT(LSK OR (SWD AND CLRB)). LSK pulls SWG down in
-* one stage, and the release takes one stage from CLRB. LSK itself is not
-* gated by CLRB: it ends about 1 ns before the release at every corner.
-* release pull-up, 0.1 ns edge into the switch gate
-XMGP1 SWG CLRB VK VK sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* switch driver, SWG = NOT((LSK OR SWD) AND CLRB). LSK pulls SWG down in
+* one stage, and the release takes one stage from CLRB. CLRB also sits in
+* the LSK stack, so a late LSK never fights the release; an LSK that outlasts
+* the pulse and its recovery fires the monostable again.
+
+* release pull-up, 0.11 ns edge (10-90%) into the switch gate at tt; release
+* (its width) is there for the release-edge sweep only
+XMGP1 SWG CLRB VK VK sky130_fd_pr__pfet_g5v0d10v5 w={release} l=0.5 ad={0.29 * release} as={0.29 * release} pd={2 * release + 0.58} ps={2 * release + 0.58}
 * holds SWG at VK while idle
 XMGP2 HOLD SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP3 SWG LSK HOLD VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * turn-on pull-down, sized for the switch-on delay
-XMGN1 SWG LSK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMGN1 SWG LSK GL VKL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGN4 GL CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * latch branch, only holds SWG low once LSK has gone
 XMGN2 SWG SWD GN VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGN3 GN CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch, SWD = NOR(SWG, WIDTH4), which is also the dummy's gate. It falls
 * one stage after WIDTH4, as CLRB does, so the dummy's channel forms as
-* the switch's goes. The 0.84 um pull-down puts the middle of that edge
+* the switch's goes. The 0.5 um pull-down puts the middle of that edge
 * about 40 ps ahead of SWG's, where the kick on the cathode is least.
 XMLP1 LATCH SWG VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP2 SWD WIDTH4 LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLN2 SWD WIDTH4 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLN2 SWD WIDTH4 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pulse width delay, two inverters starved by long devices on the edge
 * that times the pulse; the recovery edges run at full speed. The starving
