@@ -1,14 +1,15 @@
 * Balqua cathode monostable
-.subckt mono LSK SWG SWD VK VKL release=3
+.subckt mono LSK SWG SWD VK VKL release=3 clear=1
 
 * switch driver, SWG = NOT((LSK OR SWD) AND CLRB). LSK pulls SWG down in
 * one stage, and the release takes one stage from CLRB. CLRB also sits in
 * the LSK stack, so a late LSK never fights the release; an LSK that outlasts
 * the pulse and its recovery fires the monostable again.
 
-* release pull-up, 0.11 ns edge (10-90%) into the switch gate at tt; release
-* (its width) is there for the release-edge sweep only
-XMGP1 SWG CLRB VK VK sky130_fd_pr__pfet_g5v0d10v5 w={release} l=0.5 ad={0.29 * release} as={0.29 * release} pd={2 * release + 0.58} ps={2 * release + 0.58}
+* release pull-up, 0.11 ns edge (10-90%) into the switch gate at tt. The
+* parameters release (its width) and clear (the CLRB driver's width, in
+* WIDTH4 and CLRB) are there for the release-edge sweep only.
+XMGP1 SWG CLRB VK VK sky130_fd_pr__pfet_g5v0d10v5 w={release} l=0.5 ad={0.29*release} as={0.29*release} pd={2*release+0.58} ps={2*release+0.58}
 * holds SWG at VK while idle
 XMGP2 HOLD SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP3 SWG LSK HOLD VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,10 +43,10 @@ XMW2N WIDTH2 WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 
 * the other, which keeps their crowbar current small on slow inputs
 XMW3P WIDTH3 WIDTH2 VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW3N WIDTH3 WIDTH2 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMW4P WIDTH4 WIDTH3 VK VK sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW4P WIDTH4 WIDTH3 VK VK sky130_fd_pr__pfet_g5v0d10v5 w={clear} l=0.5 ad={0.29*clear} as={0.29*clear} pd={2*clear+0.58} ps={2*clear+0.58}
 XMW4N WIDTH4 WIDTH3 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW5P CLRB WIDTH4 VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW5N CLRB WIDTH4 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW5N CLRB WIDTH4 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w={clear} l=0.5 ad={0.29*clear} as={0.29*clear} pd={2*clear+0.58} ps={2*clear+0.58}
 
 * wire estimates
 CW_HOLD HOLD VKL 0.5f
