@@ -128,6 +128,58 @@ Q kicked 0.9 V above VK
    Q floated high while SWG rose. An nMOS now clears Q one stage ahead of the
    release.
 
+Switch on after the reset
+   LSP to SWG at 90% of its swing took 0.55 ns at tt, through seven stages: the
+   receiver, a two-stage output buffer, an edge detector, the latch and the
+   switch driver. The receiver now drives LSK itself, and LSK pulls SWG down
+   in one stage, so the delay is 0.27 ns at tt and 0.35 ns at ss_hot
+   (schematic, pixel bench).
+
+SHIFT below VKL
+   A first cut of the faster level shifter had a 0.6/0.5 sink into a 0.6/0.5
+   diode load, and SHIFT fell to 3.3 V at ff_cold, 6.7 V across the receiver
+   pMOS from gate to source. The load is now 1.5/0.5 and SHIFT stays above
+   6 V at every corner.
+
+Release kick of 45 mV on the cathode
+   The dummy's gate was an inverter on SWG, so its channel formed after the
+   switch had let go. The dummy's gate is now the latch output, which falls
+   one stage after the width delay like CLRB. A scratch bench with the anode
+   held swept its pull-down: the kick was least (7 to 10 mV over the corners)
+   with the middle of the dummy's edge about 40 ps ahead of SWG's, and grew
+   to 23 mV with the two edges together.
+
+Cathode logic energy
+   The monostable drew 7.4 pJ and the level shifter 2.8 pJ from VK at tt,
+   almost all of it switched capacitance: the edge detector, the output
+   buffer, the separate dummy driver and wide drivers on CLRB and WIDTH4.
+   Those stages are gone or smaller, and the two blocks draw 3.6 and 2.6 pJ.
+   Two further tries were reverted. A pull-up switched off by LSK stopped
+   fighting the sink, but LSK then fell 0.15 ns later and the receiver drew
+   more than was saved. A weaker pull-up in the first squaring stage moved
+   its crowbar current into the next stage.
+
+Late LSK against the release
+   The new sequencer holds LSP until the reset starts, up to 1.5 ns at
+   ss_hot, and LSK then ends close to the switch's release. The LSK pull-down
+   would fight the release pull-up there. CLRB now sits in the LSK stack as
+   well, at a cost of 8 ps on the switch-on.
+
+Switch lag at ss_cold
+   With 7 um starving devices the switch released 0.20 ns after the reset at
+   ss_cold, on the row's limit. They are 8 um long and the lag is 0.26 ns.
+
+Slow level shifter after extraction
+   The first lshift layout ran every net's track across the whole cell. SHIFT
+   carried 10.5 fF and LSK 6.7 fF of wiring, and LSP to SWG at ss_hot went
+   from 0.32 to 0.53 ns (the chain alone, scratch bench). The devices on SHIFT
+   now sit together, the long pull-up is placed last, and each track is only
+   as long as its terminals: 6.2 and 2.3 fF, and 0.42 ns.
+
+K shorted to SWG in the first kswitch layout
+   The metal2 strap from R_KQ's upper end to K crossed the SWG track. LVS
+   reported the short. The gate straps now leave the devices upward.
+
 Whole pixel
 -----------
 

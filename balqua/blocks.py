@@ -1,0 +1,128 @@
+"""Post scripts of the level-shifter and cathode-switch benches: python3 -m balqua.blocks BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from balqua import measure
+from balqua.measure import MeasureError
+from balqua.raw import read_raw
+
+PHOTON_LEVEL = 0.5
+# An LSK pulse belongs to the LSP pulse that started at most this long before it.
+# The level shifter takes 0.15 to 0.35 ns; a window past LSK's own width (about
+# 0.6 ns) would take its trailing edge for an answer.
+LSK_WINDOW = 1e-9
+# Counting starts this long before the first LSP pulse, after the supplies settle.
+COUNT_LEAD = 20e-9
+# The pixel's re-arm comes 0.4 to 1.2 ns after the switch release, so the cathode
+# is read for 2 ns after it.
+CATHODE_SETTLE = 2e-9
+SMALLEST_DIP = 0.1
+
+
+def _vector(record, name):
+    if name not in record:
+        raise MeasureError(f"vector {name} is missing from the record")
+    return record[name]
+
+
+def _settled(record, name):
+    return float(np.median(_vector(record, name)[-100:]))
+
+
+def lshift(record):
+    time = record["time"]
+    vdd = _settled(record, "vdd")
+    middle = (_settled(record, "vk") + _settled(record, "vkl")) / 2
+    lsp = _vector(record, "lsp")
+    lsk = _vector(record, "lsk")
+
+    sent = [start for start, _ in measure.pulses(time, lsp, vdd / 2)]
+    if not sent:
+        raise MeasureError("the record holds no LSP pulse")
+    begin = sent[0] - COUNT_LEAD
+    if begin < time[0]:
+        raise MeasureError("the record starts too close to the first LSP pulse")
+    received = [(start, stop) for start, stop in measure.pulses(time, lsk, middle) if start >= begin]
+
+    # delay and width of each LSK pulse that answers an LSP pulse
+    delays, widths = [], []
+    for start in sent:
+        answers = [(rise, fall) for rise, fall in received if start <= rise <= start + LSK_WINDOW]
+        if answers:
+            delays.append(answers[0][0] - start)
+            widths.append(answers[0][1] - answers[0][0])
+    figures = {
+        "count_errors": measure.count_errors(sent, [rise for rise, _ in received], LSK_WINDOW),
+        "lsp_pulses": len(sent),
+        "lsk_pulses": len(received),
+    }
+    if delays:
+        figures["delay_ns"] = max(delays) * 1e9
+        figures["lsk_width_ns"] = min(widths) * 1e9
+    return figures
+
+
+def kswitch(record):
+    time = record["time"]
+    vk = _settled(record, "vk")
+    vkl = _settled(record, "vkl")
+    cathode = _vector(record, "cathode")
+    swg = _vector(record, "swg")
+
+    photons = measure.crossings(time, _vector(record, "ph"), PHOTON_LEVEL, "rise")
+    if not photons.size:
+        raise MeasureError("the record holds no photon")
+    photon = float(photons[0])
+
+    # switch on, then its release: the middle of the edge and 90% of the swing
+    switch_on = measure.crossing(time, swg, (vk + vkl) / 2, "fall", after=photon, what="switch gate")
+    dip = vk - float(np.min(cathode[(time >= photon) & (time <= switch_on)]))
+    if dip < SMALLEST_DIP:
+        raise MeasureError(f"the cathode dipped only {dip * 1e3:.1f} mV before the switch came on")
+    switch_leaving = measure.crossing(time, swg, vkl + 0.1 * (vk - vkl), "rise", after=switch_on,
+                                      what="switch gate")
+    switch_middle = measure.crossing(time, swg, (vk + vkl) / 2, "rise", after=switch_on, what="switch gate")
+    switch_off = measure.crossing(time, swg, vkl + 0.9 * (vk - vkl), "rise", after=switch_on,
+                                  what="switch gate")
+    error = measure.peak(time, np.abs(cathode - vk), switch_middle, switch_off + CATHODE_SETTLE)
+    return {
+        "cathode_error_mv": error * 1e3,
+        "dip_v": dip,
+        "switch_width_ns": (switch_middle - switch_on) * 1e9,
+        "release_edge_ns": (switch_off - switch_leaving) * 1e9,
+    }
+
+
+BENCHES = {"lshift": lshift, "kswitch": kswitch}
+
+
+def run(bench, folder):
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench}")
+    record = read_raw(Path(folder) / f"{bench}.raw")
+    if "time" not in record:
+        raise MeasureError(f"{bench}.raw holds no time vector")
+    return BENCHES[bench](record)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m balqua.blocks BENCH", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0], os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
