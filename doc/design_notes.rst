@@ -167,7 +167,7 @@ Late LSK against the release
 
 Switch lag at ss_cold
    With 7 um starving devices the switch released 0.20 ns after the reset at
-   ss_cold, on the row's limit. They are 8 um long and the lag is 0.26 ns.
+   ss_cold, on the row's limit. At 8 um the lag was 0.26 ns.
 
 Slow level shifter after extraction
    The first lshift layout ran every net's track across the whole cell. SHIFT
@@ -175,6 +175,26 @@ Slow level shifter after extraction
    from 0.32 to 0.53 ns (the chain alone, scratch bench). The devices on SHIFT
    now sit together, the long pull-up is placed last, and each track is only
    as long as its terminals: 6.2 and 2.3 fF, and 0.42 ns.
+
+Release pull-up missing from the stress figures
+   With the release-edge parameters written as ``{0.29 * release}``, the
+   stress bench's netlist reader took the last bare word of the line for the
+   model and skipped the device without a word. The expressions are now
+   written without spaces or parentheses, and the bench counts every device.
+
+Cathode error at fast release edges
+   The release-edge sweep (release pull-up and CLRB driver widened or
+   narrowed) showed the cathode error lowest at the design's edge, about
+   0.13 ns at tt and 0.18 ns at ss_hot (10 and 7 mV). A 0.05 ns edge gave
+   63 mV and a 0.29 ns edge 23 mV, because the dummy's edge stays where it
+   is while the switch's moves. The design edge stays, and the dummy's
+   timing must be rechecked whenever the release driver changes.
+
+Switch lag with the rebuilt sequencer
+   The rebuilt sequencer holds the reset 0.9 to 1.5 ns after RG reaches 1 V,
+   and with it and the extracted layouts the switch released only 0.17 ns
+   after the reset at ff_cold and ss_cold. The starving devices went from 8
+   to 11 um, and the lag is now 0.30 ns or more.
 
 K shorted to SWG in the first kswitch layout
    The metal2 strap from R_KQ's upper end to K crossed the SWG track. LVS
