@@ -30,14 +30,17 @@ XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 XMLN2 SWD WIDTH4 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pulse width delay, two inverters starved by long devices on the edge
-* that times the pulse; the recovery edges run at full speed. The starving
-* length sets W_mono (about 2.1 ns at tt with 11 um).
+* that times the pulse; the recovery edges run at full speed. W_mono is
+* about 2 ns at tt. Starving devices longer than 8 um let STARVE2 float to
+* -2 V during the supply ramp, so the width is trimmed by the gate
+* capacitor on WIDTH1 instead.
 XMW1P WIDTH1 SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW1N WIDTH1 SWD STARVE1 VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW1S STARVE1 VK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW2S STARVE2 VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=11 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW1S STARVE1 VK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW2S STARVE2 VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2P WIDTH2 WIDTH1 STARVE2 VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2N WIDTH2 WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW1C VKL WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * squaring stages, each strong on the edge toward the release and weak on
 * the other, which keeps their crowbar current small on slow inputs

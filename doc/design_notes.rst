@@ -193,8 +193,11 @@ Cathode error at fast release edges
 Switch lag with the rebuilt sequencer
    The rebuilt sequencer holds the reset 0.9 to 1.5 ns after RG reaches 1 V,
    and with it and the extracted layouts the switch released only 0.17 ns
-   after the reset at ff_cold and ss_cold. The starving devices went from 8
-   to 11 um, and the lag is now 0.30 ns or more.
+   after the reset at ff_cold and ss_cold. Starving devices of 11 um gave
+   0.30 ns or more, but the stress bench then read 8 to 9.4 V across the
+   second stage's pMOS at ff: its source node between two long devices
+   floated to -2 to -3 V during the supply ramp. They are back at 8 um, and
+   a 0.6/0.6 gate capacitor on WIDTH1 lengthens the pulse instead.
 
 K shorted to SWG in the first kswitch layout
    The metal2 strap from R_KQ's upper end to K crossed the SWG track. LVS
