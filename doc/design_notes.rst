@@ -153,7 +153,7 @@ Cathode logic energy
    The monostable drew 7.4 pJ and the level shifter 2.8 pJ from VK at tt,
    almost all of it switched capacitance: the edge detector, the output
    buffer, the separate dummy driver and wide drivers on CLRB and WIDTH4.
-   Those stages are gone or smaller, and the two blocks draw 3.6 and 2.6 pJ.
+   Those stages are gone or smaller, and the two blocks draw 3.7 and 2.6 pJ.
    Two further tries were reverted. A pull-up switched off by LSK stopped
    fighting the sink, but LSK then fell 0.15 ns later and the receiver drew
    more than was saved. A weaker pull-up in the first squaring stage moved
