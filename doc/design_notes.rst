@@ -160,9 +160,9 @@ Cathode logic energy
    its crowbar current into the next stage.
 
 Late LSK against the release
-   The new sequencer holds LSP until the reset starts, up to 1.5 ns at
-   ss_hot, and LSK then ends close to the switch's release. The LSK pull-down
-   would fight the release pull-up there. CLRB now sits in the LSK stack as
+   One version of the rebuilt sequencer held LSP until the reset started, up
+   to 1.5 ns at ss_hot, and LSK then ended close to the switch's release. The
+   LSK pull-down would fight the release pull-up there. CLRB now sits in the LSK stack as
    well, at a cost of 8 ps on the switch-on.
 
 Switch lag at ss_cold
@@ -198,6 +198,13 @@ Switch lag with the rebuilt sequencer
    second stage's pMOS at ff: its source node between two long devices
    floated to -2 to -3 V during the supply ramp. They are back at 8 um, and
    a 0.6/0.6 gate capacitor on WIDTH1 lengthens the pulse instead.
+
+Sink gate above 5.5 V at ff
+   With the first-cut sequencer, LSP rose 0.12 V above VDD when its driver's
+   pMOS turned off, and the stress bench read 5.62 to 5.64 V from the sink's
+   gate to its source at ff_cold and ff_hot. The sink's gate is LSP itself,
+   so the level shifter was left as it is. With the rebuilt sequencer's LSP
+   driver the reading is 5.00 and 5.04 V.
 
 K shorted to SWG in the first kswitch layout
    The metal2 strap from R_KQ's upper end to K crossed the SWG track. LVS
