@@ -21,7 +21,7 @@ COUT OUT 0 20f
 
 .ic v(xpixel.xaqc.xsequencer.flag)={vdd} v(xpixel.xaqc.xsequencer.flag_n)=0
 .ic v(xpixel.xaqc.xsequencer.latch_n)={vdd} v(xpixel.xaqc.xsequencer.latch)=0
-.ic v(xpixel.xaqc.xsequencer.idle_slow)={vdd}
+.ic v(xpixel.xaqc.xsequencer.time1)={vdd}
 
 * photons at 0.5 ns, while the flag is still set, and at 20 ns
 VPH PH 0 pwl(0 0 0.5n 0 0.55n 1 0.65n 1 0.7n 0 20n 0 20.05n 1 20.15n 1 20.2n 0)
