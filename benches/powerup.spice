@@ -3,8 +3,9 @@ Balqua power-up bench: blanking flag forced set, everything else idle
 .include benches/spad.spice
 
 * Rails already up and the bias settled, so the operating point holds the
-* forced state, blanking timer included; the flag must clear by itself and the
-* photon that arrives while it is set must be counted once it clears.
+* forced state: the flag set after a finished reset, with the blanking time
+* still running. The flag must clear by itself and the photon that arrives
+* while it is set must be counted once it clears.
 VDD VDD 0 {vdd}
 VQ VQ 0 {vq}
 VK VK 0 {vk}
@@ -20,8 +21,9 @@ xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 
 .ic v(xpixel.xaqc.xsequencer.flag)={vdd} v(xpixel.xaqc.xsequencer.flag_n)=0
-.ic v(xpixel.xaqc.xsequencer.latch_n)={vdd} v(xpixel.xaqc.xsequencer.latch)=0
-.ic v(xpixel.xaqc.xsequencer.time1)={vdd}
+.ic v(xpixel.xaqc.xsequencer.latch_n)={vdd} v(xpixel.xaqc.latch)=0
+.ic v(xpixel.xaqc.xsequencer.time1)=0 v(xpixel.xaqc.xsequencer.time2)={vdd}
+.ic v(xpixel.xaqc.xsequencer.time3)=0 v(xpixel.xaqc.xsequencer.clear)=0
 
 * photons at 0.5 ns, while the flag is still set, and at 20 ns
 VPH PH 0 pwl(0 0 0.5n 0 0.55n 1 0.65n 1 0.7n 0 20n 0 20.05n 1 20.15n 1 20.2n 0)

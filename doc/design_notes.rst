@@ -43,6 +43,80 @@ CLEAR inverter drew 0.6 pJ of crowbar current
    Its input ramps slowly through the trip point. It is now small and long, and
    the timer capacitor was cut so the blanking time stays near 1.5 ns at tt.
 
+Reset gate ahead of the shorting switch
+   The switch conducted 0.24 to 0.32 ns after RG reached 1 V. RG was eight
+   gates after DONE and LSP two, and the level shifter and monostable take
+   0.5 to 0.8 ns. The sequencer was rebuilt: LSP now rises two gates after
+   DONE, and RG waits for a starved timing node, so it reaches 1 V 0.13 to
+   0.34 ns after the switch conducts.
+
+Anode lifted after a short reset
+   With a reset of 0.6 to 0.75 ns the anode rose to 55 to 88 mV after the
+   release and the dead time grew to 11 to 14 ns. The cathode dips by about
+   0.6 V through the switch while the anode falls, and it was still 50 to
+   100 mV low at the release, so its recovery lifted the free anode through
+   the junction. No AQC change removes this. The reset stays 0.79 to 1.28 ns
+   wide, and can shrink to about 0.6 ns once the cathode recovers faster.
+
+Switch released too soon after the reset at ss
+   With the starving gates on VDD the delays spread by a factor of two over
+   the corners, and the switch let go 0.12 to 0.15 ns after the reset at
+   ss_cold and ss_hot. The starving gates now sit on VQ, which is the same at
+   every corner, and the release comes at least 0.23 ns later.
+
+Timing node kicked 0.9 V above VDD
+   A long starving nMOS next to TIME1 formed its channel at each turn-on and
+   drew the charge from TIME1. A long-channel inverter does the same. The
+   short switch now sits next to TIME1 with the starving device below it.
+   TIME1 then drops to about 1.5 V at once by charge sharing, so TIME2 trips
+   low, below that step.
+
+Stack nodes 0.4 V below ground
+   A floating nMOS stack node was kicked below ground by the falling gate
+   under it, which put 5.9 V from drain to source on the device above at ff.
+   In the SENSED stack SN moved to the bottom. The LATCH_N and RG_N stacks
+   got clamps driven by FLAG and CLEAR.
+
+NOR flag latch above VDD
+   Its pMOS stack nodes floated above VDD when the second input turned off.
+   The flag is now an inverter pair set and cleared through wider nMOS.
+
+SN kicked above VDD at the end of blanking
+   The recovery pull-up dumped its channel charge on SN when it turned off
+   fast. TIME3 now rises through a long pMOS, so the pull-up lets go slowly.
+
+Sense threshold at 0.03 V in the sense bench
+   The bench held DONE low, and the latch came up set from the operating
+   point, which turned the sense load off. DONE is now held high, which keeps
+   the latch reset as when the pixel is armed. The threshold then read
+   1.28 V at tt with a 3 um sense nMOS and a 0.42/6 load. The nMOS is back to
+   4 um and the load is 0.42/8 (1.13 to 1.21 V over the corners).
+
+Gate pairs of 5.60 to 5.65 V at ff
+   Still open. Fast logic edges push their neighbours 50 to 150 mV past the
+   rails through gate-drain capacitance (SENSED when LATCH_N rises at DONE,
+   LATCH and LATCH_N at the detection, TIME3, FLAG and FLAG_N), and at VDD =
+   5.5 V any overshoot misses. The stack fixes above took the AQC's drain to
+   source figure from 5.91 to 5.60 V.
+
+Sequencer energy of 6.6 pJ
+   The first rebuild drew 8.1 pJ from VDD, 3.6 pJ of it in a ten-stage
+   timing chain with slow edges and in the recovery pull-up fighting the
+   sense nMOS. The chain is now three starved stages and the pull-up starts
+   at the reset's end. What is left is mostly the START and OUT loads
+   (about 1.2 pJ), the latch nodes (1.3 pJ) and the crowbar current of the
+   flag latch on CLEAR's slow edge.
+
+Anode wiring of 17 fF in the first layout
+   The anode's tracks ran to a strap right of the rows. Its strap now sits
+   left of the rows, under the quench switch, and the extracted anode wiring
+   is 14 fF.
+
+Devices without metal1
+   The kit's generators drew no metal1 or contact to it when the script had
+   set Magic's units to microns first. The script now gives every coordinate
+   with its unit instead.
+
 Hold-off timer
 --------------
 
