@@ -13,6 +13,4 @@ XMN_SENSE_CASCODE SN VDD SENSE_MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad
 * draws nothing while the anode sits at VQ.
 XMP_SENSE_LOAD SN LATCH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-CW_SENSE_MID SENSE_MID VSS 1f
 .ends sense

@@ -50,13 +50,13 @@ XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as
 * each turn-on and drew enough charge to lift TIME1 0.9 V above VDD.
 * TIME1 length sets DONE to RG and TIME3 length sets the reset width.
 XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_TIME1 TIME1 FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * low trip point, below the charge-sharing step of TIME1
 XMN_TIME2 TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_TIME2 TIME2 TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 XMP_TIME3 TIME3_RISE TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_TIME3_RISE TIME3 VSS TIME3_RISE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,7 +82,7 @@ XMN_RG_SET_START RG_SET_STACK TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0
 XMN_RG_CLAMP RG_SET_STACK CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The weak pull-down gives a release edge of about 0.25 ns, which keeps
 * more of the reset channel charge out of the anode.
-XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sense recovery, from the reset's end until the chain empties
@@ -91,19 +91,4 @@ XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd
 * clears.
 XMP_RECOVER SN TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-CW_FLAG FLAG VSS 1f
-CW_FLAG_N FLAG_N VSS 1f
-CW_SENSED SENSED VSS 1f
-CW_LATCH_N LATCH_N VSS 1f
-CW_RG_N RG_N VSS 1f
-CW_TIME1 TIME1 VSS 1f
-CW_TIME2 TIME2 VSS 1f
-CW_TIME3 TIME3 VSS 1f
-CW_CLEAR CLEAR VSS 1f
-CW_LSP_END LSP_END VSS 1f
-CW_TIME1_STARVE TIME1_STARVE VSS 0.5f
-CW_TIME3_STARVE TIME3_STARVE VSS 0.5f
-CW_TIME3_RISE TIME3_RISE VSS 0.5f
-CW_CLEAR_STARVE CLEAR_STARVE VSS 0.5f
 .ends sequencer

@@ -47,22 +47,22 @@ Reset gate ahead of the shorting switch
    The switch conducted 0.24 to 0.32 ns after RG reached 1 V. RG was eight
    gates after DONE and LSP two, and the level shifter and monostable take
    0.5 to 0.8 ns. The sequencer was rebuilt: LSP now rises two gates after
-   DONE, and RG waits for a starved timing node, so it reaches 1 V 0.13 to
-   0.34 ns after the switch conducts.
+   DONE, and RG waits for a starved timing node, so it reaches 1 V 0.10 to
+   0.27 ns after the switch conducts.
 
 Anode lifted after a short reset
    With a reset of 0.6 to 0.75 ns the anode rose to 55 to 88 mV after the
    release and the dead time grew to 11 to 14 ns. The cathode dips by about
    0.6 V through the switch while the anode falls, and it was still 50 to
    100 mV low at the release, so its recovery lifted the free anode through
-   the junction. No AQC change removes this. The reset stays 0.79 to 1.28 ns
+   the junction. No AQC change removes this. The reset stays 0.78 to 1.30 ns
    wide, and can shrink to about 0.6 ns once the cathode recovers faster.
 
 Switch released too soon after the reset at ss
    With the starving gates on VDD the delays spread by a factor of two over
    the corners, and the switch let go 0.12 to 0.15 ns after the reset at
    ss_cold and ss_hot. The starving gates now sit on VQ, which is the same at
-   every corner, and the release comes at least 0.23 ns later.
+   every corner, and the release comes at least 0.29 ns later.
 
 Timing node kicked 0.9 V above VDD
    A long starving nMOS next to TIME1 formed its channel at each turn-on and
@@ -99,7 +99,7 @@ Gate pairs of 5.60 to 5.65 V at ff
    5.5 V any overshoot misses. The stack fixes above took the AQC's drain to
    source figure from 5.91 to 5.60 V.
 
-Sequencer energy of 6.6 pJ
+Sequencer energy of 6.0 pJ
    The first rebuild drew 8.1 pJ from VDD, 3.6 pJ of it in a ten-stage
    timing chain with slow edges and in the recovery pull-up fighting the
    sense nMOS. The chain is now three starved stages and the pull-up starts
@@ -107,10 +107,26 @@ Sequencer energy of 6.6 pJ
    (about 1.2 pJ), the latch nodes (1.3 pJ) and the crowbar current of the
    flag latch on CLEAR's slow edge.
 
-Anode wiring of 17 fF in the first layout
-   The anode's tracks ran to a strap right of the rows. Its strap now sits
-   left of the rows, under the quench switch, and the extracted anode wiring
-   is 14 fF.
+Long wiring in the first layout
+   The first script ran every track to a strap column right of the rows,
+   with source and drain tracks outside the rows and gate tracks between
+   them. Nets carried 15 to 35 fF, and the AQC alone took 2.5 ns from photon
+   to 90% of VQ. Every terminal now rises toward the other row into two bands
+   between the rows, nets that do not overlap share a track row, and each
+   strap sits inside its net's span. The anode's strap sits left of the
+   rows, next to all its devices, and its wiring is 9 fF.
+
+Extracted timing and energy
+   Still open. The drawn cell carries about 245 fF of wiring on its signal
+   nets, 5 to 22 fF a net against the 1 to 3 fF of the schematic estimates,
+   and most of it is tracks and straps across a 66 um row. Charge (398 fC)
+   and quench delay (1.35 ns at tt, 1.68 ns at ss_hot) hold on the extracted
+   netlist, but the starved timing nodes run about three times slower: RG
+   reaches 1 V 3.3 ns after DONE, the switch lets go before the reset, and
+   the AQC draws 15.1 pJ from VDD (38.9 pJ for the pixel at tt). A compact
+   placement with abutted diffusions and direct drain straps is needed first,
+   and then the starved stages must be tuned on the extracted netlist. The
+   pixel configuration therefore still simulates the schematic.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had
