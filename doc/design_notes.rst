@@ -92,12 +92,12 @@ Sense threshold at 0.03 V in the sense bench
    1.28 V at tt with a 3 um sense nMOS and a 0.42/6 load. The nMOS is back to
    4 um and the load is 0.42/8 (1.13 to 1.21 V over the corners).
 
-Gate pairs of 5.60 to 5.65 V at ff
+Gate pairs of 5.67 V at ff
    Still open. Fast logic edges push their neighbours 50 to 150 mV past the
    rails through gate-drain capacitance (SENSED when LATCH_N rises at DONE,
    LATCH and LATCH_N at the detection, TIME3, FLAG and FLAG_N), and at VDD =
    5.5 V any overshoot misses. The stack fixes above took the AQC's drain to
-   source figure from 5.91 to 5.60 V.
+   source figure from 5.91 to 5.62 V (ff_cold) and 5.64 V (ff_hot).
 
 Sequencer energy of 6.0 pJ
    The first rebuild drew 8.1 pJ from VDD, 3.6 pJ of it in a ten-stage
@@ -117,13 +117,14 @@ Long wiring in the first layout
    rows, next to all its devices, and its wiring is 9 fF.
 
 Extracted timing and energy
-   Still open. The drawn cell carries about 245 fF of wiring on its signal
+   Still open. The drawn cell carries about 185 fF of wiring on its signal
    nets, 5 to 22 fF a net against the 1 to 3 fF of the schematic estimates,
-   and most of it is tracks and straps across a 66 um row. Charge (398 fC)
+   and most of it is tracks and straps across a 66 um row. Charge (399 fC)
    and quench delay (1.35 ns at tt, 1.68 ns at ss_hot) hold on the extracted
    netlist, but the starved timing nodes run about three times slower: RG
-   reaches 1 V 3.3 ns after DONE, the switch lets go before the reset, and
-   the AQC draws 15.1 pJ from VDD (38.9 pJ for the pixel at tt). A compact
+   reaches 1 V 2.6 ns after the switch conducts, the switch lets go 4.5 ns
+   before the reset does, and the AQC draws 15.3 pJ from VDD (39.6 pJ for
+   the pixel at tt). A compact
    placement with abutted diffusions and direct drain straps is needed first,
    and then the starved stages must be tuned on the extracted netlist. The
    pixel configuration therefore still simulates the schematic.
