@@ -120,7 +120,7 @@ set columns {
     {MN_RG MP_RG}
 }
 
-# nMOS row, and the x of every pMOS
+# nMOS row, tops aligned under the lower band, and the x of every pMOS
 # Every terminal gets a riser toward the other row, to a metal2 track in the
 # band between the rows: nMOS terminals to the lower band, pMOS terminals to
 # the upper one. Source and drain risers run on the outer edge of their
@@ -146,7 +146,7 @@ foreach column $columns {
         if {$type eq "n"} {
             set hx [expr {$l / 2.0 + 0.29}]
             set cx [expr {$xn + $hx}]
-            set cy 0.155
+            set cy [expr {-$w / 2.0 - 0.285}]
             set xn [expr {$cx + $hx + $gap}]
             set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
                 w $w l $l nf 1 guard 0 topc 1 botc 0]
@@ -154,11 +154,12 @@ foreach column $columns {
                 [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um
             getcell $cell
             identify $name
-            lappend terms [list $source nl [expr {$cx - $l / 2.0 - 0.19}] [expr {$w / 2.0 - 0.1}] 0.14]
-            lappend terms [list $drain nl [expr {$cx + $l / 2.0 + 0.19}] [expr {$w / 2.0 - 0.1}] 0.14]
+            set ydiff [expr {$cy - 0.155}]
+            lappend terms [list $source nl [expr {$cx - $l / 2.0 - 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
+            lappend terms [list $drain nl [expr {$cx + $l / 2.0 + 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
             lappend terms [list $gate nl $cx [expr {$cy + $w / 2.0 + 0.12}] $line_width]
-            set top_n [expr {max($top_n, $cy + $w / 2.0 + 0.6)}]
-            set bottom_n [expr {min($bottom_n, -$w / 2.0)}]
+            set top_n 0.3
+            set bottom_n [expr {min($bottom_n, $ydiff - $w / 2.0)}]
         } else {
             set hx [expr {$l / 2.0 + 0.47}]
             set cx [expr {$xp + $hx}]
@@ -275,17 +276,14 @@ proc track_y {band net} {
     return [expr {$base($band) + $track($band,$net) * $track_pitch}]
 }
 
-# pMOS row
-set ypmos 0.0
-foreach p $pmos {
-    lassign $p name w l cx
-    set ypmos [expr {max($ypmos, $top_pg + 0.6 + $w / 2.0 + 0.48)}]
-}
+# pMOS row, bottoms aligned over the upper band
+set ybottom [expr {$top_pg + 0.6}]
 set top_p 0.0
 foreach p $pmos {
     lassign $p name w l cx
     set hx [expr {$l / 2.0 + 0.47}]
-    set cy [expr {$ypmos - 0.18}]
+    set cy [expr {$ybottom + $w / 2.0 + 0.32}]
+    set ypmos [expr {$cy + 0.18}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
         w $w l $l nf 1 guard 0 topc 0 botc 1]
     box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.32}]um \
@@ -298,8 +296,8 @@ set ytap_p [expr {$top_p + 0.9}]
 foreach t $pterms {
     lassign $t net band tx kind w
     switch $kind {
-        sd { lappend terms [list $net $band $tx [expr {$ypmos - $w / 2.0 + 0.1}] 0.14] }
-        gate { lappend terms [list $net $band $tx [expr {$ypmos - 0.18 - $w / 2.0 - 0.14}] $line_width] }
+        sd { lappend terms [list $net $band $tx [expr {$ybottom + 0.6}] 0.14] }
+        gate { lappend terms [list $net $band $tx [expr {$ybottom + 0.18}] $line_width] }
         tap { lappend terms [list $net $band $tx $ytap_p $line_width] }
     }
 }
