@@ -114,20 +114,22 @@ Long wiring in the first layout
    to 90% of VQ. Every terminal now rises toward the other row into two bands
    between the rows, nets that do not overlap share a track row, and each
    strap sits inside its net's span. The anode's strap sits left of the
-   rows, next to all its devices, and its wiring is 9 fF.
+   rows, next to all its devices, and its wiring is 8 fF. The rows' inner
+   edges are aligned, so the tall quench switch no longer lengthens every
+   pMOS riser.
 
 Extracted timing and energy
-   Still open. The drawn cell carries about 185 fF of wiring on its signal
-   nets, 5 to 22 fF a net against the 1 to 3 fF of the schematic estimates,
-   and most of it is tracks and straps across a 66 um row. Charge (399 fC)
-   and quench delay (1.35 ns at tt, 1.68 ns at ss_hot) hold on the extracted
-   netlist, but the starved timing nodes run about three times slower: RG
-   reaches 1 V 2.6 ns after the switch conducts, the switch lets go 4.5 ns
-   before the reset does, and the AQC draws 15.3 pJ from VDD (39.6 pJ for
-   the pixel at tt). A compact
-   placement with abutted diffusions and direct drain straps is needed first,
-   and then the starved stages must be tuned on the extracted netlist. The
-   pixel configuration therefore still simulates the schematic.
+   Still open. The drawn cell carries about 150 fF of wiring on its signal
+   nets, 5 to 16 fF a net against the 1 to 3 fF of the schematic estimates,
+   most of it tracks across a 64 um row. Charge (398 fC at tt, 393 fC at
+   ss_hot) and quench delay (1.22 and 1.51 ns) hold on the extracted
+   netlist, but the starved timing nodes run two to three times slower: RG
+   reaches 1 V 2.0 ns after the switch conducts, the switch lets go 3.3 ns
+   before the reset does, and the AQC draws 13.2 pJ from VDD (36.5 pJ for
+   the pixel at tt). A compact placement with abutted diffusions and direct
+   drain straps is needed first, and then the starved stages must be tuned
+   on the extracted netlist. The pixel configuration therefore still
+   simulates the schematic.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had
