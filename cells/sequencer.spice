@@ -60,7 +60,7 @@ XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 XMP_TIME3 TIME3_RISE TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_TIME3_RISE TIME3 VSS TIME3_RISE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* blanking ends about 0.3 to 0.8 ns after the reset release
+* blanking ends about 0.2 to 0.5 ns after the reset release
 XMN_CLEAR CLEAR TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_CLEAR CLEAR_STARVE TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_CLEAR_STARVE CLEAR VSS CLEAR_STARVE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,7 +80,7 @@ XMN_RG_SET_END RG_N TIME3 RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.
 XMN_RG_SET_START RG_SET_STACK TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CLEAR clamps RG_SET_STACK when TIME2 falls under TIME3 at the flag clear
 XMN_RG_CLAMP RG_SET_STACK CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The weak pull-down gives a release edge of about 0.25 ns, which keeps
+* The weak pull-down gives a release edge of about 0.3 ns, which keeps
 * more of the reset channel charge out of the anode.
 XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
