@@ -8,7 +8,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim layout layout-png test photon-in-reset supply-order crossings plots clean
+.PHONY: deps sim layout layout-png test photon-in-reset supply-order crossings switch-edge plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -74,6 +74,14 @@ crossings: deps layout
 	@for corner in sf_4v5_cold fs_5v5_hot; do \
 		signoff sim build/crossings/records.toml sense --corner $$corner --samples 0 --out build/signoff/crossings_sense_$$corner \
 			| grep '^sense ' || exit 1; \
+	done
+
+# the switch's release edge from about 0.05 to 0.3 ns, by the width of its release pull-up
+SWITCH_RELEASES := 20,6,3,2,1.2,0.8
+switch-edge: deps layout
+	@for corner in tt ss_hot; do \
+		signoff sim signoff/balqua.toml pixel --corner $$corner --at switch_release=$(SWITCH_RELEASES) -j 3 \
+			--out build/signoff/switch_edge_$$corner | grep '^pixel' || exit 1; \
 	done
 
 # datasheet curves at tt

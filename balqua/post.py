@@ -70,6 +70,8 @@ def pixel(record):
     switch_on = measure.crossing(time, swg, (vk + vkl) / 2, "fall", after=photon, what="switch gate")
     switch_middle = measure.crossing(time, swg, (vk + vkl) / 2, "rise", after=switch_on, what="switch gate")
     switch_off = measure.crossing(time, swg, vkl + 0.9 * (vk - vkl), "rise", after=switch_on, what="switch gate")
+    switch_edge_start = measure.crossing(time, swg, vkl + 0.1 * (vk - vkl), "rise", after=switch_on,
+                                         what="switch gate")
     # The switch must conduct (its gate past 90% of its swing) before the reset gate reaches 1 V.
     switch_conducts = measure.crossing(time, swg, vkl + 0.1 * (vk - vkl), "fall", after=photon, what="switch gate")
     reset_conducts = measure.crossing(time, _vector(record, "rg"), RESET_GATE_ON, "rise", after=photon,
@@ -106,6 +108,7 @@ def pixel(record):
         "anode_residue_mv": residue * 1e3,
         "switch_lag_ns": (switch_off - reset_off) * 1e9,
         "switch_lead_ns": (reset_conducts - switch_conducts) * 1e9,
+        "switch_edge_ns": (switch_off - switch_edge_start) * 1e9,
         "energy_pj": sum(energies.values()) * 1e12,
     }
     figures.update({f"energy_{rail}_pj": value * 1e12 for rail, value in energies.items()})

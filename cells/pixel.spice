@@ -1,5 +1,5 @@
 * Balqua pixel front end, top level
-.subckt pixel ANODE CATHODE VDD VQ VSS VK VKL IBIAS HO2 HO1 HO0 OUT
+.subckt pixel ANODE CATHODE VDD VQ VSS VK VKL IBIAS HO2 HO1 HO0 OUT switch_release=3
 
 * anode domain
 xaqc ANODE DONE START LSP OUT NB AQC_VQ AQC_VDD VSS aqc
@@ -9,7 +9,8 @@ xholdoff START DONE HO2 HO1 HO0 IBIAS NB HOLDOFF_VQ HOLDOFF_VDD VSS holdoff
 xlshift LSP LSK LSHIFT_VK LSHIFT_VKL VSS lshift
 
 * cathode domain
-xmono LSK SWG SWD MONO_VK MONO_VKL mono
+* switch_release moves the switch's release edge, for its sweep only
+xmono LSK SWG SWD MONO_VK MONO_VKL mono release={switch_release} clear={max(1, switch_release / 3)}
 xkswitch CATHODE SWG SWD KSWITCH_VK kswitch
 
 * supply current probes, one per block and rail, at 0 V

@@ -46,6 +46,8 @@ def test_pixel_figures():
     assert figures["cathode_error_mv"] == pytest.approx(20, abs=0.5)
     # switch gate at 5.5 V at 46.545 ns, reset gate at 1 V at 46.91 ns
     assert figures["switch_lead_ns"] == pytest.approx(0.365, abs=0.005)
+    # release edge from 5.5 V to 9.5 V, 10% to 90% of 48.0 to 48.05 ns
+    assert figures["switch_edge_ns"] == pytest.approx(0.04, abs=0.002)
     assert figures["energy_pj"] == pytest.approx(5.0, rel=0.01)
     assert figures["energy_vdd_pj"] == pytest.approx(5.0, rel=0.01)
     assert figures["energy_aqc_vdd_pj"] == pytest.approx(5.0, rel=0.01)
