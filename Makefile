@@ -62,18 +62,20 @@ supply-order: deps
 
 # each block's shortest bench once at the crossings outside the locked corners
 CROSSINGS := ss_5v5_cold_high ff_4v5_hot_low ff_5v5_cold_high
-CROSSING_BENCHES := sense holdoff function
 crossings: deps layout
-	$(PYTHON) -m balqua.config build/crossings --crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@for source in balqua aqc lshift kswitch; do \
+		$(PYTHON) -m balqua.config build/crossings/$$source --crossings --source signoff/$$source.toml > /dev/null || exit 1; \
+	done
+	@for run in balqua:sense balqua:holdoff balqua:function aqc:aqc lshift:lshift kswitch:kswitch; do \
+		source=$${run%%:*}; bench=$${run#*:}; \
 		for corner in $(CROSSINGS); do \
-			signoff sim build/crossings/records.toml $$bench --corner $$corner --samples 0 --out build/signoff/crossings_$${bench}_$$corner \
-				| grep "^$$bench " || exit 1; \
+			signoff sim build/crossings/$$source/records.toml $$bench --corner $$corner --samples 0 \
+				--out build/signoff/crossings_$${bench}_$$corner | grep "^$$bench " || exit 1; \
 		done; \
 	done
 	@for corner in sf_4v5_cold fs_5v5_hot; do \
-		signoff sim build/crossings/records.toml sense --corner $$corner --samples 0 --out build/signoff/crossings_sense_$$corner \
-			| grep '^sense ' || exit 1; \
+		signoff sim build/crossings/balqua/records.toml sense --corner $$corner --samples 0 \
+			--out build/signoff/crossings_sense_$$corner | grep '^sense ' || exit 1; \
 	done
 
 # the switch's release edge from about 0.05 to 0.3 ns, by the width of its release pull-up

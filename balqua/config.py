@@ -1,9 +1,11 @@
-"""Configurations for runs outside CI: python3 -m balqua.config FOLDER [--crossings] [--bench NAME DECK POST]...
+"""Configurations for runs outside CI.
 
-Writes FOLDER/records.toml and FOLDER/records.limits.toml from signoff/balqua.toml, with
-the benches and cells of the sign-off configuration, no rows and no faults, at the locked
-corners or at the crossings. signoff sim knows only the corners of its configuration,
-and CI runs every configuration in signoff/, so these never go there.
+python3 -m balqua.config FOLDER [--source CONFIG] [--crossings] [--bench NAME DECK POST]...
+writes FOLDER/records.toml and FOLDER/records.limits.toml from a sign-off configuration
+(signoff/balqua.toml unless --source says otherwise), with its benches and cells, no rows
+and no faults, at the locked corners or at the crossings. signoff sim knows only the
+corners of its configuration, and CI runs every configuration in signoff/, so these never
+go there.
 """
 
 import argparse
@@ -51,7 +53,7 @@ def corners(crossings):
     return "\n".join(blocks)
 
 
-def write(folder, crossings, benches):
+def write(folder, crossings, benches, source=SOURCE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     limits = folder / "records.limits.toml"
@@ -59,7 +61,7 @@ def write(folder, crossings, benches):
                       'no_liberty = "runs outside CI, recorded in the datasheet"\n\n' + corners(crossings) + "\n")
 
     kept = []
-    for header, body in tables(SOURCE.read_text()):
+    for header, body in tables(Path(source).read_text()):
         if header in ("[[spec]]", "[[fault]]"):
             continue
         if header == "":
@@ -75,10 +77,11 @@ def write(folder, crossings, benches):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m balqua.config")
     parser.add_argument("folder")
+    parser.add_argument("--source", default=str(SOURCE))
     parser.add_argument("--crossings", action="store_true")
     parser.add_argument("--bench", nargs=3, action="append", default=[], metavar=("NAME", "DECK", "POST"))
     args = parser.parse_args(argv)
-    print(write(args.folder, args.crossings, args.bench))
+    print(write(args.folder, args.crossings, args.bench, args.source))
     return 0
 
 
