@@ -233,6 +233,15 @@ Bias settling
    corners (1355 ns for the first cut at tt), and the power-up hold-off ends
    after 430 to 475 ns.
 
+Code 0 spread with the rebuilt sequencer
+   With the rebuilt sequencer the reset waits for the shorting switch, and
+   DONE to RG grew to 0.8 ns at ff_cold and 1.4 ns at ss_hot. Code 0 then ran
+   from 2.2 to 2.8 ns, and the whole-pixel run gave 40.8% at ss_hot and 43%
+   in its mismatch samples. C0 went from 2.55 to 0.8 um, which centres code 0
+   between the two corners (21.6% at both) and keeps the ss_hot mismatch
+   samples within 20.8 to 23.1%. The first unit's step shrinks with a small
+   C0 (0.75 ns instead of 1.14 ns at ss_cold), so a smaller C0 does not help.
+
 Cathode side
 ------------
 

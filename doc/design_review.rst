@@ -3,10 +3,12 @@ Design review
 
 Findings R1 to R13 come from the design review of the plan, made before design
 by working concrete cases through it by reading and arithmetic, with nothing
-simulated. A second reading of the plan raised two more cases, S1 and S2. The
-table keeps each finding with its failing case, its severity, the fix that went
-into the first cut and the run that covers it. Figures are schematic, from the
-sign-off benches of ``signoff/balqua.toml``.
+simulated. A second reading of the plan raised two more cases, S1 and S2.
+Findings R14 to R22 come from a review of the first transistor cut, made by
+reading its netlists, benches and post scripts and by short runs on a clean
+clone. The table keeps each finding with its failing case, its severity, the
+fix that went in and the run that covers it. Figures name their run; unless a
+row says extracted, they are schematic.
 
 .. list-table::
    :header-rows: 1
