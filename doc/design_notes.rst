@@ -402,3 +402,14 @@ False gate-pair voltages
    The bench's code driver wrote a parameter expression inside a behavioural
    source without parentheses, and ngspice substitutes it as text, so HO0 got
    5 x 3 - 2 V. The expressions are now in parentheses.
+
+Shorter benches by breakpoints
+   We tried to drop the 100 ps step limit outside the detection and to force
+   short steps near it with the corners of a pulse source. A pulse with no
+   width set no breakpoints, and the photon-in-reset timer latched on a long
+   step and fired in the hold-off. With a width, each corner restarted the
+   integration, the pixel bench ran slower than before and its charge moved by
+   1%. The benches keep the step limit. The photon-in-reset rows got a short
+   bench of their own that starts from the operating point with the bias
+   settled, 8 s a run instead of 2 minutes.
+

@@ -65,7 +65,7 @@ row says extracted, they are schematic.
      - The reset nMOS is on only until the anode is near 0 V; the switch stays on
        after it.
      - ``make photon-in-reset``, recorded in the datasheet
-     - Closed on the schematic
+     - Reopened by R15
    * - R7
      - No mismatch run on the hold-off, whose small mirror had 8.6% sigma.
      - Serious
@@ -111,6 +111,87 @@ row says extracted, they are schematic.
      - ff_cold added as a fifth corner.
      - every bench
      - Closed
+   * - R14
+     - The energy row was met only by crediting what VKL absorbs: 31.7 pJ
+       delivered at tt against 30 pJ.
+     - Serious
+     - Each rail counts only the energy it delivers, less its idle power (a
+       pytest case has a sinking rail). The sequencer, monostable and level
+       shifter were rebuilt for less charge, and the pixel bench prints energy
+       by block.
+     - pixel bench: energy_pj and its rails and blocks
+     - Met on the schematic with lshift and kswitch extracted: {energy}. The AQC
+       extracted is open (see the pending list)
+   * - R15
+     - The switch turned on 0.12 to 0.15 ns after RG reached 1 V, and the reset
+       was stretched to 0.9 to 1.5 ns, so a photon in reset gave about 1 pC.
+     - Serious
+     - LSP two gates after DONE, a one-stage switch path in the monostable, and
+       RG waiting for a starved timing chain on VQ, so the switch conducts first
+       at every corner. The reset still lasts 0.78 to 1.30 ns, because a
+       shorter one leaves the anode 55 to 88 mV high as the cathode recovers.
+     - pixel bench: switch_lead_ns (row switch_before_reset); reset_photon
+       bench at 0.1, 0.3, 0.6 and 1.0 ns (row reset_photon_charge)
+     - Switch order closed ({lead}). Photon-in-reset charge open: {photon}
+   * - R16
+     - The hold-off missed 25% at ss_hot with mismatch (19.8 to 25.3%).
+     - Serious
+     - Split mirror whose turn-on charges cancel on NB (no tuned dummies),
+       base capacitor C0, deselected units held at VQ, shorter trip chain. C0
+       was recentred for the rebuilt sequencer's longer DONE to RG.
+     - holdoff bench, every corner; 20 mismatch samples at tt (locked) and at
+       ss_hot (row holdoff_mismatch_slow)
+     - Met: {holdoff}. The 12% aim is missed, because DONE to RG spreads from
+       0.8 to 1.4 ns over the corners
+   * - R17
+     - With VK up and VQ absent, one photon latched a 181 uA avalanche until VQ
+       came.
+     - Serious
+     - The datasheet states the supply order and every ramping bench follows
+       it. ``make supply-order`` records the wrong order.
+     - ``make supply-order``, every corner
+     - Closed: {supply}
+   * - R18
+     - Gate pairs reached 5.88 V at ff_cold and 5.76 V at ff_hot.
+     - Serious
+     - Hold-off switches and holds break before make, sequencer stack nodes
+       clamped, the level restore removed, START's gates reordered.
+     - stress bench: gate_v, every corner
+     - Open: {stress}
+   * - R19
+     - The dead time and anode residue were read before the blanking flag
+       cleared.
+     - Minor
+     - Dead time ends at re-arm (both releases, the flag clear, the anode
+       within 50 mV); the residue is the peak from the reset release to
+       re-arm. pytest cases give each event the last place in turn.
+     - pixel bench: dead_time_ns, anode_residue_mv
+     - Closed: {dead}
+   * - R20
+     - The cathode row was read 50 ps after a 45 to 47 mV release kick.
+     - Minor
+     - The cathode figure is the worst distance from VK from the middle of the
+       switch's release edge to re-arm. The dummy's edge was retimed to the
+       switch's, and ``make switch-edge`` sweeps the release edge.
+     - pixel bench: cathode_error_mv; kswitch bench (extracted);
+       ``make switch-edge``
+     - Closed: {cathode}
+   * - R21
+     - The function bench's reset photons used tt offsets, so at ss_hot three of
+       them missed the reset.
+     - Minor
+     - The four photons are timed from RG's rise in their own cycle.
+     - function bench, every corner
+     - Closed: count_errors 0 at every corner
+   * - R22
+     - A code change during the hold-off ended it at once, and the stress bench
+       skipped drain to source.
+     - Minor
+     - Deselected units held at VQ; a code-change bench; drain to source
+       printed and held by a row at the 10.5 V drain rating.
+     - code_change bench (row holdoff_code_change); stress bench (row
+       drain_stress)
+     - Closed: {codechange}
    * - S1
      - The blanking flag could power up set with nothing to clear it, leaving
        the pixel blind.
