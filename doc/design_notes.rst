@@ -144,8 +144,8 @@ cascoded mirror of 14 units (28 uA) taken from the IBIAS diode. The ramp
 capacitance is C0 plus code x Cu, all thick-oxide nMOS in inversion, and a
 deselected code group is held at VQ by its own pMOS. A trip inverter on VQ
 fires near 2 V, a ratioed stage restores the level to VDD, and an inverter
-drives DONE. C0 is the knob for code 0: about 0.1 ns per 0.3 um of width, so
-if the sequencer's DONE to RG path gets 0.1 ns shorter, C0 gets 0.3 um wider.
+drives DONE. C0 is the knob for code 0, which also carries the sequencer's
+DONE to RG delay.
 
 The mirror is split. Ten units (group A) idle in triode with their drains at
 0 V, four (group B) idle cut off with source and drain on the cascode node.
@@ -155,8 +155,9 @@ at every corner and NB needs no dummy devices. The switches close on START_D,
 two stages after START, and the idle holds follow a NOR of START and START_D,
 so the holds always open before the switches close and close after they open.
 
-The hold-off bench gave these figures with the committed cell (runs
-``ho_v22_*``, no mismatch samples):
+The hold-off bench gave these figures with the first-cut sequencer and
+C0 = 2.55 um (runs ``ho_v22_*``, no mismatch samples). The rebuilt sequencer
+moved code 0, and C0 was changed to suit it (see below):
 
 ========  ===========  ===========  =========
 Corner    Code 0 (ns)  Code 7 (ns)  Error (%)
