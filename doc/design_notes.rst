@@ -136,6 +136,18 @@ Devices without metal1
    set Magic's units to microns first. The script now gives every coordinate
    with its unit instead.
 
+Extracted AQC moves code 0
+   A compact placement (each row ordered on its own, the timing chain, the
+   reset driver and the flag latch each kept together) cut the wiring on the
+   timing nets by a third, and the starved delays were retuned on the
+   extracted cell (TIME1's starving nMOS from 0.42/3.4 to 0.6/0.5, TIME3's
+   from 0.42/3 to 0.42/0.7). With that cell extracted every pixel row held at
+   the five corners and the pixel drew 27.5 pJ at tt, but the hold-off's code
+   0 read 2.61 ns at ss_hot (30.3%) against 1.70 ns at ff_cold, a spread that
+   no base capacitor can centre within 25%, and quench and reset overlapped
+   for 0.3 to 0.7 ns while the rails ramp. The pixel configuration keeps the
+   schematic AQC until the reset delay spreads less over temperature.
+
 Hold-off timer
 --------------
 
