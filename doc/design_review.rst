@@ -120,7 +120,7 @@ row says extracted, they are schematic.
        shifter were rebuilt for less charge, and the pixel bench prints energy
        by block.
      - pixel bench: energy_pj and its rails and blocks
-     - Met on the schematic with lshift and kswitch extracted: {energy}. The AQC
+     - Met on the schematic with lshift and kswitch extracted: 20.3 pJ at tt (VDD 7.12, VQ 2.98, VK 10.13 pJ), VKL sinking 496 fC. The AQC
        extracted is open (see the pending list)
    * - R15
      - The switch turned on 0.12 to 0.15 ns after RG reached 1 V, and the reset
@@ -132,7 +132,7 @@ row says extracted, they are schematic.
        shorter one leaves the anode 55 to 88 mV high as the cathode recovers.
      - pixel bench: switch_lead_ns (row switch_before_reset); reset_photon
        bench at 0.1, 0.3, 0.6 and 1.0 ns (row reset_photon_charge)
-     - Switch order closed ({lead}). Photon-in-reset charge open: {photon}
+     - Switch order closed (the switch conducts 0.28 to 0.52 ns before RG reaches 1 V). Photon-in-reset charge open: 397 to 1245 fC, worst at ff_hot 0.1 ns into the reset
    * - R16
      - The hold-off missed 25% at ss_hot with mismatch (19.8 to 25.3%).
      - Serious
@@ -141,7 +141,7 @@ row says extracted, they are schematic.
        was recentred for the rebuilt sequencer's longer DONE to RG.
      - holdoff bench, every corner; 20 mismatch samples at tt (locked) and at
        ss_hot (row holdoff_mismatch_slow)
-     - Met: {holdoff}. The 12% aim is missed, because DONE to RG spreads from
+     - Met: 21.6% worst over the corners (ss_hot, ff_cold), 13.7% over 20 samples at tt and 23.1% over 20 at ss_hot, no reversals. The 12% aim is missed, because DONE to RG spreads from
        0.8 to 1.4 ns over the corners
    * - R17
      - With VK up and VQ absent, one photon latched a 181 uA avalanche until VQ
@@ -150,14 +150,14 @@ row says extracted, they are schematic.
      - The datasheet states the supply order and every ramping bench follows
        it. ``make supply-order`` records the wrong order.
      - ``make supply-order``, every corner
-     - Closed: {supply}
+     - Closed: 163 to 205 uA held for 200 ns at the five corners, recorded in the datasheet
    * - R18
      - Gate pairs reached 5.88 V at ff_cold and 5.76 V at ff_hot.
      - Serious
      - Hold-off switches and holds break before make, sequencer stack nodes
        clamped, the level restore removed, START's gates reordered.
      - stress bench: gate_v, every corner
-     - Open: {stress}
+     - Open: 5.67 V at ff_hot and 5.66 V at ff_cold (5.15 V at tt)
    * - R19
      - The dead time and anode residue were read before the blanking flag
        cleared.
@@ -166,7 +166,7 @@ row says extracted, they are schematic.
        within 50 mV); the residue is the peak from the reset release to
        re-arm. pytest cases give each event the last place in turn.
      - pixel bench: dead_time_ns, anode_residue_mv
-     - Closed: {dead}
+     - Closed: dead time 6.60 to 8.27 ns, anode residue 10.8 to 42.6 mV
    * - R20
      - The cathode row was read 50 ps after a 45 to 47 mV release kick.
      - Minor
@@ -175,7 +175,7 @@ row says extracted, they are schematic.
        switch's, and ``make switch-edge`` sweeps the release edge.
      - pixel bench: cathode_error_mv; kswitch bench (extracted);
        ``make switch-edge``
-     - Closed: {cathode}
+     - Closed: 7.7 mV at tt and 8.2 mV worst, 6.1 to 10.9 mV extracted; a 0.07 ns edge would give 64 mV
    * - R21
      - The function bench's reset photons used tt offsets, so at ss_hot three of
        them missed the reset.
@@ -191,7 +191,7 @@ row says extracted, they are schematic.
        printed and held by a row at the 10.5 V drain rating.
      - code_change bench (row holdoff_code_change); stress bench (row
        drain_stress)
-     - Closed: {codechange}
+     - Closed: 8.02 to 8.53 ns, between codes 3 and 7 at every corner; drain to source 6.56 V at most, on the level shifter's cascode
    * - S1
      - The blanking flag could power up set with nothing to clear it, leaving
        the pixel blind.

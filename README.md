@@ -19,49 +19,64 @@ Balqua is a SPAD pixel front end for time-resolved image sensors, sold as analog
                                                                anode domain, VDD 4.5..5.5 V
 ```
 
-Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. The datasheet is `doc/datasheet.rst`.
+Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. The AQC, the level shifter and the cathode switch are drawn by Magic Tcl scripts in `layout/`. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The table below is `spec/table.md` of the run `signoff run signoff/balqua.toml` made on this commit's sources. Every figure is from the schematic (transistors with junction areas and estimated wire loads), at the five locked corners, with 30 mismatch samples of the sense threshold and 20 of the hold-off at tt. Nothing is extracted yet, so the rows marked "(extracted)" in the specification are met on the schematic only.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of this release (14 min wall time on 8 cores). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. In them the level shifter and the cathode switch are extracted, and the AQC, the hold-off timer and the monostable are schematics, so signoff calls every row "met on the schematic". The rows marked "(extracted)" in the specification are met there on the schematic AQC; the AQC's own quench-delay row is met extracted in `signoff/aqc.toml`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 393.04 | fC | ff_cold | 385 | 393.04 | met on the schematic |
-| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 0.91429 | ns | ss_hot | 0.66673 | 0.91429 | met on the schematic |
-| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 8.733 | ns | ss_hot | 7.1698 | 8.733 | met on the schematic |
-| Cathode distance from VK when reset ends, code 3 | at most 50 | 7.1191 | mV | ff_hot | 4.2434 | 7.1191 | met on the schematic |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 22.721 | % | ss_hot | 6.9993 | 22.721 | met on the schematic |
+| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 385.31 | fC | ff_hot | 379.61 | 385.31 | met on the schematic |
+| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 0.95653 | ns | ss_hot | 0.67348 | 0.95653 | met on the schematic |
+| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 8.2679 | ns | ss_hot | 6.6028 | 8.2679 | met on the schematic |
+| Cathode distance from VK when reset ends, code 3 | at most 50 | 8.1848 | mV | ss_cold | 5.9082 | 8.1848 | met on the schematic |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 21.622 | % | ss_hot | 5.4032 | 21.622 | met on the schematic |
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Quiescent current, all rails and the bias, no photons | at most 4 | 2.0314 | uA | tt | 2.0314 | 2.0314 | met on the schematic |
-| Energy per detection, all rails, code 3 | at most 30 | 27.34 | pJ | tt | 27.34 | 27.34 | met on the schematic |
+| Quiescent current, all rails and the bias, no photons | at most 4 | 2.0313 | uA | tt | 2.0313 | 2.0313 | met on the schematic |
+| Energy per detection, all rails, code 3 | at most 30 | 20.293 | pJ | tt | 20.293 | 20.293 | met on the schematic |
 | Model charge per detection against the transistors | at most 15 |  | % |  |  |  | not measured |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 0.92572 | V | tt sample 1 | 0.92572 | 0.95461 | met on the schematic |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 9.3547 | % | tt sample 6 | 5.1814 | 9.3547 | met on the schematic |
+| Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.1955 | V | tt sample 15 | 1.1657 | 1.1955 | met on the schematic |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 13.664 | % | tt sample 9 | 9.5314 | 13.664 | met on the schematic |
 | Self-checks failed by the model's bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after power-on | at most 0 |  |  |  |  |  | not measured |
-| 2T charge over the 1T reference's | at most 0.85 | 0.90376 |  | ff_cold | 0.87299 | 0.90376 | missed on the schematic (stretch) |
-| Energy per detection, stretch | at most 12 | 27.34 | pJ | tt | 27.34 | 27.34 | missed on the schematic (stretch) |
+| 2T charge over the 1T reference's | at most 0.85 | 0.90184 |  | ff_hot | 0.88543 | 0.90184 | missed on the schematic (stretch) |
+| Energy per detection, stretch | at most 12 | 20.293 | pJ | tt | 20.293 | 20.293 | missed on the schematic (stretch) |
 | Time with quench and reset both conducting, over the photon sequence | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious after a power-up with the blanking flag set | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Anode distance from 0 V when reset ends (the later release), code 3 | at most 50 | 27.994 | mV | ff_hot | 1.3085 | 27.994 | met on the schematic |
-| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.55521 | ns | ss_cold | 0.55521 | 1.1179 | met on the schematic |
-| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.8849 | V | ff_cold | 5.142 | 5.8849 | missed on the schematic |
-| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.004 | V | tt | 10 | 10.004 | met on the schematic |
+| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 42.623 | mV | ff_hot | 10.808 | 42.623 | met on the schematic |
+| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.40101 | ns | ff_cold | 0.40101 | 0.60484 | met on the schematic |
+| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.6702 | V | ff_hot | 5.1059 | 5.6702 | missed on the schematic |
+| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.5585 | V | ss_cold | 6.4495 | 6.5585 | met on the schematic |
+| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.002 | V | ss_cold | 10.001 | 10.002 | met on the schematic |
+| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.28093 | ns | ff_cold | 0.28093 | 0.51799 | met on the schematic |
+| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1244.7 | fC | ff_hot reset_photon=0.1n | 397.17 | 1244.7 | missed on the schematic |
+| Detections missed or spurious with a second photon in reset, code 3 | at most 0 | 0 |  | tt reset_photon=0.1n | 0 | 0 | met on the schematic |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 23.115 | % | ss_hot sample 19 | 20.793 | 23.115 | met on the schematic |
+| Hold-off with the code changed from 3 to 7 halfway through it, distance outside the range from code 3 to code 7 | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 
-The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds the model and its rows, the three layouts with their extracted rows, the gate-pair stress at ff, the crossings and the planted faults still to come. The model rows read "not measured" because the model is not built yet.
+The three drawn blocks, each in its own configuration (kind analog), pass DRC, LVS and their one row on the extracted netlist at every corner (SIGNOFF PASS), and the planted layout fault in `signoff/kswitch.toml` is caught by LVS:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Photon to anode at 90% of Vov + Vho, the anode quenching circuit alone with the SPAD model, cathode at VK (extracted) | at most 2 | 1.3654 | ns | ss_hot | 0.91547 | 1.3654 | met |
+| Level-shifter pulses missed or spurious over a pulse train, the level shifter alone between its driver and the monostable's input (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 10.904 | mV | ss_cold | 6.1122 | 10.904 | met |
+
+The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds the model and its three rows, the gate-pair stress at ff (5.67 V against 5.5 V), the charge of a photon early in the reset (up to 1245 fC against 550 fC), the extracted AQC inside the pixel, the model-moving circuit fault and the logic fault. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. It runs every bench of `signoff/balqua.toml` at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is listed as pending.
+The project needs the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. It runs every bench of each configuration in `signoff/` at every corner, checks the drawn blocks' DRC and LVS, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is listed as pending.
 
 ## Commands
 
 ```
-make sim     # the pixel bench at tt, printing its figures
-make test    # pytest on the measuring package, then signoff run on each configuration in signoff/
+make sim          # the pixel bench at tt, printing its figures
+make layout       # draws aqc, lshift and kswitch into build/layout/ with Magic
+make test         # pytest on the measuring package, the layouts, then signoff run on each configuration in signoff/
 ```
 
-`make photon-in-reset` runs the pixel with a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, at every corner, and `make plots` redraws the datasheet curves. Both take several minutes and are not part of CI. The tools are ngspice 45, Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
+Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge from about 0.05 to 0.3 ns), `make crossings` (each block's shortest bench at the crossings outside the locked corners), `make plots` (the datasheet curves) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
