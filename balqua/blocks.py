@@ -1,12 +1,11 @@
 """Post scripts of the level-shifter and cathode-switch benches: python3 -m balqua.blocks BENCH."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from balqua import measure
+from balqua import measure, post
 from balqua.measure import MeasureError
 from balqua.raw import read_raw
 
@@ -110,18 +109,7 @@ def run(bench, folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m balqua.blocks BENCH", file=sys.stderr)
-        return 2
-    try:
-        figures = run(argv[0], os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"error: {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, run, "balqua.blocks")
 
 
 if __name__ == "__main__":

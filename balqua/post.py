@@ -300,14 +300,15 @@ def run(bench, folder):
     return BENCHES[bench](record)
 
 
-def main(argv=None):
+def main(argv=None, runner=None, module="balqua.post"):
+    """Print the figures of one bench's run folder ($SIGNOFF_DIR) as name = value."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m balqua.post BENCH", file=sys.stderr)
+        print(f"usage: python3 -m {module} BENCH", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = run(argv[0], folder)
+        figures = (runner or run)(argv[0], folder)
     except MeasureError as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1
