@@ -4,7 +4,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+# layout/draw.tcl holds the helpers that the block scripts source
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 

@@ -73,10 +73,7 @@ set track_width 0.3
 set line_width 0.23
 set strap_pitch 1.0
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/draw.tcl
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
