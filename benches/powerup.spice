@@ -20,10 +20,10 @@ xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 
-.ic v(xpixel.xaqc.xsequencer.flag)={vdd} v(xpixel.xaqc.xsequencer.flag_n)=0
-.ic v(xpixel.xaqc.xsequencer.latch_n)={vdd} v(xpixel.xaqc.latch)=0
-.ic v(xpixel.xaqc.xsequencer.time1)=0 v(xpixel.xaqc.xsequencer.time2)={vdd}
-.ic v(xpixel.xaqc.xsequencer.time3)=0 v(xpixel.xaqc.xsequencer.clear)=0
+.ic v(xpixel.xaqc.xsequencer_flag)={vdd} v(xpixel.xaqc.xsequencer_flag_n)=0
+.ic v(xpixel.xaqc.xsequencer_latch_n)={vdd} v(xpixel.xaqc.latch)=0
+.ic v(xpixel.xaqc.xsequencer_time1)=0 v(xpixel.xaqc.xsequencer_time2)={vdd}
+.ic v(xpixel.xaqc.xsequencer_time3)=0 v(xpixel.xaqc.xsequencer_clear)=0
 
 * photons at 0.5 ns, while the flag is still set, and at 20 ns
 VPH PH 0 pwl(0 0 0.5n 0 0.55n 1 0.65n 1 0.7n 0 20n 0 20.05n 1 20.15n 1 20.2n 0)
@@ -35,7 +35,7 @@ run
 let avalanche = v.xspad.vaval#branch
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
-let flag = v(xpixel.xaqc.xsequencer.flag)
+let flag = v(xpixel.xaqc.xsequencer_flag)
 write powerup.raw ph anode out qg rg flag avalanche vdd vq
 .endc
 .end

@@ -119,17 +119,67 @@ Long wiring in the first layout
    pMOS riser.
 
 Extracted timing and energy
-   Still open. The drawn cell carries about 150 fF of wiring on its signal
-   nets, 5 to 16 fF a net against the 1 to 3 fF of the schematic estimates,
-   most of it tracks across a 64 um row. Charge (398 fC at tt, 393 fC at
-   ss_hot) and quench delay (1.22 and 1.51 ns) hold on the extracted
-   netlist, but the starved timing nodes run two to three times slower: RG
-   reaches 1 V 2.0 ns after the switch conducts, the switch lets go 3.3 ns
-   before the reset does, and the AQC draws 13.2 pJ from VDD (36.5 pJ for
-   the pixel at tt). A compact placement with abutted diffusions and direct
-   drain straps is needed first, and then the starved stages must be tuned
-   on the extracted netlist. The pixel configuration therefore still
-   simulates the schematic.
+   The drawn cell carries about 150 fF of wiring on its signal nets, 5 to
+   16 fF a net against the 1 to 3 fF of the schematic estimates, most of it
+   tracks across a 64 um row. Charge and quench delay held on the extracted
+   netlist, but the starved timing nodes ran two to three times slower: RG
+   reached 1 V 2.0 ns after the switch conducted, the switch let go 3.3 ns
+   before the reset did, and the AQC drew 13.2 pJ from VDD (36.5 pJ for the
+   pixel at tt). The script now orders the nMOS and pMOS rows on their own,
+   so the timing chain, the reset gate driver and the flag latch sit
+   together. The signal-net wiring went from 151 to 143 fF, most of the gain
+   on the starved nodes:
+
+   =======  ======  =====
+   Net      Before  After
+   =======  ======  =====
+   TIME1    10.8    8.0
+   TIME2    10.0    8.4
+   TIME3    14.4    8.7
+   CLEAR    9.9     3.7
+   RG       16.1    4.7
+   RG_N     6.8     8.0
+   A        8.4     15.6
+   SN       7.5     13.1
+   =======  ======  =====
+
+   Values are in fF, each including its coupling to the other nets. The
+   anode and SN grew because the reset nMOS now sits beside its driver and
+   the recovery pull-up beside TIME3. The delays were then retuned on the
+   extracted netlist (next entry), and the pixel configuration simulates
+   the drawn AQC.
+
+TIME2 tripped only at the bottom of the TIME1 fall
+   With 8 fF of wiring on TIME1 against about 1 fF below its switch, the
+   charge-sharing step that used to drop TIME1 to 1.5 V at once is small
+   (we read this from the extracted capacitances, TIME1 is not probed), so a
+   low trip point waited for the starved fall to finish, and FLAG to RG stayed at 1.1 ns with both starving devices at
+   minimum length. TIME2's pMOS went from 0.42/1 to 1.5/0.5, which puts
+   the trip point near 3 V. The TIME1 pull-down went to 0.6 um, the flag
+   pMOS to 0.6 um (with its clearing nMOS at 1.2 um), TIME3_STARVE to
+   0.7 um and the CLEAR starving pMOS from 6 to 3 um. RG now reaches 1 V
+   0.23 to 0.40 ns after the switch conducts and lets go 0.40 to 0.87 ns
+   before the switch does, and the pixel draws 27.5 pJ at tt (11.3 pJ of it
+   from the AQC's VDD).
+
+Anode lifted after a 0.9 ns reset
+   With TIME3_STARVE at 0.5 um (or a 0.84 um RG pull-down) the reset was
+   0.73 to 0.90 ns wide at 1 V, and the anode rose to 56 to 117 mV after the
+   release at tt, ss_cold and ff_cold, with dead times of 13 to 32 ns. At tt
+   and ss_cold a reset of 1.0 ns or more at 1 V keeps it under 25 mV (ff_cold
+   is fine from 0.89 ns), so TIME3_STARVE is 0.7 um and the RG pull-down
+   stays 0.42/0.7.
+
+Runt reset after a photon in reset
+   In the function bench at code 0 the pixel fired 17 to 20 times with no
+   avalanche after the photon that lands 0.1 ns into a reset. That photon
+   is detected once the flag clears, so the next DONE comes about 2.5 ns
+   later, and with 8.7 fF of wiring TIME3 had not yet risen back through
+   its 0.42/3 pMOS. RG then reached only 1.1 to 1.5 V, the anode stayed
+   near 3.8 V and every clear of the flag set the latch again. The TIME3
+   pMOS is now 0.42/1, and the function bench counts no errors at tt and
+   ss_hot. A longer blanking (CLEAR starving pMOS of 4.5 or 6 um) did not
+   help.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had

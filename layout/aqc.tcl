@@ -12,7 +12,7 @@ set devices {
     {MN_KEEPER        n 2.5  5   A            NB        VSS}
     {MN_FLAG_N_DONE   n 1    0.5 FLAG_N       DONE      VSS}
     {MN_FLAG_N        n 1    0.5 FLAG_N       FLAG      VSS}
-    {MN_FLAG_CLEAR    n 0.84 0.5 FLAG         CLEAR     VSS}
+    {MN_FLAG_CLEAR    n 1.2  0.5 FLAG         CLEAR     VSS}
     {MN_FLAG          n 0.42 0.5 FLAG         FLAG_N    VSS}
     {MN_SENSED_LATCH  n 1    0.5 SENSED       LATCH_N   SENSED_STACK}
     {MN_SENSED_SN     n 1    0.5 SENSED_STACK SN        VSS}
@@ -23,11 +23,11 @@ set devices {
     {MN_QG            n 3    0.5 QG           LATCH     VSS}
     {MN_START         n 1    0.5 START        LATCH_N   VSS}
     {MN_OUT           n 0.6  0.5 OUT          LATCH_N   VSS}
-    {MN_TIME1         n 0.42 0.5 TIME1        FLAG      TIME1_STARVE}
-    {MN_TIME1_STARVE  n 0.42 3.4 TIME1_STARVE VQ        VSS}
+    {MN_TIME1         n 0.6  0.5 TIME1        FLAG      TIME1_STARVE}
+    {MN_TIME1_STARVE  n 0.6  0.5 TIME1_STARVE VQ        VSS}
     {MN_TIME2         n 0.42 0.8 TIME2        TIME1     VSS}
     {MN_TIME3         n 0.42 0.5 TIME3_STARVE TIME2     VSS}
-    {MN_TIME3_STARVE  n 0.42 3   TIME3        VQ        TIME3_STARVE}
+    {MN_TIME3_STARVE  n 0.42 0.7 TIME3        VQ        TIME3_STARVE}
     {MN_CLEAR         n 0.84 0.5 CLEAR        TIME3     VSS}
     {MN_LSP_END       n 0.42 1.5 LSP_END      TIME1     VSS}
     {MN_LSP_FLAG_N    n 0.42 0.5 LSP          FLAG_N    VSS}
@@ -39,7 +39,7 @@ set devices {
     {MP_SENSE_LOAD    p 0.42 8   SN           LATCH     VDD}
     {MP_RECOVER       p 0.5  0.5 SN           TIME3     VDD}
     {MP_FLAG_N        p 0.42 0.5 FLAG_N       FLAG      VDD}
-    {MP_FLAG          p 0.42 0.5 FLAG         FLAG_N    VDD}
+    {MP_FLAG          p 0.6  0.5 FLAG         FLAG_N    VDD}
     {MP_SENSED_SN     p 0.6  0.5 SENSED       SN        VDD}
     {MP_SENSED_LATCH  p 0.42 0.5 SENSED       LATCH_N   VDD}
     {MP_LATCH_SENSED  p 1.5  0.5 LATCH_N      SENSED    VDD}
@@ -48,11 +48,11 @@ set devices {
     {MP_START         p 2    0.5 START        LATCH_N   VDD}
     {MP_OUT           p 1.2  0.5 OUT          LATCH_N   VDD}
     {MP_TIME1         p 0.42 0.5 TIME1        FLAG      VDD}
-    {MP_TIME2         p 0.42 1   TIME2        TIME1     VDD}
+    {MP_TIME2         p 1.5  0.5 TIME2        TIME1     VDD}
     {MP_TIME3         p 0.84 0.5 TIME3_RISE   TIME2     VDD}
-    {MP_TIME3_RISE    p 0.42 3   TIME3        VSS       TIME3_RISE}
+    {MP_TIME3_RISE    p 0.42 1   TIME3        VSS       TIME3_RISE}
     {MP_CLEAR         p 0.42 0.5 CLEAR_STARVE TIME3     VDD}
-    {MP_CLEAR_STARVE  p 0.42 6   CLEAR        VSS       CLEAR_STARVE}
+    {MP_CLEAR_STARVE  p 0.42 3   CLEAR        VSS       CLEAR_STARVE}
     {MP_LSP_END       p 0.84 0.5 LSP_END      TIME1     VDD}
     {MP_LSP_END_STACK p 1    0.5 LSP_STACK    LSP_END   VDD}
     {MP_LSP_FLAG_N    p 1    0.5 LSP          FLAG_N    LSP_STACK}
@@ -96,28 +96,24 @@ proc riser {x y1 y2 width} {
     via1 $x $y2
 }
 
-# placement columns, left to right
-# A gate's nMOS and pMOS share a column. The first two columns sit in the VQ
-# well, the rest in the VDD well.
-set columns {
-    {MN_RESET MN_KEEPER MQ_QUENCH}
-    {MN_QG MQ_QG}
-    {MN_SENSE MN_SENSE_CASCODE MP_SENSE_LOAD MP_RECOVER}
-    {MN_SENSED_LATCH MN_SENSED_SN MP_SENSED_SN MP_SENSED_LATCH}
-    {MN_LATCH_FLAG_N MN_LATCH_SENSED MN_LATCH_CLAMP MP_LATCH_SENSED MP_LATCH_FLAG_N}
-    {MN_LATCH MP_LATCH}
-    {MN_START MP_START}
-    {MN_OUT MP_OUT}
-    {MN_FLAG_N_DONE MN_FLAG_N MP_FLAG_N}
-    {MN_FLAG_CLEAR MN_FLAG MP_FLAG}
-    {MN_TIME1 MN_TIME1_STARVE MP_TIME1}
-    {MN_LSP_END MP_LSP_END}
-    {MN_LSP_FLAG_N MN_LSP_STOP MP_LSP_END_STACK MP_LSP_FLAG_N}
-    {MN_TIME2 MP_TIME2}
-    {MN_TIME3 MN_TIME3_STARVE MP_TIME3 MP_TIME3_RISE}
-    {MN_CLEAR MP_CLEAR MP_CLEAR_STARVE}
-    {MN_RG_SET_END MN_RG_SET_START MN_RG_CLAMP MP_RG_SET_START MP_RG_SET_END}
-    {MN_RG MP_RG}
+# placement order, left to right
+# Each row is ordered on its own so that the devices of a net sit together
+# and its track stays short. The quench devices open the pMOS row in the VQ
+# well, the rest sit in the VDD well.
+set row_n {
+    MN_QG MN_KEEPER MN_SENSE MN_SENSE_CASCODE MN_SENSED_SN MN_LATCH
+    MN_SENSED_LATCH MN_START MN_OUT MN_LATCH_SENSED MN_FLAG_N_DONE
+    MN_LATCH_FLAG_N MN_LSP_FLAG_N MN_LSP_STOP MN_LATCH_CLAMP MN_TIME1_STARVE
+    MN_TIME1 MN_LSP_END MN_TIME2 MN_RG_SET_START MN_TIME3 MN_TIME3_STARVE
+    MN_RG_SET_END MN_RG MN_RESET MN_FLAG_N MN_FLAG MN_CLEAR MN_FLAG_CLEAR
+    MN_RG_CLAMP
+}
+set row_p {
+    MQ_QG MQ_QUENCH MP_SENSE_LOAD MP_LATCH MP_START MP_OUT MP_SENSED_LATCH
+    MP_SENSED_SN MP_LATCH_SENSED MP_LATCH_FLAG_N MP_LSP_END_STACK
+    MP_LSP_FLAG_N MP_FLAG_N MP_FLAG MP_TIME1 MP_LSP_END MP_TIME2
+    MP_RG_SET_START MP_RG MP_TIME3 MP_TIME3_RISE MP_RECOVER MP_RG_SET_END
+    MP_CLEAR MP_CLEAR_STARVE
 }
 
 # nMOS row, tops aligned under the lower band, and the x of every pMOS
@@ -133,42 +129,40 @@ set pmos {}
 set xn 0.0
 set xp 0.0
 set in_vq 1
-foreach column $columns {
-    if {$in_vq && ![string match MQ_* [lindex $column end]]} {
+foreach name [concat $row_n $row_p] {
+    if {$in_vq && [string match MP_* $name]} {
         set well(VQ) [list 0.0 [expr {$xp - $gap / 2.0}]]
         set xp [expr {$xp + $well_gap}]
         set vdd_start $xp
         set in_vq 0
     }
-    foreach name $column {
-        set dev [lsearch -inline -index 0 $devices $name]
-        lassign $dev name type w l drain gate source
-        if {$type eq "n"} {
-            set hx [expr {$l / 2.0 + 0.29}]
-            set cx [expr {$xn + $hx}]
-            set cy [expr {-$w / 2.0 - 0.285}]
-            set xn [expr {$cx + $hx + $gap}]
-            set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-                w $w l $l nf 1 guard 0 topc 1 botc 0]
-            box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um \
-                [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um
-            getcell $cell
-            identify $name
-            set ydiff [expr {$cy - 0.155}]
-            lappend terms [list $source nl [expr {$cx - $l / 2.0 - 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
-            lappend terms [list $drain nl [expr {$cx + $l / 2.0 + 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
-            lappend terms [list $gate nl $cx [expr {$cy + $w / 2.0 + 0.12}] $line_width]
-            set top_n 0.3
-            set bottom_n [expr {min($bottom_n, $ydiff - $w / 2.0)}]
-        } else {
-            set hx [expr {$l / 2.0 + 0.47}]
-            set cx [expr {$xp + $hx}]
-            lappend pmos [list $name $w $l $cx]
-            lappend pterms [list $source pu [expr {$cx - $l / 2.0 - 0.19}] sd $w]
-            lappend pterms [list $drain pu [expr {$cx + $l / 2.0 + 0.19}] sd $w]
-            lappend pterms [list $gate pu $cx gate $w]
-            set xp [expr {$cx + $hx + $gap / 2.0}]
-        }
+    set dev [lsearch -inline -index 0 $devices $name]
+    lassign $dev name type w l drain gate source
+    if {$type eq "n"} {
+        set hx [expr {$l / 2.0 + 0.29}]
+        set cx [expr {$xn + $hx}]
+        set cy [expr {-$w / 2.0 - 0.285}]
+        set xn [expr {$cx + $hx + $gap}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+            w $w l $l nf 1 guard 0 topc 1 botc 0]
+        box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um \
+            [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um
+        getcell $cell
+        identify $name
+        set ydiff [expr {$cy - 0.155}]
+        lappend terms [list $source nl [expr {$cx - $l / 2.0 - 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
+        lappend terms [list $drain nl [expr {$cx + $l / 2.0 + 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
+        lappend terms [list $gate nl $cx [expr {$cy + $w / 2.0 + 0.12}] $line_width]
+        set top_n 0.3
+        set bottom_n [expr {min($bottom_n, $ydiff - $w / 2.0)}]
+    } else {
+        set hx [expr {$l / 2.0 + 0.47}]
+        set cx [expr {$xp + $hx}]
+        lappend pmos [list $name $w $l $cx]
+        lappend pterms [list $source pu [expr {$cx - $l / 2.0 - 0.19}] sd $w]
+        lappend pterms [list $drain pu [expr {$cx + $l / 2.0 + 0.19}] sd $w]
+        lappend pterms [list $gate pu $cx gate $w]
+        set xp [expr {$cx + $hx + $gap / 2.0}]
     }
 }
 set well(VDD) [list $vdd_start [expr {$xp - $gap / 2.0}]]
@@ -201,8 +195,7 @@ foreach key [lsort [array names span]] {
 
 # metal3 straps between the bands
 # Each sits inside its net's spans where it can, a strap pitch clear of the
-# others. The anode's sits left of the rows, next to all its devices, which
-# keeps its wiring near 9 fF.
+# others. The anode's sits left of the rows, beside the quench switch.
 set strap_xs {}
 foreach net $all_nets {
     set bands {}
@@ -265,6 +258,7 @@ foreach band {nl pu} {
         set track($band,$net) $row
     }
     set rows($band) [llength $ends]
+    puts "tracks $band $rows($band)"
 }
 
 # band heights
