@@ -8,7 +8,8 @@ XMN_FLAG_N_DONE FLAG_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.
 XMN_FLAG_N FLAG_N FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_FLAG_N FLAG_N FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_FLAG_CLEAR FLAG CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN_FLAG FLAG FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wide hold-down, FLAG_N couples into FLAG as it falls
+XMN_FLAG FLAG FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_FLAG FLAG FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * detection latch, set by SN low, reset by FLAG_N low

@@ -181,6 +181,24 @@ Runt reset after a photon in reset
    ss_hot. A longer blanking (CLEAR starving pMOS of 4.5 or 6 um) did not
    help.
 
+FLAG pushed below ground when the flag is set
+   In the stress bench at ff_cold FLAG dipped to -0.22 V as FLAG_N fell,
+   which put 5.72 V from the gate of the FLAG_N pMOS to VDD (5.66 V before
+   the new placement). The FLAG and FLAG_N tracks now run side by side with
+   4.0 fF between them, against 2.3 fF before, and only a 0.42 um nMOS held
+   FLAG low. That nMOS is now 0.84 um, and the AQC's worst gate pair is
+   5.65 V at ff_cold and 5.66 V at ff_hot.
+
+Quench and reset overlap while the rails ramp
+   Still open. In the function bench RG follows VDD up to 0.73 V at tt while
+   QG is still more than 0.7 V under VQ, which counts 0.3 ns of overlap at
+   tt and 0.7 ns at ss_hot (the cell before the new placement and sizes
+   peaked at 0.49 V and counted none). Putting the TIME2 pMOS back to
+   0.84 um, or the flag and TIME1 devices back to 0.42 um, leaves it
+   unchanged, so the cause is not yet isolated. A 0.42/0.5 RG pull-down
+   clears it at tt and leaves 0.2 ns at ss_hot, but it shortens the reset
+   to 0.93 ns at ss_cold and the anode rises to 52 mV, so it was not kept.
+
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had
    set Magic's units to microns first. The script now gives every coordinate

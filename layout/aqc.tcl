@@ -13,7 +13,7 @@ set devices {
     {MN_FLAG_N_DONE   n 1    0.5 FLAG_N       DONE      VSS}
     {MN_FLAG_N        n 1    0.5 FLAG_N       FLAG      VSS}
     {MN_FLAG_CLEAR    n 1.2  0.5 FLAG         CLEAR     VSS}
-    {MN_FLAG          n 0.42 0.5 FLAG         FLAG_N    VSS}
+    {MN_FLAG          n 0.84 0.5 FLAG         FLAG_N    VSS}
     {MN_SENSED_LATCH  n 1    0.5 SENSED       LATCH_N   SENSED_STACK}
     {MN_SENSED_SN     n 1    0.5 SENSED_STACK SN        VSS}
     {MN_LATCH_FLAG_N  n 1.5  0.5 LATCH_N      FLAG_N    LATCH_STACK}
