@@ -135,12 +135,12 @@ Extracted timing and energy
    =======  ======  =====
    TIME1    10.8    8.0
    TIME2    10.0    8.4
-   TIME3    14.4    8.7
-   CLEAR    9.9     3.7
+   TIME3    14.4    8.8
+   CLEAR    9.9     3.5
    RG       16.1    4.7
-   RG_N     6.8     8.0
+   RG_N     6.8     7.7
    A        8.4     15.6
-   SN       7.5     13.1
+   SN       7.5     12.9
    =======  ======  =====
 
    Values are in fF, each including its coupling to the other nets. The
