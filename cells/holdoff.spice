@@ -59,7 +59,7 @@ XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * C0 sets code 0 together with the fixed delays (START, trip and the sequencer's
 * DONE to RG). That path takes 0.8 to 1.4 ns and slows when hot, so C0 is
 * kept small and centres code 0 between ff_cold (short) and ss_hot (long).
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 * one unit is about 1.14 ns at 28 uA over the 2 V swing
 XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
 XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84

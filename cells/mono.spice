@@ -40,7 +40,7 @@ XMW1S STARVE1 VK VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.
 XMW2S STARVE2 VKL VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2P WIDTH2 WIDTH1 STARVE2 VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMW2N WIDTH2 WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW1C VKL WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMW1C VKL WIDTH1 VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * squaring stages, each strong on the edge toward the release and weak on
 * the other, which keeps their crowbar current small on slow inputs

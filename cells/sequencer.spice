@@ -22,18 +22,18 @@ XMP_SENSED_LATCH SENSED LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.
 XMN_SENSED_LATCH SENSED LATCH_N SENSED_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_SENSED_SN SENSED_STACK SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_LATCH_SENSED LATCH_N SENSED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_LATCH_FLAG_N LATCH_N FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMP_LATCH_FLAG_N LATCH_N FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMN_LATCH_FLAG_N LATCH_N FLAG_N LATCH_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LATCH_SENSED LATCH_STACK SENSED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LATCH_CLAMP LATCH_STACK FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_LATCH LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_LATCH LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMP_LATCH LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * quench gate driver on VQ
 * QG swings 0 to VQ only, so the quench pMOS never sees VDD from gate to
 * anode and its gate charge comes from the 4 V rail.
 XMN_QG QG LATCH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP_QG QG LATCH VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_QG QG LATCH VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold-off start and detection pulse
 XMN_START START LATCH_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,14 +52,14 @@ XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as
 * The drawn cell puts 7 to 9 fF of wiring on each timing node, so the
 * starving devices are short. The TIME1 pull-down and the TIME2 trip point
 * set DONE to RG, and TIME3_STARVE sets the reset width.
-XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_TIME1 TIME1 FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * high trip point, so TIME2 rises early in the slow fall of TIME1
 XMN_TIME2 TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_TIME2 TIME2 TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 * TIME3 must be high again before the next DONE at code 0, or RG only
 * reaches about 1.5 V and the anode is never reset.
@@ -71,19 +71,30 @@ XMP_CLEAR CLEAR_STARVE TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 a
 XMP_CLEAR_STARVE CLEAR VSS CLEAR_STARVE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shifter pulse, from DONE until TIME1 has fallen to about 3 V
+* DONE_N is a light local copy of DONE, so the switch path starts one fast
+* stage after DONE instead of waiting on the loaded FLAG_N.
+XMN_DONE_N DONE_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_DONE_N DONE_N DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_LSP_END LSP_END TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_LSP_END LSP_END TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_LSP_FLAG_N LSP FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_LSP_STOP LSP LSP_END VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_LSP_END_STACK LSP_STACK LSP_END VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_LSP_FLAG_N LSP FLAG_N LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_LSP_DONE_N LSP DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_LSP_STOP LSP LSP_END VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_LSP_END_STACK LSP_STACK LSP_END VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_LSP_DONE_N LSP DONE_N LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset gate, high from TIME2 rising to TIME3 falling
-XMP_RG_SET_START RG_N TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset gate, high from FLAG rising to TIME3 falling
+* FLAG sets it directly, two stages ahead of the timing chain, so that DONE
+* to RG is only as long as the switch path needs.
+XMP_RG_SET_START RG_N FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_RG_SET_END RG_N TIME3 RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_RG_SET_START RG_SET_STACK TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CLEAR clamps RG_SET_STACK when TIME2 falls under TIME3 at the flag clear
+* QG on top of the stack: the reset waits for the quench gate to be back at VQ,
+* because FLAG reaches RG in as many stages as it reaches QG. It has no pMOS,
+* which a 4 V gate would leave half on. QG is low only while FLAG is, or
+* while RG_N already stands high after DONE.
+XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_RG_SET_END RG_SET_QUENCH TIME3 RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_RG_SET_START RG_SET_STACK FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CLEAR clamps RG_SET_STACK when FLAG falls under TIME3 at the flag clear
 XMN_RG_CLAMP RG_SET_STACK CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The weak pull-down gives a release edge of about 0.3 ns, which keeps
 * more of the reset channel charge out of the anode.

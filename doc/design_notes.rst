@@ -190,14 +190,18 @@ FLAG pushed below ground when the flag is set
    5.65 V at ff_cold and 5.66 V at ff_hot.
 
 Quench and reset overlap while the rails ramp
-   Still open. In the function bench RG follows VDD up to 0.73 V at tt while
-   QG is still more than 0.7 V under VQ, which counts 0.3 ns of overlap at
-   tt and 0.7 ns at ss_hot (the cell before the new placement and sizes
-   peaked at 0.49 V and counted none). Putting the TIME2 pMOS back to
-   0.84 um, or the flag and TIME1 devices back to 0.42 um, leaves it
-   unchanged, so the cause is not yet isolated. A 0.42/0.5 RG pull-down
-   clears it at tt and leaves 0.2 ns at ss_hot, but it shortens the reset
-   to 0.93 ns at ss_cold and the anode rises to 52 mV, so it was not kept.
+   In the function bench RG follows VDD up to 0.73 V at tt while QG is still
+   more than 0.7 V under VQ, which counted 0.3 ns of overlap at tt and 0.7 ns
+   at ss_hot with the compact placement (the cell before it peaked at 0.49 V
+   and counted none). Putting the TIME2 pMOS back to 0.84 um, or the flag and
+   TIME1 devices back to 0.42 um, left it unchanged. A 0.42/0.5 RG pull-down
+   cleared it at tt and left 0.2 ns at ss_hot, but it shortened the reset to
+   0.93 ns at ss_cold and the anode rose to 52 mV, so it was not kept. With
+   the quench interlock below (runs ``b4_fn_*``) tt, ff_cold and ff_hot count
+   none, and ss_cold and ss_hot count 0.4 ns, all of it while VDD passes 2.0
+   to 2.5 V: every node then sits near half of VDD, RG at 0.74 V and QG at
+   0.85 V with VQ at 1.9 V. The reset nMOS is still below its threshold
+   there, but the row counts it, so the row stays open.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had
@@ -211,10 +215,62 @@ Extracted AQC moves code 0
    extracted cell (TIME1's starving nMOS from 0.42/3.4 to 0.6/0.5, TIME3's
    from 0.42/3 to 0.42/0.7). With that cell extracted every pixel row held at
    the five corners and the pixel drew 27.5 pJ at tt, but the hold-off's code
-   0 read 2.61 ns at ss_hot (30.3%) against 1.70 ns at ff_cold, a spread that
-   no base capacitor can centre within 25%, and quench and reset overlapped
-   for 0.3 to 0.7 ns while the rails ramp. The pixel configuration keeps the
-   schematic AQC until the reset delay spreads less over temperature.
+   0 read 2.61 ns at ss_hot (30.3%) against 1.70 ns at ff_cold (runs
+   ``b0_ho_*``). A scratch run that timed every sequencer node at code 0
+   showed where the time went: DONE to RG took 0.96 ns at ff_cold and 1.60 ns
+   at ss_hot, of which the flag latch took 0.46 to 0.74 ns (FLAG rises
+   through a 0.6 um pMOS against its own hold-down), LSP waited 0.33 to
+   0.43 ns on the loaded FLAG_N, and TIME1 and TIME2 added 0.32 to 0.54 ns
+   more. All of it is gate delay, which slows by half from cold to hot.
+
+Shorter path from DONE to the reset
+   The switch path now starts from DONE_N, a light local inverter of DONE,
+   with a 2 um pMOS stack for LSP, and RG is set from FLAG itself instead of
+   from TIME2, two stages earlier. TIME1 and TIME2 now only end LSP and time
+   the reset width. With C0 at 1.2 um, code 0 ran from 1.60 ns (ff_cold,
+   19.8%) to 2.38 ns (ss_hot, 18.8%) (runs ``b2_ho_*``).
+
+Quench and reset overlapped after DONE
+   Set from FLAG, RG rose as early as QG did, because FLAG reaches RG in as
+   many stages as it reaches QG through the latch. The function bench counted
+   0.6 to 2.5 ns of overlap over the corners (run ``b3``), and the AQC drew
+   more from VQ. QG now sits on top of the RG_N stack, so the reset waits for
+   the quench gate to be back near VQ. It has no pMOS partner, because a 4 V
+   gate would leave a pMOS from VDD half on.
+
+Reset cut short by the interlock
+   The interlock delayed RG by about 0.3 ns while the timing chain still
+   ended the reset at the same time, so the reset fell to 0.79 ns at tt, and
+   at ff_cold and ff_hot the anode rose to 76 and 102 mV after the release,
+   with dead times of 17.6 and 27.6 ns (run ``b5``). The latch now clears
+   faster (the FLAG_N pMOS of LATCH_N from 1.2 to 2.4 um, the LATCH nMOS from
+   1.5 to 2.5 um and the QG pMOS from 2 to 3 um), which brings RG back by
+   0.25 ns and the reset to about 1 ns. The LSP stop nMOS went from 0.42 to
+   1 um, because the 2 um pull-up stack had left LSP 1.0 to 1.4 ns wide.
+
+Switch released with the reset at ss_cold
+   With RG later and the switch earlier, the switch let go only 0.05 ns after
+   the reset at ss_cold (run ``b6_px_ss_cold``). The monostable's width
+   capacitor went from 0.6/0.6 to 1/1, and the lag is now 0.36 ns or more.
+
+Blanking clear squared, then restored
+   The starved CLEAR ramp drives the flag's clearing nMOS and the gates after
+   it, which drew 300 to 400 uA of crowbar current for about 2 ns at tt. A
+   version with the ramp on one small inverter and two fast stages after it
+   drew more, not less (30.8 pJ for the pixel at tt, run ``b7_px_tt``),
+   because the small inverter sat in its crowbar region for 2 ns, and RG
+   pulsed to 0.58 V when the chain emptied: CLEAR now fell two stages after
+   TIME3 rose, and the RG_SET_STACK clamp then pulled RG_N down through the
+   stack. The single starved stage was restored.
+
+Code 0 with the drawn AQC
+   C0 went to 1.45 um. A base capacitor moves code 0 less than its area
+   suggests (0.45 um of C0 moved it by 0.08 ns), because at code 0 the ramp
+   carries the select switches' junctions and the precharge device as well.
+   The hold-off bench now gives 1.70 ns (ff_cold, 14.8%) to 2.36 ns (ss_hot,
+   18.1%) for code 0 (runs ``b7_ho_*``), and the AQC's VDD energy is the
+   price: 12.6 pJ at tt, of which about 5 pJ is crowbar current on the
+   starved edges and the flag and latch overrides.
 
 Hold-off timer
 --------------

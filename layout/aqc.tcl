@@ -19,21 +19,23 @@ set devices {
     {MN_LATCH_FLAG_N  n 1.5  0.5 LATCH_N      FLAG_N    LATCH_STACK}
     {MN_LATCH_SENSED  n 1.5  0.5 LATCH_STACK  SENSED    VSS}
     {MN_LATCH_CLAMP   n 0.42 0.5 LATCH_STACK  FLAG      VSS}
-    {MN_LATCH         n 1.5  0.5 LATCH        LATCH_N   VSS}
+    {MN_LATCH         n 2.5  0.5 LATCH        LATCH_N   VSS}
     {MN_QG            n 3    0.5 QG           LATCH     VSS}
     {MN_START         n 1    0.5 START        LATCH_N   VSS}
     {MN_OUT           n 0.6  0.5 OUT          LATCH_N   VSS}
-    {MN_TIME1         n 0.6  0.5 TIME1        FLAG      TIME1_STARVE}
-    {MN_TIME1_STARVE  n 0.6  0.5 TIME1_STARVE VQ        VSS}
+    {MN_TIME1         n 1    0.5 TIME1        FLAG      TIME1_STARVE}
+    {MN_TIME1_STARVE  n 1    0.5 TIME1_STARVE VQ        VSS}
     {MN_TIME2         n 0.42 0.8 TIME2        TIME1     VSS}
     {MN_TIME3         n 0.42 0.5 TIME3_STARVE TIME2     VSS}
-    {MN_TIME3_STARVE  n 0.42 0.7 TIME3        VQ        TIME3_STARVE}
+    {MN_TIME3_STARVE  n 0.42 0.5 TIME3        VQ        TIME3_STARVE}
     {MN_CLEAR         n 0.84 0.5 CLEAR        TIME3     VSS}
     {MN_LSP_END       n 0.42 1.5 LSP_END      TIME1     VSS}
-    {MN_LSP_FLAG_N    n 0.42 0.5 LSP          FLAG_N    VSS}
-    {MN_LSP_STOP      n 0.42 0.5 LSP          LSP_END   VSS}
-    {MN_RG_SET_END    n 1    0.5 RG_N         TIME3     RG_SET_STACK}
-    {MN_RG_SET_START  n 1    0.5 RG_SET_STACK TIME2     VSS}
+    {MN_LSP_DONE_N    n 0.42 0.5 LSP          DONE_N    VSS}
+    {MN_DONE_N        n 0.42 0.5 DONE_N       DONE      VSS}
+    {MN_LSP_STOP      n 1    0.5 LSP          LSP_END   VSS}
+    {MN_RG_SET_QUENCH n 1    0.5 RG_N         QG        RG_SET_QUENCH}
+    {MN_RG_SET_END    n 1    0.5 RG_SET_QUENCH TIME3    RG_SET_STACK}
+    {MN_RG_SET_START  n 1    0.5 RG_SET_STACK FLAG      VSS}
     {MN_RG_CLAMP      n 0.42 0.5 RG_SET_STACK CLEAR     VSS}
     {MN_RG            n 0.42 0.7 RG           RG_N      VSS}
     {MP_SENSE_LOAD    p 0.42 8   SN           LATCH     VDD}
@@ -43,7 +45,7 @@ set devices {
     {MP_SENSED_SN     p 0.6  0.5 SENSED       SN        VDD}
     {MP_SENSED_LATCH  p 0.42 0.5 SENSED       LATCH_N   VDD}
     {MP_LATCH_SENSED  p 1.5  0.5 LATCH_N      SENSED    VDD}
-    {MP_LATCH_FLAG_N  p 1.2  0.5 LATCH_N      FLAG_N    VDD}
+    {MP_LATCH_FLAG_N  p 2.4  0.5 LATCH_N      FLAG_N    VDD}
     {MP_LATCH         p 3    0.5 LATCH        LATCH_N   VDD}
     {MP_START         p 2    0.5 START        LATCH_N   VDD}
     {MP_OUT           p 1.2  0.5 OUT          LATCH_N   VDD}
@@ -54,12 +56,13 @@ set devices {
     {MP_CLEAR         p 0.42 0.5 CLEAR_STARVE TIME3     VDD}
     {MP_CLEAR_STARVE  p 0.42 3   CLEAR        VSS       CLEAR_STARVE}
     {MP_LSP_END       p 0.84 0.5 LSP_END      TIME1     VDD}
-    {MP_LSP_END_STACK p 1    0.5 LSP_STACK    LSP_END   VDD}
-    {MP_LSP_FLAG_N    p 1    0.5 LSP          FLAG_N    LSP_STACK}
-    {MP_RG_SET_START  p 0.42 0.5 RG_N         TIME2     VDD}
+    {MP_LSP_END_STACK p 2    0.5 LSP_STACK    LSP_END   VDD}
+    {MP_LSP_DONE_N    p 2    0.5 LSP          DONE_N    LSP_STACK}
+    {MP_DONE_N        p 0.84 0.5 DONE_N       DONE      VDD}
+    {MP_RG_SET_START  p 0.42 0.5 RG_N         FLAG      VDD}
     {MP_RG_SET_END    p 0.42 0.5 RG_N         TIME3     VDD}
     {MP_RG            p 3    0.5 RG           RG_N      VDD}
-    {MQ_QG            p 2    0.5 QG           LATCH     VQ}
+    {MQ_QG            p 3    0.5 QG           LATCH     VQ}
     {MQ_QUENCH        p 10   0.5 A            QG        VQ}
 }
 set ports {A DONE START LSP OUT NB VQ VDD VSS}
@@ -100,15 +103,15 @@ proc riser {x y1 y2 width} {
 set row_n {
     MN_QG MN_KEEPER MN_SENSE MN_SENSE_CASCODE MN_SENSED_SN MN_LATCH
     MN_SENSED_LATCH MN_START MN_OUT MN_LATCH_SENSED MN_FLAG_N_DONE
-    MN_LATCH_FLAG_N MN_LSP_FLAG_N MN_LSP_STOP MN_LATCH_CLAMP MN_TIME1_STARVE
+    MN_LATCH_FLAG_N MN_DONE_N MN_LSP_DONE_N MN_LSP_STOP MN_LATCH_CLAMP MN_TIME1_STARVE
     MN_TIME1 MN_LSP_END MN_TIME2 MN_RG_SET_START MN_TIME3 MN_TIME3_STARVE
-    MN_RG_SET_END MN_RG MN_RESET MN_FLAG_N MN_FLAG MN_CLEAR MN_FLAG_CLEAR
+    MN_RG_SET_END MN_RG_SET_QUENCH MN_RG MN_RESET MN_FLAG_N MN_FLAG MN_CLEAR MN_FLAG_CLEAR
     MN_RG_CLAMP
 }
 set row_p {
     MQ_QG MQ_QUENCH MP_SENSE_LOAD MP_LATCH MP_START MP_OUT MP_SENSED_LATCH
     MP_SENSED_SN MP_LATCH_SENSED MP_LATCH_FLAG_N MP_LSP_END_STACK
-    MP_LSP_FLAG_N MP_FLAG_N MP_FLAG MP_TIME1 MP_LSP_END MP_TIME2
+    MP_LSP_DONE_N MP_DONE_N MP_FLAG_N MP_FLAG MP_TIME1 MP_LSP_END MP_TIME2
     MP_RG_SET_START MP_RG MP_TIME3 MP_TIME3_RISE MP_RECOVER MP_RG_SET_END
     MP_CLEAR MP_CLEAR_STARVE
 }
