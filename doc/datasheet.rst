@@ -11,10 +11,10 @@ pulled back to 0 V, instead of recovering with R_KQ's time constant.
 
 Three blocks are drawn in this release: the anode AQC, the level shifter and
 the cathode switch. Each passes DRC and LVS, and each meets its own row on its
-extracted netlist at every corner. The pixel benches simulate the level shifter
-and the cathode switch extracted, and the AQC, hold-off timer and monostable as
-schematics with junction areas and estimated wire loads (see Limits of this
-release). Every figure below names the run that made it.
+extracted netlist at every corner. The pixel benches simulate the three drawn
+blocks extracted, and the hold-off timer and monostable as schematics with
+junction areas and estimated wire loads. Every figure below names the run that
+made it.
 
 Pins
 ----
@@ -622,17 +622,20 @@ the same idea into 5 V MOS on one die:
 Limits of this release
 ----------------------
 
-- The pixel benches simulate the AQC as a schematic. Since it was drawn, that
-  schematic carries no wire estimates, while the drawn cell has about 150 fF of
-  signal wiring, so the pixel's AQC timing and energy are optimistic. With the
-  drawn cell extracted, its starved reset delay ran two to three times slower.
-  A compact placement retuned on the extracted cell met every pixel row but
-  spread code 0 over the corners beyond the hold-off row (30% at ss_hot). The
-  AQC's own row, its quench delay on the extracted netlist, is met.
-- A photon early in the reset gives up to 1240 fC (ff_hot) against the 550 fC
-  of a normal detection's row, because the reset lasts 0.8 to 1.3 ns.
-- Gate pairs reach 5.67 V at VDD = 5.5 V (ff_cold and ff_hot): fast logic
-  nodes overshoot their rails by 50 to 150 mV.
+- The tables above that name the clean-clone run at commit a4533b7 were made
+  with the AQC simulated as a schematic. With the drawn AQC extracted in the
+  pixel (``signoff run signoff/balqua.toml`` at commit d0c06ed) every pixel row
+  is met: charge 408 to 412 fC, quench delay 1.18 to 1.72 ns, dead time 7.5 to
+  9.7 ns, cathode error 10.2 mV worst, hold-off 17.5% worst (18.6% over 20
+  samples at ss_hot), and 29.7 pJ at tt. The supply ramp
+  leaves 0.4 ns of quench and reset overlap at ss_cold and ss_hot while VDD
+  passes 2 to 2.5 V (none in operation).
+- A photon early in the reset gives up to 1240 fC (ff_hot, AQC schematic) and
+  1402 fC (ss_hot, AQC extracted) against the 550 fC of a normal detection's
+  row, because the reset lasts about 1 ns.
+- Gate pairs reach 5.67 V at VDD = 5.5 V (ff_cold and ff_hot, AQC schematic)
+  and 5.74 V with the AQC extracted: fast logic nodes overshoot their rails by
+  50 to 250 mV.
 - The 2T charge is about 0.89 of the 1T reference's, missing the 0.85 stretch,
   and the energy misses the 12 pJ stretch.
 - The real-number model and its agreement row are not built yet.

@@ -120,8 +120,11 @@ row says extracted, they are schematic.
        shifter were rebuilt for less charge, and the pixel bench prints energy
        by block.
      - pixel bench: energy_pj and its rails and blocks
-     - Met on the schematic with lshift and kswitch extracted: 20.3 pJ at tt (VDD 7.12, VQ 2.98, VK 10.13 pJ), VKL sinking 496 fC. The AQC
-       extracted is open (see the pending list)
+     - Met with the AQC, level shifter and switch extracted: 29.7 pJ at tt
+       (VDD 14.1, VQ 3.6, VK 11.9 pJ; the AQC alone draws 12.6 pJ from VDD),
+       VKL sinking 493 fC (run ``signoff run signoff/balqua.toml`` at commit
+       d0c06ed). The schematic gave 20.3 pJ; the drawn AQC's wiring and its
+       crowbar currents on the starved edges take most of the margin
    * - R15
      - The switch turned on 0.12 to 0.15 ns after RG reached 1 V, and the reset
        was stretched to 0.9 to 1.5 ns, so a photon in reset gave about 1 pC.
@@ -132,7 +135,11 @@ row says extracted, they are schematic.
        shorter one leaves the anode 55 to 88 mV high as the cathode recovers.
      - pixel bench: switch_lead_ns (row switch_before_reset); reset_photon
        bench at 0.1, 0.3, 0.6 and 1.0 ns (row reset_photon_charge)
-     - Switch order closed (the switch conducts 0.28 to 0.52 ns before RG reaches 1 V). Photon-in-reset charge open: 397 to 1245 fC, worst at ff_hot 0.1 ns into the reset
+     - Switch order closed with the AQC extracted (the switch conducts 0.20 to
+       0.26 ns before RG reaches 1 V and lets go 0.36 ns or more after it).
+       Photon-in-reset charge open: 523 to 1402 fC, worst at ss_hot 0.1 ns
+       into the reset (run ``signoff run signoff/balqua.toml`` at commit
+       d0c06ed)
    * - R16
      - The hold-off missed 25% at ss_hot with mismatch (19.8 to 25.3%).
      - Serious
@@ -141,8 +148,11 @@ row says extracted, they are schematic.
        was recentred for the rebuilt sequencer's longer DONE to RG.
      - holdoff bench, every corner; 20 mismatch samples at tt (locked) and at
        ss_hot (row holdoff_mismatch_slow)
-     - Met: 21.6% worst over the corners (ss_hot, ff_cold), 13.7% over 20 samples at tt and 23.1% over 20 at ss_hot, no reversals. The 12% aim is missed, because DONE to RG spreads from
-       0.8 to 1.4 ns over the corners
+     - Met with the AQC extracted: 17.5% worst over the corners (ss_hot),
+       9.2% over 20 samples at tt and 18.6% over 20 at ss_hot, no reversals
+       (run ``signoff run signoff/balqua.toml`` at commit d0c06ed). The 12% aim
+       is missed, because DONE to RG is still a chain of gate delays (the latch
+       clear and the quench interlock) that slows by half from cold to hot
    * - R17
      - With VK up and VQ absent, one photon latched a 181 uA avalanche until VQ
        came.
