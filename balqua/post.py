@@ -81,9 +81,16 @@ def pixel(record):
 
     # Re-arm: both releases done, the blanking flag clear and the anode within 50 mV of 0 V.
     ready = max(reset_off, switch_off, flag_clear)
+    # An anode that never settles leaves the pixel dead past the record, so
+    # the dead time is given as the record's remainder, a lower bound.
     rearm = ready
     if abs(measure.value_at(time, anode, ready)) > ANODE_SETTLED:
-        rearm = measure.crossing(time, np.abs(anode), ANODE_SETTLED, "fall", after=ready, what="anode")
+        settles = measure.crossings(time, np.abs(anode), ANODE_SETTLED, "fall")
+        settles = settles[settles > ready]
+        rearm = settles[0] if settles.size else time[-1]
+        if not settles.size:
+            print(f"# the anode is still {1e3 * abs(anode[-1]):.0f} mV from 0 V at the end of the record, "
+                  "so the dead time printed is a lower bound")
     residue = measure.peak(time, np.abs(anode), reset_off, rearm)
     cathode_error = measure.peak(time, np.abs(_vector(record, "cathode") - vk), switch_middle, rearm)
 

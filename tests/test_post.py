@@ -65,6 +65,16 @@ def test_pixel_slow_anode_extends_dead_time():
     assert figures["dead_time_ns"] == pytest.approx(60 - (50 / 300) * 5 - 40.025, abs=0.01)
 
 
+def test_pixel_anode_that_never_settles(capsys):
+    record = pixel_record()
+    # anode left at 0.5 V until the record ends at 65 ns
+    record["anode"] = edge([(40, 0), (41, 4), (47, 4), (47.5, 0.5), (65, 0.5)])
+    figures = post.pixel(record)
+    assert figures["dead_time_ns"] == pytest.approx(65 - 40.025, abs=0.01)
+    assert figures["anode_residue_mv"] == pytest.approx(500, abs=5)
+    assert "lower bound" in capsys.readouterr().out
+
+
 def test_pixel_anode_residue_is_the_peak_until_rearm():
     record = pixel_record()
     # 40 mV at 48.5 ns lies between the reset release and re-arm; 45 mV at 52 ns comes after re-arm
