@@ -18,13 +18,19 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DRAWN = "aqc, lshift and kswitch extracted, holdoff and mono schematic"
 
 
+def _save(figure, path):
+    # keeps each PNG well under 60 kB
+    figure.savefig(path, dpi=90, pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
 def pixel_plot(record, path, note):
     time = record["time"]
     photon = measure.crossing(time, record["ph"], PHOTON_LEVEL, "rise", what="photon")
     window = (time > photon - 1e-9) & (time < photon + 11e-9)
     ns = (time[window] - photon) * 1e9
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.67, 5))
     top.plot(ns, record["anode"][window], label="anode (2T)")
     top.plot(ns, record["cathode"][window] - 6, label="cathode - 6 V")
     top.plot(ns, record["qg"][window], "--", label="quench gate")
@@ -42,8 +48,7 @@ def pixel_plot(record, path, note):
     figure.suptitle("One detection at code 3", fontsize=10)
     figure.text(0.01, 0.01, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, path)
 
 
 def _nominal(codes):
@@ -67,8 +72,7 @@ def holdoff_plot(record, path, note):
     axis.legend(fontsize=7)
     figure.text(0.01, 0.01, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, path)
 
 
 def holdoff_corners_plot(records, path, note):
@@ -93,8 +97,7 @@ def holdoff_corners_plot(records, path, note):
         axis.tick_params(labelsize=7)
     figure.text(0.01, 0.01, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, path)
 
 
 def _corner_raw(text):
