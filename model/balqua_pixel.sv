@@ -61,7 +61,6 @@ module balqua_pixel #(
     // is above this level.
     localparam real V_LOGIC = 2.0;
 
-    localparam real V_REARM = 0.05;
     localparam real STEP = 5e-12;
     localparam real NEVER = 1.0;
 
@@ -102,15 +101,15 @@ module balqua_pixel #(
         endcase
     endfunction
 
-    // eq. (2): v(t) = v0 + V0 P (1 - A exp(-t/tau_h) - B exp(-t/tau_l)), with V0 folded into P
-    function real step_response(input real v0, input real P, input real A, input real B, input real t);
-        step_response = v0 + P * (1.0 - A * $exp(-t / tau_h) - B * $exp(-t / tau_l));
-    endfunction
-
+    // eq. (2) for both nodes, v(t) = v0 + V0 P (1 - A exp(-t/tau_h) - B exp(-t/tau_l)),
+    // with the step amplitude V0 folded into P
     task evaluate(input real t);
+        real decay_h, decay_l;
         begin
-            anode = step_response(v_a0, P_a, A_a, B_a, t - t0);
-            cathode = step_response(v_k0, P_k, A_k, B_k, t - t0);
+            decay_h = $exp(-(t - t0) / tau_h);
+            decay_l = $exp(-(t - t0) / tau_l);
+            anode = v_a0 + P_a * (1.0 - A_a * decay_h - B_a * decay_l);
+            cathode = v_k0 + P_k * (1.0 - A_k * decay_h - B_k * decay_l);
             i_sp = avalanche ? (cathode - anode - V_BD) / R_SP : 0.0;
         end
     endtask
@@ -331,8 +330,7 @@ module balqua_pixel #(
 
     task rearm(input real t);
         begin
-            if (waiting && !blank && t_switch_on == NEVER && t_switch_off == NEVER && t_quench == NEVER
-                && anode < V_REARM && anode > -V_REARM) begin
+            if (waiting && !blank && t_switch_on == NEVER && t_switch_off == NEVER && t_quench == NEVER) begin
                 waiting = 0;
                 shifted = 0;
                 if (detected) dead_time = t - t_photon;
