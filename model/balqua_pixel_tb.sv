@@ -267,7 +267,7 @@ module balqua_pixel_tb;
         // (OUT falls with it). A photon avalanches only with the junction back
         // above breakdown, and then it is counted once blanking clears.
         reset_points[0] = 0.02e-9;
-        reset_points[1] = 0.1e-9;
+        reset_points[1] = 0.05e-9;
         reset_points[2] = 0.3e-9;
         reset_points[3] = 0.6e-9;
         reset_points[4] = 0.9 * dut.T_RS;
