@@ -53,7 +53,8 @@ module balqua_pixel #(
 );
 
     // The 1 uA keeper is the anode's only path outside quench and reset. We
-    // take it as 1 MOhm to ground, its resistance near the 1 V it would hold.
+    // take it as 1 MOhm to ground, which carries its 1 uA with the anode near
+    // 1 V, so the paper's R_a of the passive phase is this resistor.
     localparam real R_KEEP = 1e6;
 
     // Below about twice the devices' threshold the sequencer holds no state,

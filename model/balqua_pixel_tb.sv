@@ -228,6 +228,8 @@ module balqua_pixel_tb;
         settle;
         check_count("armed pulses", pulses, 1);
         check_first_pulse("armed", t_photon, 3);
+        $display("armed detection at code 3: charge %.1f fC, quench delay %.3f ns, dead time %.3f ns",
+                 dut.charge * 1e15, dut.quench_delay * 1e9, dut.dead_time * 1e9);
 
         // Passive quench, before the quench lift
         start_case;
