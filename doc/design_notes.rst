@@ -550,3 +550,109 @@ Shorter benches by breakpoints
    bench of their own that starts from the operating point with the bias
    settled, 8 s a run instead of 2 minutes.
 
+Model
+-----
+
+The model (``model/balqua_pixel.sv``) is a real-number SystemVerilog module for
+Icarus. Every phase of a detection is one linear circuit of two nodes, the
+anode and the cathode, joined by the junction C_SP and, while the avalanche
+lasts, by V_BD in series with R_SP. This is the circuit of Fig. 3 of "Double-
+Terminal Quenching Topology for Threefold After-Pulsing Reduction: Model and
+Experimental Validation" (Section II), with our own elements in it:
+
+=================  =======================================  ========================
+Phase              Anode                                    Cathode
+=================  =======================================  ========================
+passive quench     1 MOhm keeper to 0 V                     R_KQ to VK
+active quench      R_Q to VQ                                R_KQ to VK
+hold-off           R_Q to VQ                                R_KQ, with R_SW across it
+                                                            from T_LS before DONE
+reset              I_RS out of the node, then R_RS to 0 V   R_KQ parallel R_SW
+                   below I_RS x R_RS
+after the release  keeper                                   R_KQ parallel R_SW, until
+                                                            W_MONO has run out
+=================  =======================================  ========================
+
+At each change of circuit we compute the denominator a s^2 + b s + 1 from
+eq. (8) and (9) with the avalanche or eq. (27) and (28) without it, its time
+constants tau_h and tau_l, and each node's final value from the DC solution of
+the new circuit. Both nodes then follow eq. (2) from the voltages where the
+previous phase ended, with A and B from eq. (3). The paper derives the zero
+from each phase's transfer function for a step from rest. A phase that starts
+with charged capacitors has the same poles, so we take each node's zero from
+its slope at the start, which the currents into the capacitors fix. For a
+phase that starts at rest this is the zero of the paper's transfer function.
+The reset's current-source part is the same network with the keeper as R_a,
+which is eq. (35) and (36) when the keeper is left out.
+
+The events are the sense crossing of V_TH plus T_LOOP (the quench lift, which
+sets the latch and OUT and starts the hold-off), the SPAD current below I_TH
+(in any phase, before or after the lift), the switch T_LS ahead of DONE, DONE
+after T_HO of the code on the pins, the reset release after T_RS, the blanking
+clear T_CLR later and the switch release W_MONO after it came on. The hold-off
+is tracked as the ramp's progress, elapsed time over T_HO of the present code,
+so a code change part-way gives a hold-off between the two settings. A photon
+starts an avalanche only when the cathode is more than V_BD above the anode at
+that instant, and a photon that avalanches during blanking is counted at the
+blanking clear if the anode is then above V_TH. A 5 ps loop evaluates the
+closed forms, finds the crossings between two steps by interpolation and
+integrates the SPAD current for the charge. The pixel is armed again once the
+switch is released and the blanking flag is clear, and the dead time runs from
+the photon to that instant. Until VDD is above 2 V the logic is held in
+hold-off with the latch clear and the flag set, so it reaches idle after one
+hold-off and reset. A model started with the rails already up begins the same
+way.
+
+With its default (rough typical) parameters, one photon at code 3, VK = 10 V
+and VQ = 4 V gives 412.1 fC, a quench delay of 1.147 ns and a dead time of
+7.763 ns (the log of ``make model-tb``, ``build/model/balqua_pixel_tb.log``).
+The architecture's charge budget with the model's capacitances (C_A 90 fF,
+C_K 171 fF) gives 418 fC. The current falls below I_TH 0.52 ns after the
+photon, before the lift at 1.025 ns. A scratch integration of the passive
+circuit with scipy's solve_ivp (not kept) put the V_TH crossing at 0.1255 ns
+and the I_TH event at 0.521 ns, against 0.125 and 0.520 ns from the closed
+forms. The comparison with the transistors is the model row's and was not run
+here.
+
+The testbench (``model/balqua_pixel_tb.sv``, ``make model-tb``) holds three
+pixels: the default one, one with T_LOOP = 0.1 ns so that the avalanche outlives
+the lift, and one at 0.5 V of overvoltage (V_BD = 9.5 V) with V_TH = 0.45 V,
+whose avalanche quenches passively below the threshold. It checks OUT's pulse
+count, delay and width for photons when armed, in passive and active quench,
+in hold-off, at 0.02, 0.05, 0.3, 0.6 and 0.9 x T_RS after the reset gate's
+rise, 0.2 ns after the reset release and just after re-arm, at every code, and
+with the code changed from 3 to 7 halfway through a hold-off. The expected
+count for a photon in reset follows from the junction voltage that the bench
+reads at that instant. The power-on test ramps the rails from 0 V with the
+code and photon inputs unknown, and counts X or Z on OUT and NaN on either
+node from the end of the ramps to the end of the run. It prints 76 PASS
+lines, ``failures = 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
+``tests/faults/model_ith_order.patch`` makes it print ``failures = 2``.
+
+Note that a photon is an instant here, while the SPAD bench model triggers for
+as long as its photon pulse is high (100 ps on the benches). A pulse that
+begins just before the junction crosses V_BD avalanches on the transistor
+benches and not in the model.
+
+Re-arm waited for an anode that the VK ramp had lifted
+   The first model re-armed only with the anode within 50 mV of 0 V, as the
+   pixel bench measures the dead time. In the power-on test with the code at 3,
+   the power-on hold-off ended at 8.1 ns while VK still ramped to 10 ns, and
+   the ramp pushed about 130 uA through C_SP onto the anode. The 1 MOhm keeper
+   left it at 0.5 to 0.75 V, so the pixel was not armed 40 ns later. The
+   transistor pixel's logic does not wait for the anode either, so re-arm is now
+   the switch release and the blanking clear alone. In the bench the code stays
+   unknown until VK is up, so the power-on hold-off runs at the code-7 length
+   and ends after the ramps. The transistor pixel waits for its bias, about
+   0.8 us, which the model does not have.
+
+Photon in reset at the breakdown edge
+   0.1 ns after the reset gate's rise the junction was at 6.97 V, 30 mV below
+   V_BD, and it rises by about 10 mV/ps there. The bench's expectation, read from
+   voltages up to 5 ps older than the model's own decision, could then disagree
+   with it. That point moved to 0.05 ns (6.48 V), clear of breakdown.
+
+Bench run time
+   With fixed 20 ns waits after each photon the bench ran 2.2 us of three
+   pixels in 40 s. It now polls for re-arm, with a limit, and waits 3 ns more
+   for a late pulse, which gives 0.34 us in about 5 s.
