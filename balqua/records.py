@@ -7,6 +7,7 @@ import math
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,15 +23,16 @@ FIXED = ("V_BD", "R_SP", "C_SP", "C_AS", "C_KS", "I_TH", "C_WA", "C_WK")
 FITTED = ("C_AQC", "C_KSW", "R_KQ", "R_Q", "I_RS", "R_RS", "V_TH", "T_LOOP",
           *(f"T_HO{code}" for code in range(8)), "T_RS", "T_LS", "W_MONO", "R_SW", "T_CLR")
 
-RESULT_INTEGERS = ("code", "photons", "merged", "detections", "model_detections", "unattributed", "unread",
-                   "normal_detections", "reset_detections")
-RESULT_REALS = ("span_s", "dead_time_s", "lone_charge_c", "normal_charge_mean_c", "normal_charge_max_c",
-                "reset_charge_mean_c", "reset_charge_max_c")
+RESULT_INTEGERS = ("code", "photons", "merged", "shortened", "detections", "model_detections", "unattributed",
+                   "unread", "normal_detections", "reset_detections")
+RESULT_REALS = ("span_s", "simulated_s", "shortened_anode_v", "shortened_cathode_v", "dead_time_s", "lone_charge_c",
+                "normal_charge_mean_c", "normal_charge_max_c", "reset_charge_mean_c", "reset_charge_max_c")
 
 COUNT_RATE_COLUMNS = ("code", "rate_cps", "seed", "photons", "input_cps", "output_cps", "dead_time_ns",
-                      "formula_cps", "deviation_pct")
+                      "formula_cps", "deviation_pct", "shortened", "shortened_anode_mv")
 RESET_COLUMNS = ("rate_cps", "seed", "photons", "input_cps", "detections", "reset_detections", "reset_fraction",
-                 "reset_charge_mean_fc", "reset_charge_max_fc", "normal_charge_mean_fc")
+                 "reset_charge_mean_fc", "reset_charge_max_fc", "normal_charge_mean_fc", "shortened",
+                 "shortened_anode_mv")
 
 
 class RecordError(RuntimeError):
@@ -201,35 +203,42 @@ def run_point(image, folder, code, rate, seed, count=PHOTONS):
     return figures
 
 
-def count_rate_rows(image, folder):
+def _run_all(image, points, jobs):
+    # each point is its own vvp run, at most jobs of them at a time
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda point: run_point(image, *point), points))
+
+
+def count_rate_rows(image, folder, jobs=1):
+    points = [(Path(folder) / f"count_rate_code{code}_{index:02d}", code, float(rate), SEED_BASE + index)
+              for code in CODES for index, rate in enumerate(RATES)]
     rows = []
-    for code in CODES:
-        for index, rate in enumerate(RATES):
-            seed = SEED_BASE + index
-            figures = run_point(image, Path(folder) / f"count_rate_code{code}_{index:02d}", code, rate, seed)
-            span = figures["span_s"]
-            incoming = figures["photons"] / span
-            formula = non_paralysable(incoming, figures["dead_time_s"])
-            outgoing = figures["detections"] / span
-            rows.append({"code": code, "rate_cps": float(rate), "seed": seed, "photons": figures["photons"],
-                         "input_cps": incoming, "output_cps": outgoing, "dead_time_ns": figures["dead_time_s"] * 1e9,
-                         "formula_cps": formula, "deviation_pct": (outgoing / formula - 1) * 100})
+    for (_, code, rate, seed), figures in zip(points, _run_all(image, points, jobs)):
+        span = figures["span_s"]
+        incoming = figures["photons"] / span
+        formula = non_paralysable(incoming, figures["dead_time_s"])
+        outgoing = figures["detections"] / span
+        rows.append({"code": code, "rate_cps": rate, "seed": seed, "photons": figures["photons"],
+                     "input_cps": incoming, "output_cps": outgoing, "dead_time_ns": figures["dead_time_s"] * 1e9,
+                     "formula_cps": formula, "deviation_pct": (outgoing / formula - 1) * 100,
+                     "shortened": figures["shortened"], "shortened_anode_mv": figures["shortened_anode_v"] * 1e3})
     return rows
 
 
-def reset_window_rows(image, folder):
+def reset_window_rows(image, folder, jobs=1):
+    points = [(Path(folder) / f"reset_window_{index:02d}", RESET_CODE, float(rate), SEED_BASE + index)
+              for index, rate in enumerate(RATES)]
     rows = []
-    for index, rate in enumerate(RATES):
-        seed = SEED_BASE + index
-        figures = run_point(image, Path(folder) / f"reset_window_{index:02d}", RESET_CODE, rate, seed)
+    for (_, _, rate, seed), figures in zip(points, _run_all(image, points, jobs)):
         detections = figures["detections"]
-        rows.append({"rate_cps": float(rate), "seed": seed, "photons": figures["photons"],
+        rows.append({"rate_cps": rate, "seed": seed, "photons": figures["photons"],
                      "input_cps": figures["photons"] / figures["span_s"], "detections": detections,
                      "reset_detections": figures["reset_detections"],
                      "reset_fraction": figures["reset_detections"] / detections,
                      "reset_charge_mean_fc": figures["reset_charge_mean_c"] * 1e15,
                      "reset_charge_max_fc": figures["reset_charge_max_c"] * 1e15,
-                     "normal_charge_mean_fc": figures["normal_charge_mean_c"] * 1e15})
+                     "normal_charge_mean_fc": figures["normal_charge_mean_c"] * 1e15,
+                     "shortened": figures["shortened"], "shortened_anode_mv": figures["shortened_anode_v"] * 1e3})
     return rows
 
 
@@ -267,6 +276,11 @@ def count_rate_figure(rows, path, note):
     plt.close(figure)
 
 
+def _report_shortened(rows):
+    print(f"records_shortened_gaps = {sum(row['shortened'] for row in rows)}")
+    print(f"records_shortened_anode_mv = {max(row['shortened_anode_mv'] for row in rows):.4g}")
+
+
 def _report_count_rate(rows):
     print(f"{'code':>4} {'photon rate':>12} {'output':>12} {'formula':>12} {'deviation %':>12}")
     for row in rows:
@@ -280,6 +294,7 @@ def _report_count_rate(rows):
     worst = max(rows, key=lambda row: abs(row["deviation_pct"]))
     print(f"count_rate_deviation_pct = {worst['deviation_pct']:.4g}")
     print(f"count_rate_deviation_at = code {worst['code']} {worst['input_cps']:.4g} cps")
+    _report_shortened(rows)
 
 
 def _report_reset_window(rows):
@@ -291,6 +306,7 @@ def _report_reset_window(rows):
               f"{row['normal_charge_mean_fc']:>8.1f}")
     print(f"reset_window_fraction = {max(row['reset_fraction'] for row in rows):.4g}")
     print(f"reset_window_charge_max_fc = {max(row['reset_charge_max_fc'] for row in rows):.4g}")
+    _report_shortened(rows)
 
 
 def main(argv=None):
@@ -301,6 +317,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--figure", help="PNG of the count rate")
     parser.add_argument("--note", default="", help="run named under the figure")
+    parser.add_argument("--jobs", type=int, default=1, help="vvp runs at a time")
     args = parser.parse_args(argv)
 
     try:
@@ -310,13 +327,13 @@ def main(argv=None):
         source = f"fitted tt parameters from {args.params}" if params else "the model's default parameters"
         print(f"records: {args.model} with {source}, {PHOTONS} photons a point")
         if args.record == "count-rate":
-            rows = count_rate_rows(image, folder)
+            rows = count_rate_rows(image, folder, args.jobs)
             _write_csv(folder / "count_rate.csv", COUNT_RATE_COLUMNS, rows)
             _report_count_rate(rows)
             if args.figure:
                 count_rate_figure(read_count_rate(folder / "count_rate.csv"), args.figure, args.note)
         else:
-            rows = reset_window_rows(image, folder)
+            rows = reset_window_rows(image, folder, args.jobs)
             _write_csv(folder / "reset_window.csv", RESET_COLUMNS, rows)
             _report_reset_window(rows)
     except RecordError as error:

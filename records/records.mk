@@ -4,9 +4,11 @@ PYTHON ?= python3
 MODEL ?= model/balqua_pixel.sv
 PARAMS ?=
 COUNT_RATE_FIGURE ?= doc/count_rate.png
+# each record point is one vvp run; at most this many at a time
+RECORD_JOBS ?= 1
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MODEL_REVISION = $(shell git log -1 --format=%h -- $(MODEL) 2>/dev/null)
-RECORD_NOTE = make count-rate: $(MODEL) at $(or $(MODEL_REVISION),an uncommitted revision), $(if $(PARAMS),fitted tt parameters of $(PARAMS),default parameters), 2000 Poisson photons a point
+RECORD_NOTE = make count-rate: $(MODEL) at $(or $(MODEL_REVISION),an uncommitted revision), $(if $(PARAMS),fitted tt parameters of $(PARAMS),default parameters), 2000 Poisson photons a point, idle gaps cut to 5 ns after re-arm
 
 .PHONY: count-rate reset-window plots record-tools
 
@@ -19,11 +21,11 @@ record-tools:
 count-rate: record-tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m balqua.records count-rate --model $(MODEL) $(if $(PARAMS),--params $(PARAMS)) \
-		--out build/records --figure $(COUNT_RATE_FIGURE) --note "$(RECORD_NOTE)"
+		--out build/records --jobs $(RECORD_JOBS) --figure $(COUNT_RATE_FIGURE) --note "$(RECORD_NOTE)"
 
 # detections that start in reset, and their charge, at code 3
 reset-window: record-tools
-	$(PYTHON) -m balqua.records reset-window --model $(MODEL) $(if $(PARAMS),--params $(PARAMS)) --out build/records
+	$(PYTHON) -m balqua.records reset-window --model $(MODEL) $(if $(PARAMS),--params $(PARAMS)) --out build/records --jobs $(RECORD_JOBS)
 
 # datasheet curves, the hold-off one corner at a time
 plots: deps layout
