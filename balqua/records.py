@@ -133,6 +133,8 @@ def load_params(path, corner="tt"):
         data = data[corner]
     if not isinstance(data, dict):
         raise RecordError(f"{path}: no parameters for {corner}")
+    if data.get("corner", corner) != corner:
+        raise RecordError(f"{path}: the parameters are for {data['corner']}, not {corner}")
 
     # metadata (text, lists) is skipped, an unknown number is an error
     known = set(FIXED + FITTED)
@@ -151,8 +153,8 @@ def load_params(path, corner="tt"):
     return params
 
 
-def compile_bench(model, folder, params=None):
-    """Compile the record bench around the model; returns the vvp image."""
+def compile_bench(model, folder, params=None, name="count_rate"):
+    """Compile the record bench around the model into NAME_tb.vvp; returns the image."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RecordError(f"{tool} is not installed (Icarus Verilog)")
@@ -163,12 +165,14 @@ def compile_bench(model, folder, params=None):
         raise RecordError(f"the bench {BENCH} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "count_rate_tb.vvp"
+    image = folder / f"{name}_tb.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "count_rate_tb"]
     if params:
         lines = [f"defparam dut.{name} = {value:.9e};\n" for name, value in sorted(params.items())]
-        (folder / "record_params.svh").write_text("".join(lines))
-        command += ["-DRECORD_PARAMS", "-I", str(folder)]
+        include = folder / f"{name}_params"
+        include.mkdir(exist_ok=True)
+        (include / "record_params.svh").write_text("".join(lines))
+        command += ["-DRECORD_PARAMS", "-I", str(include)]
     command += [str(BENCH), str(model)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not image.is_file():
@@ -323,18 +327,20 @@ def main(argv=None):
     try:
         params = load_params(args.params) if args.params else None
         folder = Path(args.out)
-        image = compile_bench(args.model, folder, params)
+        image = compile_bench(args.model, folder, params, args.record.replace("-", "_"))
         source = f"fitted tt parameters from {args.params}" if params else "the model's default parameters"
         print(f"records: {args.model} with {source}, {PHOTONS} photons a point")
+        table = folder / ("count_rate.csv" if args.record == "count-rate" else "reset_window.csv")
+        table.unlink(missing_ok=True)
         if args.record == "count-rate":
             rows = count_rate_rows(image, folder, args.jobs)
-            _write_csv(folder / "count_rate.csv", COUNT_RATE_COLUMNS, rows)
+            _write_csv(table, COUNT_RATE_COLUMNS, rows)
             _report_count_rate(rows)
             if args.figure:
-                count_rate_figure(read_count_rate(folder / "count_rate.csv"), args.figure, args.note)
+                count_rate_figure(read_count_rate(table), args.figure, args.note)
         else:
             rows = reset_window_rows(image, folder, args.jobs)
-            _write_csv(folder / "reset_window.csv", RESET_COLUMNS, rows)
+            _write_csv(table, RESET_COLUMNS, rows)
             _report_reset_window(rows)
     except RecordError as error:
         print(f"records: {error}", file=sys.stderr)

@@ -94,7 +94,15 @@ def test_params_tt_section():
     assert records.load_params(CASES / "records_params.json", corner="ss_hot")["T_LOOP"] == pytest.approx(0.7e-9)
 
 
+def test_params_flat_with_corner():
+    # the fit writes one corner a file, named by its "corner" entry
+    params = records.load_params(CASES / "records_params_flat.json")
+    assert params["T_HO3"] == pytest.approx((2 + 3 * 8 / 7) * 1e-9)
+    assert "corner" not in params
+
+
 @pytest.mark.parametrize("name", ["records_params_short.json", "records_params_unknown.json",
+                                  "records_params_ss_hot.json",
                                   "records_count_rate.csv", "records_params_missing.json"])
 def test_params_bad(name):
     with pytest.raises(RecordError):
