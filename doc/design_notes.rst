@@ -656,3 +656,83 @@ Bench run time
    With fixed 20 ns waits after each photon the bench ran 2.2 us of three
    pixels in 40 s. It now polls for re-arm, with a limit, and waits 3 ns more
    for a late pulse, which gives 0.34 us in about 5 s.
+
+Records
+-------
+
+The long records run the model in Icarus around a bench of their own
+(``records/count_rate_tb.sv``), driven by ``balqua.records``. Python draws
+2000 Poisson arrivals a point from a fixed seed (4100 for the lowest rate, one
+more for each of the 12 rates from 1 kcps to 500 Mcps) and the bench replays
+them and counts OUT's rising edges. Each detection is put down to the last
+photon that met the pixel armed, in reset or waiting for the switch release,
+and its charge is read at its own DONE. Before the train the bench times one
+lone detection, whose dead time is the tau of the non-paralysable formula
+m = n / (1 + n tau). Rates are taken over each point's own arrivals, so the
+scatter of a 2000-photon sample does not show as a deviation.
+
+``make count-rate`` (model at ac248b9, default parameters) gave each code's
+dead time and its largest deviation from the formula:
+
+====  =============  ==============================  ===============
+Code  Dead time, ns  Worst deviation from formula    Photon rate
+====  =============  ==============================  ===============
+0     4.545          +20.1%                          479 Mcps
+3     7.765          +12.3%                          479 Mcps
+7     12.49          +8.8%                           151 Mcps
+====  =============  ==============================  ===============
+
+Below 4 Mcps every code stays within 0.6% of the formula. The pixel counts more
+than the formula above that, because a photon that lands in the reset once the
+junction is back above breakdown is counted when the blanking clears. The
+pixel is then dead for less than tau after a detection, by up to the reset
+and blanking (about 1.6 ns with the default parameters), which weighs most at
+code 0.
+
+``make reset-window`` (same model and parameters, code 3, the same seeds) puts
+down 0.1% of the detections to photons in reset at 1.3 Mcps, 2.8% at 14 Mcps,
+19% at 151 Mcps and 51% (243 of 476) at 479 Mcps. Their charge reads 526 to
+1143 fC on average over the rates (low, see the last entry below) and at
+worst 1.32 pC at every rate from 4 Mcps up, against 415 fC for the lone
+detection and the specification's 550 fC. This is the model's side of the
+photon-in-reset row, which the transistor pixel misses as well, and the record
+shows how often it happens.
+
+Model too slow for a 1 kcps record
+   The model evaluates its closed forms every 5 ps, and Icarus runs about
+   180 ns of model time a second on this machine, so 2000 photons at 1 kcps
+   (2 s) could not be simulated. The bench now cuts an idle gap 5 ns after
+   re-arm and fires the next photon then, and the skipped time still counts
+   in both rates. The pixel is not quite settled at that point: over all 36
+   points the anode was at most 19.4 mV above 0 V at a cut photon (the 1 MOhm
+   keeper settles it with a time constant of about 90 ns) and the cathode
+   0.18 mV below VK. This lowers the junction by at most 19.6 mV against 3 V of
+   overvoltage, so no count changes, and a detection after a cut gap reads
+   413.3 fC against 415.4 fC for the lone one, which came 300 ns after the
+   last re-arm.
+   A model that waits for the next photon while it is armed and settled would
+   not need the cut. A code 7 point still takes about 3 min.
+
+VK stepped at power-up gave a detection
+   The first bench stepped VK from 0 to 10 V at once. The step lifted the anode
+   through C_SP past V_TH after the power-on hold-off had ended, and the model
+   counted a detection with no photon. The rails now ramp in their order, as in
+   the model's own testbench (VDD and VQ over 3 ns, then VK and VKL over 6 ns,
+   with the code unknown until VK is up), and the bench fails if the pixel has
+   counted anything or is not armed 300 ns later.
+
+Second avalanche in passive quench restarts the charge
+   The mean charge of detections from an armed pixel fell from 413 fC at low
+   rates to 307 fC at 479 Mcps (code 3), which no circuit effect explains. A
+   scratch copy of the bench that printed every detection (300 photons at 479 Mcps,
+   with a print added to a scratch copy of the model) showed 10 of 42 armed
+   and 11 of 39 reset detections at 7 to 14 fC. In each, a second photon came
+   after the avalanche had stopped below I_TH and before the quench lift,
+   while the junction sat 0.1 to 0.15 V above V_BD, and started a small
+   avalanche of its own. The model sets ``charge`` to zero at every avalanche
+   start, so it then holds the second avalanche alone, not the detection's
+   total. The counts are right (the latch is already on its way, so no OUT
+   edge is added), but the record's mean charges at high rates are low and its
+   worst charges are a lower bound. The model should sum the charge over a
+   detection, from the avalanche that finds the pixel armed or in reset to the
+   next one that does.
