@@ -15,6 +15,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not installed"; exit 1; }
 
 sim: deps
 	signoff sim signoff/balqua.toml pixel --corner tt
