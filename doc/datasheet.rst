@@ -129,17 +129,18 @@ node. A trip inverter on VQ ends the hold-off. The hold-off runs from the
 quench gate falling to the reset gate rising, and its nominal value is 2 ns +
 code x 8/7 ns.
 
-When the timer ends, the sequencer sets a blanking flag, turns the quench off
-and, two gates later, fires a current pulse into the cathode domain. A cascoded
-sink and a pMOS diode load carry it across, and the monostable pulls the
-shorting switch's gate down in one stage. The reset nMOS waits for a starved
-timing chain on VQ, so the switch conducts before the reset gate reaches 1 V at
-every corner, and then pulls the anode to 0 V for 0.8 to 1.3 ns. The switch
-releases 0.4 to 0.6 ns after the reset, with a half-size dummy whose gate moves
-on the complementary edge to absorb its channel charge. The blanking flag
-clears after the reset, and from then on the sense level alone can start a new
-detection. The pixel is armed again once the switch has released, the flag has
-cleared and the anode is within 50 mV of 0 V.
+When the timer ends, the sequencer sets a blanking flag, clears its latch so
+that the quench turns off, and one gate after the timer's output fires a
+current pulse into the cathode domain. A cascoded sink and a pMOS diode load
+carry it across, and the monostable pulls the shorting switch's gate down in one
+stage. The blanking flag sets the reset gate once the quench gate is back near
+VQ, so quench and reset never conduct together, and the switch conducts before
+the reset gate reaches 1 V at every corner. The reset nMOS then pulls the anode
+to 0 V for about 1 ns. The switch releases at least 0.36 ns after the reset,
+with a half-size dummy whose gate moves on the complementary edge to absorb its
+channel charge. The blanking flag clears after the reset, and from then on the
+sense level alone can start a new detection. The pixel is armed again once the
+switch has released, the flag has cleared and the anode is within 50 mV of 0 V.
 
 Performance
 -----------
@@ -618,6 +619,17 @@ the same idea into 5 V MOS on one die:
   stays close to the anode's and the 2T pixel saves only about 11% of the charge
   against the 1T reference, where the board's small cathode capacitance gave a
   threefold gain in after-pulsing.
+- R_KQ went from the board's 4.7 kOhm to 10 kOhm. Section II of the paper
+  gives the 2T passive quench its shortest time constant once R_k is more than
+  about five times the SPAD's series resistance. With this SPAD's 1 kOhm and
+  res_high_po's spread over the corners, 10 kOhm keeps that margin everywhere.
+  The longer cathode recovery that a larger R_KQ would bring does not apply,
+  because the switch shorts R_KQ during reset.
+
+This release has no clocked logic. The sequencer is asynchronous 5 V custom
+logic inside the AQC and is verified as circuits, so no block goes through the
+OpenROAD flow. The gated-mode enable and the shared TDC interface of a later
+release will bring synthesisable logic.
 
 Limits of this release
 ----------------------
