@@ -1,8 +1,4 @@
-"""Model bench: block runs at one corner, the fit, and the model in Icarus against the transistor pixel.
-
-signoff runs python3 -m balqua.modelbench once a corner, from the project's root, with
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
-"""
+"""Model bench: block runs at one corner, the fit, and the model in Icarus against the transistor pixel."""
 
 import json
 import os
