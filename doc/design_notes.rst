@@ -550,3 +550,104 @@ Shorter benches by breakpoints
    bench of their own that starts from the operating point with the bias
    settled, 8 s a run instead of 2 minutes.
 
+
+Model fit
+---------
+
+The real-number model takes its parameters from block runs at the corner
+that it is compared at. The model bench (``python3 -m balqua.modelbench``, a
+command bench of ``signoff/balqua.toml``) writes four short decks from
+``benches/fit/`` into its run folder, each including the corner's header and
+the netlist that signoff hands it, so the drawn AQC, level shifter and
+cathode switch are the extracted ones. Every deck starts from the operating
+point with the rails and the bias settled, and they run two at a time on one
+thread each. A corner takes about 20 s.
+
+========  ==============================================================
+Deck      Parameters
+========  ==============================================================
+dc        R_Q, I_RS, R_RS (QG and RG held by sources on the inner nets,
+          each current against a twin with the device off), R_KQ, R_SW
+blocks    C_AQC (anode stepped 0 to 1.5 V with LATCH held low), C_KSW
+          (K stepped 1 V below VK, switch idle), V_TH (SN at VDD/2 on a
+          0.2 V/ns anode ramp), T_LOOP (AQC with the SPAD model and an
+          idle switch on its cathode)
+pixel     T_RS, T_LS, W_MONO, T_CLR and the transistor figures, one photon
+          at code 3
+holdoff   T_HO0 to T_HO7, one photon a code, 20 ns apart
+========  ==============================================================
+
+The capacitances come from the charge into the stepped pin less the
+resistive current, which is taken to follow the pin voltage between its
+settled values before and after the step. The fit then writes
+``params.json`` and a wrapper, ``model_top.sv``, that gives the model one
+photon at code 3, and the bench prints the model's charge against the
+transistor pixel's. The pixel's charge, quench delay and dead time are
+measured as the pixel bench measures them, on a 60 ns record.
+
+The table gives the fit and the figures at the five corners, from
+``signoff sim signoff/balqua.toml model --corner CORNER --samples 0 --out
+build/signoff/model_CORNER`` with the model as it stood on its own branch.
+
+=======================  ======  =======  ======  =======  ======
+Figure                   tt      ss_cold  ss_hot  ff_cold  ff_hot
+=======================  ======  =======  ======  =======  ======
+Model charge, fC         413.1   412.5    411.1   415.4    413.4
+Transistor charge, fC    408.2   405.2    404.3   404.8    404.2
+Charge error, %          1.19    1.79     1.70    2.62     2.27
+Model quench delay, ns   1.301   1.326    1.566   1.094    1.261
+Transistor, ns           1.387   1.414    1.690   1.177    1.383
+Model dead time, ns      8.28    7.99     9.49    7.48     8.74
+Transistor, ns           8.47    8.15     9.75    7.63     8.93
+C_AQC, fF                37.9    37.4     36.9    38.7     38.2
+C_KSW, fF                19.7    20.0     20.2    19.0     19.2
+R_KQ, kOhm               10.00   10.79    11.35   8.65     9.10
+R_Q, Ohm                 599     546      721     500      659
+I_RS, mA                 1.84    1.65     1.39    2.33     1.96
+R_RS, Ohm                599     564      775     491      650
+V_TH, V                  1.141   1.222    1.163   1.116    1.051
+T_LOOP, ns               1.058   1.081    1.294   0.875    1.019
+T_HO0, ns                1.953   1.891    2.380   1.748    2.137
+T_HO3, ns                5.156   4.978    5.430   5.016    5.410
+T_HO7, ns                9.865   9.698    10.05   9.778    10.09
+T_RS, ns                 1.208   1.326    1.633   0.948    1.134
+T_LS, ns                 -0.366  -0.319   -0.398  -0.322   -0.394
+W_MONO, ns               2.32    2.12     3.05    1.80     2.61
+R_SW, Ohm                906     843      1068    774      969
+T_CLR, ns                0.334   0.420    0.558   0.204    0.315
+=======================  ======  =======  ======  =======  ======
+
+The charge agrees within 2.7% at every corner against the specification's
+15%. The model's quench delay is 0.09 to 0.12 ns short of the transistors'.
+In the pixel the loop from the sense threshold to the quench gate's mid fall
+is within 0.02 ns of T_LOOP, so the difference is in the lift: R_Q is the
+slope near VQ with the gate at 0 V, while in the pixel the lift starts with
+the gate only halfway down and the pMOS carries less than the linear
+resistance gives at 2 V across it. We left the model's equations alone and
+record the difference here. The model bench also holds the model's quench
+delay to the specification's 2 ns, a row of its own.
+
+Anode capacitance depends on the step
+   In a trial deck at tt with a 10 ps step limit, a 0.5 V step into the idle
+   AQC gave about 36 fF and a 1.5 V step about 37.4 fF, the difference being
+   the sense nMOS's gate going into inversion. The
+   passive swing reaches about 2 V, so the fit uses the 1.5 V step. A step
+   that high trips the sense inverter and sets the latch, after which the
+   quench pMOS drives the stepped pin, so LATCH is held low by a source for
+   this instance.
+
+Block deck took a minute
+   With the DC instances inside the transient, at a 10 ps step limit, the
+   block deck ran 61 s at tt. The DC instances now have an operating-point
+   deck of their own and the transient deck runs 6 s.
+
+Quench device drawn ten times too narrow
+   The planted fault ``tests/faults/quench_small.patch`` draws and netlists
+   the quench pMOS 1 um wide. On a patched copy at tt (``make layout``, then
+   the model bench) R_Q went from 599 to 6380 Ohm and the model's quench
+   delay from 1.30 to 2.39 ns, so the model quench-delay row fails. The
+   transistor pixel's own quench delay went to 2.65 ns. At ff_cold, the
+   fastest corner, the model gave 2.002 ns with R_Q at 5284 Ohm, so the row
+   fails there too, if only just. C_AQC fell to
+   31.7 fF with the smaller drain, so the charge moved by only 3%, and the
+   charge row does not see this fault.
