@@ -307,9 +307,9 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_failed_simulation_fails(tmp_path, monkeypatch):
+def test_failed_simulation_fails(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     (tmp_path / "broken.sp").write_text("broken deck\nR1 A 0 1k\nX1 A nothing_defined\n.tran 1n 2n\n.end\n")
-    with pytest.raises((modelbench.BenchError, MeasureError)):
+    with pytest.raises(modelbench.BenchError, match="ngspice"):
         modelbench.simulate(tmp_path, "broken")
