@@ -98,3 +98,5 @@ plots: deps
 
 clean:
 	rm -rf build
+
+include balqua/fit.mk
