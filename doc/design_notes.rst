@@ -616,7 +616,7 @@ here.
 
 The testbench (``model/balqua_pixel_tb.sv``, ``make model-tb``) holds three
 pixels: the default one, one with T_LOOP = 0.1 ns so that the avalanche outlives
-the lift, and one at 0.5 V of overvoltage (V_BD = 9.5 V) with V_TH = 0.45 V,
+the lift (it takes a second photon in that short active quench), and one at 0.5 V of overvoltage (V_BD = 9.5 V) with V_TH = 0.45 V,
 whose avalanche quenches passively below the threshold. It checks OUT's pulse
 count, delay and width for photons when armed, in passive and active quench,
 in hold-off, at 0.02, 0.05, 0.3, 0.6 and 0.9 x T_RS after the reset gate's
