@@ -187,7 +187,7 @@ module balqua_pixel_tb;
         end
     endtask
 
-    real t_photon, t_second, t_reset, junction, expected_holdoff, offset;
+    real t_photon, t_second, t_reset, junction, expected_holdoff;
     integer code, expected, k;
     real reset_points[0:5];
 
