@@ -620,12 +620,14 @@ the lift (it takes a second photon in that short active quench), and one at 0.5 
 whose avalanche quenches passively below the threshold. It checks OUT's pulse
 count, delay and width for photons when armed, in passive and active quench,
 in hold-off, at 0.02, 0.05, 0.3, 0.6 and 0.9 x T_RS after the reset gate's
-rise, 0.2 ns after the reset release and just after re-arm, at every code, and
-with the code changed from 3 to 7 halfway through a hold-off. The expected
+rise, 0.2 ns after the reset release and just after re-arm, at every code,
+with the code changed from 3 to 7 halfway through a hold-off, and with it
+changed from 7 to 0 when a tenth of the ramp is left (0.9 x T_HO7 + 0.1 x T_HO0
+expected). The expected
 count for a photon in reset follows from the junction voltage that the bench
 reads at that instant. The power-on test ramps the rails from 0 V with the
 code and photon inputs unknown, and counts X or Z on OUT and NaN on either
-node from the end of the ramps to the end of the run. It prints 76 PASS
+node from the end of the ramps to the end of the run. It prints 78 PASS
 lines, ``failures = 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
 ``tests/faults/model_ith_order.patch`` makes it print ``failures = 2``.
 
@@ -652,7 +654,16 @@ Photon in reset at the breakdown edge
    voltages up to 5 ps older than the model's own decision, could then disagree
    with it. That point moved to 0.05 ns (6.48 V), clear of breakdown.
 
+Simulator hung on a late code change
+   With the code changed from 7 to 0 when a tenth of the ramp was left, the
+   predicted time of the switch (T_LS ahead of DONE) fell before the present
+   time. The event loop then stopped time at the present instant without firing
+   the event and never left the time step, so Icarus hung and the bench's
+   watchdog never ran. A past event now fires at once. The loop also stops the
+   run after 1000 events in one step, so a bench of a broken model ends without
+   its figures and ``make model-tb`` fails instead of hanging.
+
 Bench run time
    With fixed 20 ns waits after each photon the bench ran 2.2 us of three
    pixels in 40 s. It now polls for re-arm, with a limit, and waits 3 ns more
-   for a late pulse, which gives 0.34 us in about 5 s.
+   for a late pulse, which gives 0.35 us in about 5 s.

@@ -264,6 +264,9 @@ module balqua_pixel #(
             if (t_switch_off < t_next) begin t_next = t_switch_off; which = 4; end
             if (t_release < t_next) begin t_next = t_release; which = 5; end
             if (t_clear < t_next) begin t_next = t_clear; which = 6; end
+
+            // a code change late in the ramp can put the switch's time in the past
+            if (t_next < t_now) t_next = t_now;
         end
     endtask
 
@@ -282,7 +285,7 @@ module balqua_pixel #(
                     detected = 1;
                     begin_phase(t);
                 end
-                // switch ahead of the reset, from the level shifter
+                // switch on, from the level shifter
                 2: begin
                     shifted = 1;
                     t_switch_on = NEVER;
@@ -303,6 +306,7 @@ module balqua_pixel #(
                     if (!shifted) t_switch_on = t + T_LS;
                     begin_phase(t);
                 end
+                // switch release
                 4: begin
                     t_switch_off = NEVER;
                     switched = 0;
@@ -343,12 +347,20 @@ module balqua_pixel #(
     // Advance from t_now to t_end, stopping at every event and crossing
     task advance(input real t_end);
         real t_next, t_stop, t_cross, v_a_before, i_before, fraction;
-        integer which;
+        integer which, events;
         begin
+            events = 0;
             while (t_now < t_end) begin
+                // Events that never move time on would hang the simulator, so
+                // the run stops without its figures instead.
+                events = events + 1;
+                if (events > 1000) begin
+                    $display("balqua_pixel: event loop stuck at %.6f ns", t_now * 1e9);
+                    $finish;
+                end
+
                 next_event(t_next, which);
                 t_stop = (t_next < t_end) ? t_next : t_end;
-                if (t_stop < t_now) t_stop = t_now;
                 v_a_before = anode;
                 i_before = i_sp;
                 evaluate(t_stop);

@@ -336,6 +336,20 @@ module balqua_pixel_tb;
         check_range("code change hold-off", falls[0] - rises[0], 0.99 * expected_holdoff, 1.01 * expected_holdoff,
                     1e9, "ns");
         check_range("code change between codes 3 and 7", falls[0] - rises[0], t_ho(3), t_ho(7), 1e9, "ns");
+
+        // Code changed from 7 to 0 with a tenth of the ramp left, which puts
+        // the switch's time ahead of DONE in the past
+        ho = 7;
+        start_case;
+        shoot;
+        wait_out(1'b1, 5.0);
+        wait_ns(0.9 * t_ho(7) * 1e9);
+        ho = 0;
+        settle;
+        expected_holdoff = 0.9 * t_ho(7) + 0.1 * t_ho(0);
+        check_count("late code change pulses", pulses, 1);
+        check_range("late code change hold-off", falls[0] - rises[0], 0.99 * expected_holdoff, 1.01 * expected_holdoff,
+                    1e9, "ns");
         ho = 3;
 
         // Avalanche that outlives the quench lift
