@@ -615,20 +615,20 @@ forms. The comparison with the transistors is the model row's and was not run
 here.
 
 The testbench (``model/balqua_pixel_tb.sv``, ``make model-tb``) holds three
-pixels: the default one, one with T_LOOP = 0.1 ns so that the avalanche outlives
-the lift (it takes a second photon in that short active quench), and one at 0.5 V of overvoltage (V_BD = 9.5 V) with V_TH = 0.45 V,
-whose avalanche quenches passively below the threshold. It checks OUT's pulse
-count, delay and width for photons when armed, in passive and active quench,
-in hold-off, at 0.02, 0.05, 0.3, 0.6 and 0.9 x T_RS after the reset gate's
-rise, 0.2 ns after the reset release and just after re-arm, at every code,
-with the code changed from 3 to 7 halfway through a hold-off, and with it
-changed from 7 to 0 when a tenth of the ramp is left (0.9 x T_HO7 + 0.1 x T_HO0
-expected). The expected
+pixels: the default one, one with T_LOOP = 0.1 ns so that the avalanche
+outlives the lift (it takes a second photon in that short active quench), and
+one at 0.5 V of overvoltage (V_BD = 9.5 V) with V_TH = 0.45 V, whose avalanche
+quenches passively below the threshold. It checks OUT's pulse count, delay and
+width for photons when armed, in passive and active quench, in hold-off, at
+0.02, 0.05, 0.3, 0.6 and 0.9 x T_RS after the reset gate's rise, 0.2 ns after
+the reset release and just after re-arm, at every code, with the code changed
+from 3 to 7 halfway through a hold-off, and with it changed from 7 to 0 when a
+tenth of the ramp is left (0.9 x T_HO7 + 0.1 x T_HO0 expected). The expected
 count for a photon in reset follows from the junction voltage that the bench
-reads at that instant. The power-on test ramps the rails from 0 V with the
-code and photon inputs unknown, and counts X or Z on OUT and NaN on either
-node from the end of the ramps to the end of the run. It prints 78 PASS
-lines, ``failures = 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
+reads at that instant. The power-on test ramps the rails from 0 V with the code
+and photon inputs unknown, and counts X or Z on OUT and NaN on either node from
+the end of the ramps to the end of the run. It prints 78 PASS lines, ``failures
+= 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
 ``tests/faults/model_ith_order.patch`` makes it print ``failures = 2``.
 
 Note that a photon is an instant here, while the SPAD bench model triggers for
