@@ -627,8 +627,8 @@ tenth of the ramp is left (0.9 x T_HO7 + 0.1 x T_HO0 expected). The expected
 count for a photon in reset follows from the junction voltage that the bench
 reads at that instant. The power-on test ramps the rails from 0 V with the code
 and photon inputs unknown, and counts X or Z on OUT and NaN on either node from
-the end of the ramps to the end of the run. It prints 78 PASS lines, ``failures
-= 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
+the end of the ramps to the end of the run. It prints 78 PASS lines,
+``failures = 0`` and ``unknowns = 0`` in about 5 s, and the planted fault
 ``tests/faults/model_ith_order.patch`` makes it print ``failures = 2``.
 
 Note that a photon is an instant here, while the SPAD bench model triggers for
