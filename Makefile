@@ -99,4 +99,5 @@ plots: deps
 clean:
 	rm -rf build
 
+include model/model.mk
 include balqua/fit.mk
