@@ -85,8 +85,8 @@ XMP_LSP_DONE_N LSP DONE_N LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 a
 * reset gate, high from FLAG rising to TIME3 falling
 * FLAG sets it directly, two stages ahead of the timing chain, so that DONE
 * to RG is only as long as the switch path needs.
-XMP_RG_SET_START RG_N FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_RG_SET_START RG_N FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * QG on top of the stack: the reset waits for the quench gate to be back at VQ,
 * because FLAG reaches RG in as many stages as it reaches QG. It has no pMOS,
 * which a 4 V gate would leave half on. QG is low only while FLAG is, or

@@ -200,8 +200,12 @@ Quench and reset overlap while the rails ramp
    the quench interlock below (runs ``b4_fn_*``) tt, ff_cold and ff_hot count
    none, and ss_cold and ss_hot count 0.4 ns, all of it while VDD passes 2.0
    to 2.5 V: every node then sits near half of VDD, RG at 0.74 V and QG at
-   0.85 V with VQ at 1.9 V. The reset nMOS is still below its threshold
-   there, but the row counts it, so the row stays open.
+   0.85 V with VQ at 1.9 V. The RG inverter is skewed hard toward its pMOS
+   (3 um against a 0.42/0.7 pull-down, for the slow release edge), so it
+   lifts RG while RG_N sits at two thirds of VDD. The two RG_N pull-ups went
+   from 0.42 to 1 um, which left 0.2 ns at ss_hot and 0.3 ns at ss_cold (runs
+   ``c1_fn_*``). The reset nMOS is still below its threshold there, but the
+   row counts it, so the row stays open.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had

@@ -59,8 +59,8 @@ set devices {
     {MP_LSP_END_STACK p 2    0.5 LSP_STACK    LSP_END   VDD}
     {MP_LSP_DONE_N    p 2    0.5 LSP          DONE_N    LSP_STACK}
     {MP_DONE_N        p 0.84 0.5 DONE_N       DONE      VDD}
-    {MP_RG_SET_START  p 0.42 0.5 RG_N         FLAG      VDD}
-    {MP_RG_SET_END    p 0.42 0.5 RG_N         TIME3     VDD}
+    {MP_RG_SET_START  p 1    0.5 RG_N         FLAG      VDD}
+    {MP_RG_SET_END    p 1    0.5 RG_N         TIME3     VDD}
     {MP_RG            p 3    0.5 RG           RG_N      VDD}
     {MQ_QG            p 3    0.5 QG           LATCH     VQ}
     {MQ_QUENCH        p 10   0.5 A            QG        VQ}
