@@ -187,7 +187,7 @@ module balqua_pixel_tb;
         end
     endtask
 
-    real t_photon, t_second, t_reset, junction, expected_holdoff, offset;
+    real t_photon, t_second, t_reset, junction, expected_holdoff;
     integer code, expected, k;
     real reset_points[0:5];
 
@@ -246,8 +246,8 @@ module balqua_pixel_tb;
         t_photon = now();
         shoot;
         wait_out(1'b1, 5.0);
-        wait_ns(0.1);
-        check_count("active quench phase", dut.phase >= 1 && dut.phase <= 3, 1);
+        wait_ns(0.05);
+        check_range("active quench anode below 90% of VQ", anode, 0.0, 0.9 * vq, 1.0, "V");
         shoot;
         settle;
         check_count("active quench pulses", pulses, 1);
@@ -336,6 +336,20 @@ module balqua_pixel_tb;
         check_range("code change hold-off", falls[0] - rises[0], 0.99 * expected_holdoff, 1.01 * expected_holdoff,
                     1e9, "ns");
         check_range("code change between codes 3 and 7", falls[0] - rises[0], t_ho(3), t_ho(7), 1e9, "ns");
+
+        // Code changed from 7 to 0 with a tenth of the ramp left, which puts
+        // the switch's time ahead of DONE in the past
+        ho = 7;
+        start_case;
+        shoot;
+        wait_out(1'b1, 5.0);
+        wait_ns(0.9 * t_ho(7) * 1e9);
+        ho = 0;
+        settle;
+        expected_holdoff = 0.9 * t_ho(7) + 0.1 * t_ho(0);
+        check_count("late code change pulses", pulses, 1);
+        check_range("late code change hold-off", falls[0] - rises[0], 0.99 * expected_holdoff, 1.01 * expected_holdoff,
+                    1e9, "ns");
         ho = 3;
 
         // Avalanche that outlives the quench lift
@@ -344,6 +358,8 @@ module balqua_pixel_tb;
         #100 photon_fast = 0;
         wait_fast_phase(2, 5.0);
         check_count("avalanche after the lift, active quench seen", fast.avalanche, 1);
+        photon_fast = 1;
+        #20 photon_fast = 0;
         wait_fast_phase(3, 5.0);
         check_count("avalanche after the lift, ended in hold-off", fast.avalanche, 0);
         settle;
