@@ -71,7 +71,7 @@ def holdoff_plot(record, path, note):
     axis.set_ylabel("hold-off (ns)")
     axis.legend(fontsize=7)
     figure.text(0.01, 0.01, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     _save(figure, path)
 
 
@@ -124,7 +124,7 @@ def main(argv=None):
     pixel_plot(read_raw(args.pixel), args.folder / "pixel_tt.png",
                f"make plots: signoff sim pixel --corner tt, {DRAWN}")
     holdoff_plot(records["tt"], args.folder / "holdoff_tt.png",
-                 f"make plots: signoff sim holdoff --corner tt --samples 0, {DRAWN}")
+                 f"make plots: signoff sim holdoff --corner tt --samples 0,\n{DRAWN}")
     holdoff_corners_plot(records, args.folder / "holdoff_corners.png",
                          f"make plots: signoff sim holdoff --corner CORNER --samples 0 at each corner, {DRAWN}")
     return 0
