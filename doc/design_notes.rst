@@ -799,7 +799,12 @@ Code  Dead time, ns  Worst deviation from formula    Photon rate
 7     12.49          +8.8%                           151 Mcps
 ====  =============  ==============================  ===============
 
-Below 4 Mcps every code stays within 0.6% of the formula. The pixel counts more
+The model has since moved to d806cb9, which only fires a switch time that a
+late code change pushed into the past. The 479 Mcps points at codes 0 and 3,
+rerun on it, gave the same counts and charges to the last digit, and the other
+34 points were not rerun.
+
+Up to 4.2 Mcps every code stays within 0.6% of the formula. The pixel counts more
 than the formula above that, because a photon that lands in the reset once the
 junction is back above breakdown is counted when the blanking clears. The
 pixel is then dead for less than tau after a detection, by up to the reset
