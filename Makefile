@@ -88,16 +88,9 @@ switch-edge: deps layout
 			--out build/signoff/switch_edge_$$corner | grep '^pixel' || exit 1; \
 	done
 
-# datasheet curves at tt
-plots: deps
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim signoff/balqua.toml pixel --corner tt --out build/signoff/plots_pixel
-	signoff sim signoff/balqua.toml holdoff --corner tt --samples 0 --out build/signoff/plots_holdoff
-	$(PYTHON) -m balqua.plots build/signoff/plots_pixel/spec/pixel/tt/pixel.raw \
-		build/signoff/plots_holdoff/spec/holdoff/tt/holdoff.raw doc
-
 clean:
 	rm -rf build
 
 include model/model.mk
 include balqua/fit.mk
+include records/records.mk

@@ -858,3 +858,7 @@ Second avalanche in passive quench restarts the charge
    worst charges are a lower bound. The model should sum the charge over a
    detection, from the avalanche that finds the pixel armed or in reset to the
    next one that does.
+   The model now does: an avalanche that starts while the latch is set or
+   the quench is already timed adds its charge to the detection under way,
+   and keeps that detection's photon time for the quench delay. The
+   count-rate record was run before this change, which moves no count.

@@ -229,12 +229,16 @@ module balqua_pixel #(
     endtask
 
     // Avalanche start and end
+    // A second avalanche before the quench lift belongs to the detection
+    // already under way, so its charge adds to that detection's.
     task avalanche_starts(input real t);
         begin
             avalanche = 1;
-            charge = 0.0;
-            t_photon = t;
-            lifted = 0;
+            if (!latch && t_quench == NEVER) begin
+                charge = 0.0;
+                t_photon = t;
+                lifted = 0;
+            end
             begin_phase(t);
         end
     endtask
