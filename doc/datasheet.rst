@@ -78,7 +78,9 @@ VQ arrives. Every sign-off bench that ramps its supplies follows the order.
 
 ``make supply-order`` runs the wrong order: VDD and the bias first, VK and VKL
 at 4 to 10 ns, VQ held at 0 V until 300 ns, and one photon at 100 ns. The
-latched avalanche lasts until VQ comes up, at every corner:
+latched avalanche lasts until VQ comes up, at every corner (``make
+supply-order`` at commit 058bb83, whose anode-side changes since do not touch
+the path that holds the avalanche):
 
 .. list-table::
    :header-rows: 1
@@ -145,114 +147,22 @@ switch has released, the flag has cleared and the anode is within 50 mV of 0 V.
 Performance
 -----------
 
-The table gives each figure at tt and at its worst corner in the run ``signoff
-run`` of each configuration in ``signoff/`` made by ``bash .ci/run`` on a clean
-clone of this release (corners tt, ss_cold, ss_hot, ff_cold, ff_hot). Rows
-marked extracted come from the drawn blocks' own configurations; the others
-come from the pixel benches, with the level shifter and cathode switch
-extracted and the AQC, hold-off timer and monostable as schematics.
+The table below is generated from the values of the sign-off runs that ``bash
+.ci/run`` made on a clean clone of this release at commit 61a5558 (``signoff
+run`` of each configuration in ``signoff/``, corners tt, ss_cold, ss_hot,
+ff_cold and ff_hot). Its last column says which netlist made each figure:
+"extracted" for a drawn block in its own configuration, "pixel, drawn blocks
+extracted" for the pixel benches, in which the AQC, level shifter and switch
+are extracted and the hold-off timer and monostable are schematics, and
+"model" for the real-number model.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Typical (tt)
-     - Worst
-   * - Avalanche charge per detection
-     - 550 fC
-     - 380 fC
-     - 385 fC (ff_hot)
-   * - 1T reference charge, same bench
-     -
-     - 426 fC
-     -
-   * - 2T over 1T charge (stretch)
-     - 0.85
-     - 0.891
-     - 0.902 (ff_hot)
-   * - Quench delay, photon to anode at 3.6 V
-     - 2 ns
-     - 0.79 ns
-     - 0.96 ns (ss_hot)
-   * - Quench delay, AQC alone, extracted
-     - 2 ns
-     - 1.09 ns
-     - 1.37 ns (ss_hot)
-   * - Dead time at code 3, photon to re-arm
-     - 12 ns
-     - 7.26 ns
-     - 8.27 ns (ss_hot)
-   * - Cathode distance from VK, release edge to re-arm
-     - 50 mV
-     - 7.7 mV
-     - 8.2 mV (ss_cold)
-   * - Cathode distance, resistor and switch alone, extracted
-     - 50 mV
-     - 9.1 mV
-     - 10.9 mV (ss_cold)
-   * - Anode distance from 0 V, reset release to re-arm
-     - 50 mV
-     - 28 mV
-     - 43 mV (ff_hot)
-   * - Switch conducting before RG reaches 1 V
-     - 0 ns
-     - 0.38 ns
-     - 0.28 ns (ff_cold)
-   * - Switch release after the reset release
-     - 0.2 ns
-     - 0.50 ns
-     - 0.40 ns (ff_cold)
-   * - Hold-off error, codes 0 to 7
-     - 25%
-     - 11.9%
-     - 21.6% (ss_hot)
-   * - Hold-off error, 20 mismatch samples at tt
-     - 25%
-     -
-     - 13.7%
-   * - Hold-off error, 20 mismatch samples at ss_hot
-     - 25%
-     -
-     - 23.1%
-   * - Hold-off with the code changed from 3 to 7
-     - between codes 3 and 7
-     - 8.22 ns
-     - inside at every corner
-   * - Sense threshold, 30 mismatch samples at tt
-     - 0.5 to 1.4 V
-     -
-     - 1.166 to 1.196 V
-   * - Level-shifter pulses missed, extracted
-     - 0
-     - 0
-     - 0
-   * - Quiescent current, all rails and the bias
-     - 4 uA
-     - 2.03 uA
-     -
-   * - Energy per detection at code 3, delivered
-     - 30 pJ (12 pJ stretch)
-     - 20.3 pJ
-     -
-   * - Largest gate-pair voltage
-     - 5.5 V
-     - 5.15 V
-     - 5.67 V (ff_hot)
-   * - Largest drain-to-source voltage
-     - 10.5 V
-     - 6.52 V
-     - 6.56 V (ss_cold)
-   * - Largest junction voltage
-     - 10.5 V
-     - 10.0 V
-     - 10.0 V
+.. include:: results.rst
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt (same run, pixel bench)
-the 20.3 pJ split as below. VKL takes in 496 fC per detection from the cathode
-logic, which whatever holds VKL must sink.
+that energy. At tt (same run, pixel bench) the 29.8 pJ split as below. VKL
+takes in 505 fC per detection from the cathode logic, which whatever holds VKL
+must sink.
 
 .. list-table::
    :header-rows: 1
@@ -262,29 +172,33 @@ logic, which whatever holds VKL must sink.
      - Energy
    * - AQC (sense, quench, reset, sequencer)
      - VDD
-     - 5.82 pJ
+     - 12.65 pJ
    * - AQC (quench lift)
      - VQ
-     - 1.35 pJ
+     - 1.86 pJ
    * - hold-off timer
      - VDD
-     - 1.32 pJ
+     - 1.60 pJ
    * - hold-off timer
      - VQ
-     - 1.70 pJ
+     - 1.78 pJ
    * - level shifter
      - VK
-     - 2.38 pJ
+     - 3.84 pJ
    * - monostable
      - VK
-     - 3.93 pJ
+     - 4.00 pJ
    * - cathode switch (the avalanche from VK)
      - VK
-     - 4.14 pJ
+     - 4.42 pJ
 
-By rail the figure is VDD 7.12, VQ 2.98 and VK 10.13 pJ, and VKL delivers
-0.07 pJ. The avalanche and the quench lift are about 5.5 pJ of it. Over the
-corners the energy runs from 18.0 pJ (ss_cold) to 23.3 pJ (ff_hot).
+By rail the figure is VDD 14.21, VQ 3.57 and VK 11.96 pJ, and VKL delivers
+0.07 pJ. The avalanche and the quench lift are about 5.5 pJ of it. The AQC's
+VDD share doubled when its drawn cell replaced the schematic: its signal nets
+carry about 150 fF of wiring, and its starved edges and ratioed overrides draw
+crowbar current (see the design notes). Over the corners the energy runs from
+26.0 pJ (ss_cold) to 34.3 pJ (ff_hot). The specification gives the energy row
+at tt only.
 
 The hold-off codes, in ns, from the same run (no mismatch):
 
@@ -310,73 +224,150 @@ The hold-off codes, in ns, from the same run (no mismatch):
      - 7.71
      - 8.86
      - 10.00
-     - 
+     -
    * - tt
-     - 1.89
-     - 2.77
-     - 3.88
-     - 5.01
-     - 6.12
-     - 7.29
-     - 8.48
-     - 9.71
-     - 11.9%
+     - 1.94
+     - 2.95
+     - 4.04
+     - 5.17
+     - 6.28
+     - 7.46
+     - 8.65
+     - 9.89
+     - 6.1%
    * - ss_cold
-     - 1.81
-     - 2.56
-     - 3.66
-     - 4.78
-     - 5.88
-     - 7.05
-     - 8.25
-     - 9.49
-     - 18.7%
+     - 1.88
+     - 2.79
+     - 3.87
+     - 4.99
+     - 6.09
+     - 7.27
+     - 8.46
+     - 9.72
+     - 11.1%
    * - ss_hot
-     - 2.43
-     - 3.10
-     - 4.25
-     - 5.38
-     - 6.47
-     - 7.63
-     - 8.78
-     - 9.99
-     - 21.6%
+     - 2.39
+     - 3.20
+     - 4.33
+     - 5.45
+     - 6.55
+     - 7.71
+     - 8.87
+     - 10.08
+     - 19.5%
    * - ff_cold
-     - 1.57
-     - 2.58
-     - 3.67
-     - 4.79
-     - 5.91
-     - 7.10
-     - 8.30
-     - 9.56
-     - 21.6%
+     - 1.72
+     - 2.82
+     - 3.90
+     - 5.03
+     - 6.16
+     - 7.35
+     - 8.56
+     - 9.82
+     - 13.8%
    * - ff_hot
-     - 2.11
-     - 3.07
-     - 4.19
-     - 5.31
-     - 6.42
-     - 7.60
-     - 8.77
-     - 10.00
-     - 5.4%
+     - 2.14
+     - 3.19
+     - 4.30
+     - 5.43
+     - 6.55
+     - 7.73
+     - 8.91
+     - 10.14
+     - 7.1%
 
-Most of the spread is code 0, which carries the sequencer's DONE to RG delay
-(0.8 ns at ff_cold to 1.4 ns at ss_hot). The first unit adds only 0.67 to
-1.01 ns against 1.14 ns, so code 1 is the short one at tt and ss_cold.
+Most of the spread is code 0, which carries the sequencer's path from the
+timer's output through the latch clear and the quench interlock to the reset
+gate. That path is a chain of gate delays, which slows by half from cold to
+hot, so code 0 runs from 1.72 ns (ff_cold) to 2.39 ns (ss_hot).
 
 .. figure:: pixel_tt.png
 
    One detection at code 3, tt: anode, cathode and gates (top), and the
    avalanche current of the 2T pixel and of the 1T reference from the same
    photon (bottom). Generated by ``make plots`` from the pixel bench, with the
-   AQC as a schematic and the level shifter and switch extracted.
+   AQC, the level shifter and the switch extracted and the hold-off timer and
+   monostable as schematics.
 
 .. figure:: holdoff_tt.png
 
    Hold-off against code at tt, with the nominal line and the 25% band.
    Generated by ``make plots``.
+
+.. figure:: holdoff_corners.png
+
+   Hold-off against code at the five corners (top) and its error against
+   2 ns + code x 8/7 ns (bottom). Generated by ``make plots``, one holdoff run
+   a corner without mismatch samples.
+
+Model
+-----
+
+The real-number model (``model/balqua_pixel.sv``) is a SystemVerilog module for
+Icarus. Each phase of a detection (passive quench, active quench, hold-off,
+reset and armed) is the two-node circuit of the anode and the cathode from
+Section II of "Double-Terminal Quenching Topology for Threefold After-Pulsing
+Reduction: Model and Experimental Validation", whose voltages follow that
+section's two-pole, one-zero step responses from the boundary values of the
+phase before. The phase changes are events: the sense threshold crossed plus
+the loop delay, the SPAD current falling below I_TH (before or after the quench
+lift), the end of the hold-off, the reset release and the switch release. It
+has the pixel's pins (rails and voltages as reals, HO2 to HO0 and OUT as bits).
+
+The model bench (``python3 -m balqua.modelbench``, a command bench of
+``signoff/balqua.toml``) fits the model's parameters at each corner from short
+block runs on the same netlists that sign-off simulates, the drawn blocks
+extracted, and compares the model's charge with the transistor pixel's at code
+3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
+comes from the CI run at commit 61a5558.
+
+MODEL_TABLE_HERE
+
+The model's quench delay is 0.09 to 0.13 ns short of the transistors'. The
+fitted R_Q is the quench pMOS's slope near VQ with its gate at 0 V, while in the
+pixel the lift begins with the gate only halfway down. The model's own
+self-checking bench (``make model-tb``, row model_bench) checks 78 cases:
+photons in every phase, codes 0 to 7, and a code change from 3 to 7 and from 7
+to 0 during a hold-off. It reports no failure, and its power-on test (row
+model_reset) finds no unknown output.
+
+Records
+-------
+
+The records run the pixel model in Icarus (``make count-rate`` and ``make
+reset-window``, outside CI) with 2000 Poisson photons a point from fixed
+seeds, at 12 rates from 1 kcps to 500 Mcps, with the model's default (typical)
+parameters, not the fitted ones. Idle gaps are cut 5 ns after re-arm to keep
+the runs short, and the skipped time counts in the rates. The anode is then at
+most 19 mV from 0 V, which changes no count.
+
+.. figure:: count_rate.png
+
+   Output count rate against photon rate at codes 0, 3 and 7, against the
+   non-paralysable formula m = n / (1 + n tau) with each code's own dead time
+   (top), and the deviation (bottom). Generated by ``make count-rate`` with
+   the model at commit ac248b9.
+
+Up to 4.2 Mcps the pixel follows the formula within 0.6% at every code. Above
+that it counts more, because a photon that lands in the reset once the
+junction is back above breakdown is counted when blanking clears, so the
+pixel is dead for less than tau after such a detection.
+
+====  ========  ================  ==============  ===========================
+Code  tau (ns)  Output, 479 Mcps  Formula         Largest deviation
+====  ========  ================  ==============  ===========================
+0     4.545     181 Mcps          151 Mcps        +20.1% at 479 Mcps
+3     7.765     114 Mcps          102 Mcps        +12.3% at 479 Mcps
+7     12.49     73.5 Mcps         68.6 Mcps       +8.8% at 151 Mcps
+====  ========  ================  ==============  ===========================
+
+At code 3 the share of detections that start in reset grows from 0.7% at
+4.2 Mcps to 2.8% at 14 Mcps, 19% at 151 Mcps and 51% at 479 Mcps (``make
+reset-window`` with the model at commit 61a5558, default parameters). Such a
+detection carries 750 to 1140 fC on average and up to 1.33 pC, against 413 to
+415 fC for one that finds the pixel armed. The model gives more charge for a
+photon in reset than the transistor runs below (up to 1008 fC), because its
+default reset width and release differ from the fitted ones.
 
 Photon during reset
 -------------------
@@ -388,9 +379,8 @@ and a held cathode, like the 1T reference, and is counted once blanking clears.
 The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
-Each cell gives the second photon's avalanche charge (run ``signoff run
-signoff/balqua.toml`` of this release, rows reset_photon_charge and
-reset_photon_count). Every run counted each photon exactly once.
+Each cell gives the second photon's avalanche charge (the CI run at commit
+61a5558, rows reset_photon_charge and reset_photon_count).
 
 .. list-table::
    :header-rows: 1
@@ -402,34 +392,35 @@ reset_photon_count). Every run counted each photon exactly once.
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 1085 fC
-     - 957 fC
-     - 1173 fC
-     - 1016 fC
-     - 1245 fC
+     - 967 fC
+     - 1001 fC
+     - 1008 fC
+     - 938 fC
+     - 924 fC
    * - 0.3 ns
-     - 1065 fC
-     - 936 fC
-     - 1157 fC
-     - 974 fC
-     - 1225 fC
+     - 932 fC
+     - 992 fC
+     - 1001 fC
+     - 871 fC
+     - 868 fC
    * - 0.6 ns
-     - 811 fC
-     - 764 fC
-     - 1044 fC
-     - 685 fC
-     - 988 fC
+     - 738 fC
+     - 807 fC
+     - 903 fC
+     - 585 fC
+     - 667 fC
    * - 1.0 ns
-     - 479 fC
-     - 397 fC
-     - 694 fC
-     - 399 fC
-     - 565 fC
+     - 444 fC
+     - 471 fC
+     - 644 fC
+     - 441 fC
+     - 439 fC
 
 Every second photon avalanched and was counted exactly once. The charge of an
-early one stays about twice the 550 fC row, because the reset lasts 0.8 to
-1.3 ns: a shorter reset left the anode 55 to 88 mV high as the cathode
-recovered. This row is open (see Limits of this release).
+early one stays nearly twice the 550 fC row, because the reset lasts about 1 ns
+(0.95 ns at ff_cold to 1.6 ns at ss_hot): a shorter reset left the anode 55 to
+88 mV high as the cathode recovered. This row is open (see Limits of this
+release).
 
 Release edge of the shorting switch
 -----------------------------------
@@ -438,7 +429,12 @@ Release edge of the shorting switch
 of its driver) in the pixel bench, at code 3. The cathode figure is the worst
 distance from VK from the middle of the release edge to re-arm. The dummy's
 edge stays where it is, so a faster switch edge leaves part of its kick
-uncancelled; the design's 0.14 ns edge (tt) sits near the minimum.
+uncancelled. The design's 0.14 ns edge (tt) sits near the minimum, which
+lies at about 0.18 ns.
+
+The table comes from ``make switch-edge`` at commit a217bcd, whose circuits
+are those of this release (runs ``build/signoff/switch_edge_tt`` and
+``build/signoff/switch_edge_ss_hot``).
 
 .. list-table::
    :header-rows: 1
@@ -449,42 +445,42 @@ uncancelled; the design's 0.14 ns edge (tt) sits near the minimum.
      - Edge, ss_hot
      - Cathode, ss_hot
      - Dead time, ss_hot
-   * - 0.066 ns
-     - 63.7 mV
-     - 7.19 ns
-     - 0.073 ns
-     - 66.5 mV
-     - 8.19 ns
+   * - 0.062 ns
+     - 66.3 mV
+     - 8.30 ns
+     - 0.077 ns
+     - 67.4 mV
+     - 9.58 ns
    * - 0.094 ns
-     - 31.1 mV
-     - 7.18 ns
-     - 0.118 ns
-     - 31.8 mV
-     - 8.18 ns
-   * - 0.141 ns (design)
-     - 7.7 mV
-     - 7.26 ns
-     - 0.194 ns
-     - 8.1 mV
-     - 8.27 ns
-   * - 0.184 ns
-     - 6.0 mV
-     - 7.30 ns
-     - 0.223 ns
-     - 4.9 mV
-     - 8.33 ns
-   * - 0.246 ns
-     - 14.3 mV
-     - 7.38 ns
-     - 0.298 ns
-     - 11.9 mV
-     - 8.43 ns
-   * - 0.320 ns
-     - 18.8 mV
-     - 7.47 ns
-     - 0.397 ns
-     - 18.4 mV
-     - 8.54 ns
+     - 33.7 mV
+     - 8.28 ns
+     - 0.116 ns
+     - 36.1 mV
+     - 9.56 ns
+   * - 0.144 ns (design)
+     - 10.1 mV
+     - 8.37 ns
+     - 0.197 ns
+     - 9.8 mV
+     - 9.65 ns
+   * - 0.183 ns
+     - 6.8 mV
+     - 8.40 ns
+     - 0.221 ns
+     - 6.6 mV
+     - 9.72 ns
+   * - 0.251 ns
+     - 13.4 mV
+     - 8.49 ns
+     - 0.299 ns
+     - 12.0 mV
+     - 9.82 ns
+   * - 0.321 ns
+     - 20.8 mV
+     - 8.58 ns
+     - 0.398 ns
+     - 19.6 mV
+     - 9.93 ns
 
 Crossings
 ---------
@@ -503,36 +499,37 @@ and 85 C for the sense threshold. No mismatch samples were run there.
      - ff, 4.5 V, 85 C, low
      - ff, 5.5 V, -20 C, high
    * - sense: threshold
-     - 1.278 V
-     - 1.068 V
-     - 1.215 V
+     - 1.267 V
+     - 1.056 V
+     - 1.203 V
    * - holdoff: worst error, codes 0 to 7
-     - 16.4%
-     - 6.0%
-     - 21.6%
+     - 10.9%
+     - 6.8%
+     - 13.8%
    * - function: count errors, quench and reset overlap
-     - 0, 0 ns
+     - 0, 0.3 ns
      - 0, 0 ns
      - 0, 0 ns
    * - aqc (extracted): quench delay
+     - 1.17 ns
+     - 1.33 ns
      - 1.04 ns
-     - 1.18 ns
-     - 0.92 ns
    * - lshift (extracted): count errors, delay
      - 0, 0.19 ns
      - 0, 0.25 ns
      - 0, 0.18 ns
    * - kswitch (extracted): cathode error
-     - 10.6 mV
-     - 8.6 mV
-     - 5.5 mV
+     - 12.1 mV
+     - 8.8 mV
+     - 8.5 mV
 
-The sense threshold reads 1.036 V at sf (4.5 V, -20 C) and 1.323 V at fs
-(5.5 V, 85 C), inside 0.5 to 1.4 V. Every block works at every crossing and
-meets the rows it has at the locked corners. As in the sign-off runs, the
-pixel benches there simulate the AQC as a schematic and the level shifter and
-cathode switch extracted (``make crossings``, runs
-``build/signoff/crossings_*``).
+The sense threshold reads 1.027 V at sf (4.5 V, -20 C) and 1.310 V at fs
+(5.5 V, 85 C), inside 0.5 to 1.4 V. Every block works at every crossing. The
+0.3 ns of quench and reset overlap at the slow cold crossing falls, as at
+ss_cold, in the supply ramp at power-up (see Limits of this release); every
+other row that a block has at the locked corners is met there. The pixel
+benches there simulate the AQC, level shifter and cathode switch extracted
+(``make crossings`` at commit a217bcd, runs ``build/signoff/crossings_*``).
 
 Layout
 ------
@@ -552,7 +549,7 @@ come from the same clean-clone CI run.
      - Content
      - Row, extracted
    * - aqc
-     - 66.2 x 28.8 um (1908 um2)
+     - 62.4 x 30.6 um (1912 um2)
      - an nMOS row in the substrate, pMOS rows in a VQ well (quench) and a VDD
        well, metal2 track bands between the rows
      - quench delay 0.92 to 1.37 ns
@@ -567,9 +564,30 @@ come from the same clean-clone CI run.
        side by side with matched gate contacts
      - cathode error 6.1 to 10.9 mV
 
-The planted layout fault (``tests/faults/dummy_gate_on_swg.patch``) draws the
-switch's gate strap across the dummy's gate, a slip of the drawing script, and
-LVS catches it.
+Four planted faults, each a patch that sign-off applies to a copy of the
+project, check that CI sees a designer's slip. Each was caught in the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``dummy_gate_on_swg.patch``
+     - the switch's gate strap drawn across the dummy's gate
+     - LVS of ``signoff/kswitch.toml``
+   * - ``narrow_reset.patch``
+     - the reset nMOS netlisted and drawn 1 um wide instead of 3 um
+     - the dead-time row (at tt the anode peaks at 481 mV after the release
+       and is not back within 50 mV by the bench's end, 80 ns after the
+       photon)
+   * - ``quench_small.patch``
+     - the quench pMOS netlisted and drawn 1 um wide instead of 10 um
+     - the model's quench-delay row, through the fitted R_Q (599 to 6380 Ohm
+       at tt)
+   * - ``model_ith_order.patch``
+     - the model ends an avalanche on I_TH only once the quench has lifted
+     - the model's self-checking bench
 
 .. figure:: layout_aqc.png
 
@@ -610,13 +628,13 @@ the same idea into 5 V MOS on one die:
 - A current pulse from a cascoded nMOS sink replaces the npn. The cascode's gate
   sits at VKL, which keeps the sink's gate-to-drain voltage within 5.5 V while
   its drain reaches 10 V against the substrate. The cascode alone sees more
-  than 5.5 V from drain to source (up to 6.56 V), inside the 10.5 V drain
+  than 5.5 V from drain to source (up to 6.45 V), inside the 10.5 V drain
   rating of the g5v0d10v5 devices.
 - A pMOS of 6/0.5 with a half-size dummy replaces the pnp, and the switch turns
   on before the reset nMOS so the cathode is held while the anode falls.
 - R_KQ is 10 kOhm of res_high_po. With this SPAD the cathode capacitance (about
-  170 fF) is larger than the anode's (about 80 fF), so the series combination
-  stays close to the anode's and the 2T pixel saves only about 11% of the charge
+  180 fF) is larger than the anode's (about 90 fF), so the series combination
+  stays close to the anode's and the 2T pixel saves only about 13% of the charge
   against the 1T reference, where the board's small cathode capacitance gave a
   threefold gain in after-pulsing.
 - R_KQ went from the board's 4.7 kOhm to 10 kOhm. Section II of the paper
@@ -634,20 +652,21 @@ release will bring synthesisable logic.
 Limits of this release
 ----------------------
 
-- The tables above that name the clean-clone run at commit a4533b7 were made
-  with the AQC simulated as a schematic. With the drawn AQC extracted in the
-  pixel (``signoff run signoff/balqua.toml`` at commit d0c06ed) every pixel row
-  is met: charge 408 to 412 fC, quench delay 1.18 to 1.72 ns, dead time 7.5 to
-  9.7 ns, cathode error 10.2 mV worst, hold-off 17.5% worst (18.6% over 20
-  samples at ss_hot), and 29.7 pJ at tt. The supply ramp
-  leaves 0.4 ns of quench and reset overlap at ss_cold and ss_hot while VDD
-  passes 2 to 2.5 V (none in operation).
-- A photon early in the reset gives up to 1240 fC (ff_hot, AQC schematic) and
-  1402 fC (ss_hot, AQC extracted) against the 550 fC of a normal detection's
-  row, because the reset lasts about 1 ns.
-- Gate pairs reach 5.67 V at VDD = 5.5 V (ff_cold and ff_hot, AQC schematic)
-  and 5.74 V with the AQC extracted: fast logic nodes overshoot their rails by
-  50 to 250 mV.
-- The 2T charge is about 0.89 of the 1T reference's, missing the 0.85 stretch,
-  and the energy misses the 12 pJ stretch.
-- The real-number model and its agreement row are not built yet.
+Three rows of the project's own are open, each listed in ``signoff/pending``
+with its attempts and recorded in the design notes:
+
+- A photon early in the reset gives up to 1008 fC (ss_hot, 0.1 ns after the
+  reset gate rises) against the 550 fC of a normal detection's row, because
+  the reset lasts about 1 ns and the photon avalanches until it releases.
+- Gate pairs reach 5.74 V at VDD = 5.5 V (ff_cold and ff_hot): the sense node
+  is kicked about 0.24 V below ground through its drawn wiring, and fast
+  logic nodes overshoot their rails by 50 to 150 mV.
+- While VDD ramps through 2.0 to 2.5 V at power-up, the quench and reset
+  gates both sit past their 0.7 V thresholds for 0.3 ns at ss_cold and 0.2 ns
+  at ss_hot. Every AQC node is then near half of VDD, and none of this happens
+  in operation.
+
+Besides these, the energy per detection (29.8 pJ at tt) meets the 30 pJ row
+with little margin and misses the 12 pJ stretch, the 2T charge is 0.87 of the
+1T reference's against the 0.85 stretch, the hold-off timer and the monostable
+are not drawn, and the records use the model's default parameters.

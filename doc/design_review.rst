@@ -98,13 +98,17 @@ row says extracted, they are schematic.
      - Release order of R4, reset nMOS no larger than needed, weaker RG
        pull-down, stress bench.
      - stress bench: gate_v, every corner
-     - Open: logic nodes overshoot their rails at ff (5.88 V at ff_cold)
+     - Open: logic nodes overshoot their rails at ff (5.74 V at ff_hot with
+       the AQC extracted, CI run at commit 61a5558); see R18
    * - R12
      - The avalanche reaches Ith after the quench lift begins.
      - Minor
-     - The model must accept either order of the two events.
-     - model bench at ff_cold
-     - Not built yet (model)
+     - The model ends the avalanche on the I_TH event in either order, before
+       or after the quench lift begins.
+     - model_tb (a pixel whose avalanche quenches below the threshold, and one
+       whose avalanche outlives the lift); planted fault
+       ``model_ith_order.patch``, caught by model_tb
+     - Closed (CI run at commit 61a5558: model_tb failures 0)
    * - R13
      - ff_hot is not the fast corner.
      - Minor
@@ -120,26 +124,25 @@ row says extracted, they are schematic.
        shifter were rebuilt for less charge, and the pixel bench prints energy
        by block.
      - pixel bench: energy_pj and its rails and blocks
-     - Met with the AQC, level shifter and switch extracted: 29.7 pJ at tt
-       (VDD 14.1, VQ 3.6, VK 11.9 pJ; the AQC alone draws 12.6 pJ from VDD),
-       VKL sinking 493 fC (run ``signoff run signoff/balqua.toml`` at commit
-       d0c06ed). The schematic gave 20.3 pJ; the drawn AQC's wiring and its
+     - Met with the AQC, level shifter and switch extracted: 29.8 pJ at tt
+       (VDD 14.2, VQ 3.6, VK 12.0 pJ; the AQC alone draws 12.7 pJ from VDD),
+       VKL sinking 505 fC (CI run at commit 61a5558). The schematic gave 20.3 pJ; the drawn AQC's wiring and its
        crowbar currents on the starved edges take most of the margin
    * - R15
      - The switch turned on 0.12 to 0.15 ns after RG reached 1 V, and the reset
        was stretched to 0.9 to 1.5 ns, so a photon in reset gave about 1 pC.
      - Serious
-     - LSP two gates after DONE, a one-stage switch path in the monostable, and
-       RG waiting for a starved timing chain on VQ, so the switch conducts first
-       at every corner. The reset still lasts 0.78 to 1.30 ns, because a
-       shorter one leaves the anode 55 to 88 mV high as the cathode recovers.
+     - LSP one gate after DONE, a one-stage switch path in the monostable, and
+       RG set by the blanking flag once the quench gate is back near VQ, so
+       the switch conducts first at every corner and quench and reset never
+       overlap. The reset lasts about 1 ns, because a shorter one leaves the
+       anode 55 to 88 mV high as the cathode recovers.
      - pixel bench: switch_lead_ns (row switch_before_reset); reset_photon
        bench at 0.1, 0.3, 0.6 and 1.0 ns (row reset_photon_charge)
-     - Switch order closed with the AQC extracted (the switch conducts 0.20 to
-       0.26 ns before RG reaches 1 V and lets go 0.36 ns or more after it).
-       Photon-in-reset charge open: 523 to 1402 fC, worst at ss_hot 0.1 ns
-       into the reset (run ``signoff run signoff/balqua.toml`` at commit
-       d0c06ed)
+     - Switch order closed with the AQC extracted (the switch conducts 0.23 to
+       0.29 ns before RG reaches 1 V and lets go 0.69 ns or more after it).
+       Photon-in-reset charge open: 439 to 1008 fC, worst at ss_hot 0.1 ns
+       into the reset (CI run at commit 61a5558)
    * - R16
      - The hold-off missed 25% at ss_hot with mismatch (19.8 to 25.3%).
      - Serious
@@ -148,9 +151,9 @@ row says extracted, they are schematic.
        was recentred for the rebuilt sequencer's longer DONE to RG.
      - holdoff bench, every corner; 20 mismatch samples at tt (locked) and at
        ss_hot (row holdoff_mismatch_slow)
-     - Met with the AQC extracted: 17.5% worst over the corners (ss_hot),
-       9.2% over 20 samples at tt and 18.6% over 20 at ss_hot, no reversals
-       (run ``signoff run signoff/balqua.toml`` at commit d0c06ed). The 12% aim
+     - Met with the AQC extracted: 19.5% worst over the corners (ss_hot),
+       8.3% over 20 samples at tt and 20.5% over 20 at ss_hot, no reversals
+       (CI run at commit 61a5558). The 12% aim
        is missed, because DONE to RG is still a chain of gate delays (the latch
        clear and the quench interlock) that slows by half from cold to hot
    * - R17
@@ -167,7 +170,8 @@ row says extracted, they are schematic.
      - Hold-off switches and holds break before make, sequencer stack nodes
        clamped, the level restore removed, START's gates reordered.
      - stress bench: gate_v, every corner
-     - Open: 5.67 V at ff_hot and 5.66 V at ff_cold (5.15 V at tt)
+     - Open: 5.74 V at ff_hot and ff_cold with the AQC extracted (5.22 V at
+       tt, CI run at commit 61a5558), listed with its attempts
    * - R19
      - The dead time and anode residue were read before the blanking flag
        cleared.

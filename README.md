@@ -19,7 +19,7 @@ Balqua is a SPAD pixel front end for time-resolved image sensors, sold as analog
                                                                anode domain, VDD 4.5..5.5 V
 ```
 
-Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. The AQC, the level shifter and the cathode switch are drawn by Magic Tcl scripts in `layout/`. The datasheet is `doc/datasheet.rst`.
+Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. The AQC, the level shifter and the cathode switch are drawn by Magic Tcl scripts in `layout/`. A real-number SystemVerilog model of the pixel (`model/balqua_pixel.sv`) runs in Icarus, with its parameters fitted at each corner from block runs (`balqua/modelbench.py`); it carries the logic's self-checking bench and the long records. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -77,6 +77,8 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 make sim          # the pixel bench at tt, printing its figures
 make layout       # draws aqc, lshift and kswitch into build/layout/ with Magic
 make test         # pytest on the measuring package, the layouts, then signoff run on each configuration in signoff/
+make model-tb     # the model's self-checking bench and power-on test in Icarus
+make model-fit    # the model bench at tt: block runs, the fit, and the model's charge against the transistors'
 ```
 
-Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge from about 0.05 to 0.3 ns), `make crossings` (each block's shortest bench at the crossings outside the locked corners), `make plots` (the datasheet curves) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
+Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge from about 0.05 to 0.3 ns), `make crossings` (each block's shortest bench at the crossings outside the locked corners), `make plots` (the pixel at tt and the hold-off against code at each corner, about 3 min a corner), `make count-rate` (output count rate against photon rate from the pixel model in Icarus, codes 0, 3 and 7, `PARAMS=params.json` for fitted tt parameters, `RECORD_JOBS=2` for two runs at a time), `make reset-window` (detections from photons in reset, and their charge, at code 3) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs it when it is missing), Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
