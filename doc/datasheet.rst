@@ -366,8 +366,9 @@ At code 3 the share of detections that start in reset grows from 0.7% at
 reset-window`` with the model at commit 61a5558, default parameters). Such a
 detection carries 750 to 1140 fC on average and up to 1.33 pC, against 413 to
 415 fC for one that finds the pixel armed. The model gives more charge for a
-photon in reset than the transistor runs below (up to 1008 fC), because its
-default reset width and release differ from the fitted ones.
+photon in reset than the transistor runs below (up to 1008 fC). Its default
+reset lasts 1.0 ns against the 0.88 ns fitted at tt, and the record was not
+rerun with the fitted parameters.
 
 Photon during reset
 -------------------
