@@ -72,7 +72,7 @@ def test_resistance_in_both_orders():
 
 
 def test_dc_parameters_from_a_typed_case():
-    parameters = fit.dc(read_raw(CASES / "fit_dc.raw"))
+    parameters = fit.dc(read_raw(CASES / "fit_dc_typed.txt"))
     assert parameters["R_Q"] == pytest.approx(0.1 / 1.66e-4)
     assert parameters["I_RS"] == pytest.approx(1.839e-3)
     assert parameters["R_RS"] == pytest.approx(0.1 / 1.67e-4)
@@ -82,7 +82,7 @@ def test_dc_parameters_from_a_typed_case():
 
 def test_cut_dc_run_fails():
     with pytest.raises(MeasureError, match="cut short"):
-        read_raw(CASES / "fit_dc_cut.raw")
+        read_raw(CASES / "fit_dc_cut_typed.txt")
 
 
 def test_missing_run_fails(tmp_path):
@@ -91,14 +91,14 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_dc_vector_missing_fails():
-    record = read_raw(CASES / "fit_dc.raw")
+    record = read_raw(CASES / "fit_dc_typed.txt")
     del record["switch_on_i"]
     with pytest.raises(MeasureError, match="switch_on_i"):
         fit.dc(record)
 
 
 def test_dc_gate_not_held_fails():
-    record = read_raw(CASES / "fit_dc.raw")
+    record = read_raw(CASES / "fit_dc_typed.txt")
     record["quench_qg"] = np.array([1.2])
     with pytest.raises(MeasureError, match="gates"):
         fit.dc(record)
