@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +8,7 @@ import pytest
 from balqua import fit, modelbench
 from balqua.measure import MeasureError
 from balqua.raw import read_raw
+from conftest import run_case_deck
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,14 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.fixture(scope="module")
 def rc_record(tmp_path_factory):
     """The RC cases of tests/cases, run by ngspice into a fresh folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("fit_rc")
-    shutil.copy(CASES / "fit_rc.spice", folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    subprocess.run(["ngspice", "-b", "fit_rc.spice"], cwd=folder, env=environment,
-                   check=True, capture_output=True, timeout=60)
-    return read_raw(folder / "fit_rc.raw")
+    return read_raw(run_case_deck("fit_rc", tmp_path_factory.mktemp("fit_rc")))
 
 
 # known RC values

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,7 @@ import pytest
 from balqua import measure
 from balqua.measure import MeasureError
 from balqua.raw import read_raw
+from conftest import run_case_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -26,14 +24,7 @@ def write_binary(path, names, table):
 @pytest.fixture(scope="module")
 def rc_step(tmp_path_factory):
     """The RC deck of tests/cases, run by ngspice into a fresh folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("rc_step")
-    shutil.copy(CASES / "rc_step.spice", folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    subprocess.run(["ngspice", "-b", "rc_step.spice"], cwd=folder, env=environment,
-                   check=True, capture_output=True, timeout=60)
-    return folder / "rc_step.raw"
+    return run_case_deck("rc_step", tmp_path_factory.mktemp("rc_step"))
 
 
 def test_ngspice_ascii_file(rc_step):
