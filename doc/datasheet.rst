@@ -321,9 +321,43 @@ extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
 comes from the CI run at commit 61a5558.
 
-MODEL_TABLE_HERE
+===========================  ======  =======  ======  =======  ======
+Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================  ======  =======  ======  =======  ======
+Model charge, fC             407.3   408.6    406.4   409.4    405.7
+Transistor charge, fC        406.9   403.7    409.2   404.8    404.2
+Charge error, %              0.08    1.21     0.68    1.16     0.37
+Model quench delay, ns       1.297   1.323    1.559   1.089    1.253
+Transistor quench delay, ns  1.388   1.418    1.686   1.176    1.384
+Model dead time, ns          8.29    7.98     9.48    7.48     8.74
+Transistor dead time, ns     8.48    8.15     9.76    7.62     8.94
+C_AQC, fF                    37.9    37.4     36.9    38.7     38.2
+C_KSW, fF                    19.7    20.0     20.2    19.0     19.2
+R_KQ, kOhm                   10.00   10.79    11.35   8.65     9.10
+R_Q, Ohm                     599     546      721     500      659
+I_RS, mA                     1.84    1.65     1.39    2.33     1.96
+R_RS, Ohm                    599     564      775     491      650
+R_SW, Ohm                    906     843      1068    774      969
+V_TH, V                      1.141   1.222    1.163   1.116    1.051
+T_LOOP, ns                   1.058   1.081    1.291   0.875    1.016
+T_HO0, ns                    1.98    1.92     2.41    1.77     2.17
+T_HO1, ns                    2.97    2.81     3.21    2.84     3.20
+T_HO2, ns                    4.06    3.90     4.34    3.92     4.31
+T_HO3, ns                    5.19    5.01     5.47    5.04     5.44
+T_HO4, ns                    6.30    6.12     6.56    6.16     6.56
+T_HO5, ns                    7.48    7.29     7.72    7.36     7.74
+T_HO6, ns                    8.67    8.49     8.88    8.56     8.92
+T_HO7, ns                    9.91    9.74     10.09   9.82     10.14
+T_RS, ns                     0.877   0.971    1.176   0.709    0.823
+T_LS, ns                     -0.399  -0.351   -0.444  -0.344   -0.426
+W_MONO, ns                   2.33    2.12     3.05    1.80     2.61
+T_CLR, ns                    0.669   0.772    1.014   0.464    0.648
+===========================  ======  =======  ======  =======  ======
 
-The model's quench delay is 0.09 to 0.13 ns short of the transistors'. The
+The transistor figures in this table come from the model bench's own short
+pixel deck, which starts from the operating point, so they differ by up to
+1.5% from the pixel bench's. The model's quench delay is 0.09 to 0.13 ns
+short of the transistors'. The
 fitted R_Q is the quench pMOS's slope near VQ with its gate at 0 V, while in the
 pixel the lift begins with the gate only halfway down. The model's own
 self-checking bench (``make model-tb``, row model_bench) checks 78 cases:
