@@ -88,11 +88,12 @@ def rows_for(config, values_path, mixed):
         unit = spec.get("unit", "")
         typical = [value for where, value, _, _ in entries if where == "tt"]
         bad_where, bad_value, _, netlist = worst(spec, entries)
+        with_unit = (lambda value: f"{value:.4g} {unit}") if unit else (lambda value: f"{value:.4g}")
         rows.append((
             spec.get("about", name),
             limit_text(spec),
-            f"{typical[0]:.4g} {unit}".strip() if typical else "",
-            f"{bad_value:.4g} {unit} ({bad_where})".strip(),
+            with_unit(typical[0]) if typical else "",
+            f"{with_unit(bad_value)} ({bad_where})",
             netlist_text(spec["figure"], netlist, mixed),
         ))
     return rows

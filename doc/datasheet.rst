@@ -160,7 +160,9 @@ are extracted and the hold-off timer and monostable are schematics, and
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt (same run, pixel bench) the 29.8 pJ split as below. VKL
+that energy. At tt the 29.8 pJ split as below (pixel bench in ``signoff run
+signoff/balqua.toml`` at commit a217bcd, whose circuits are those of the CI
+run and whose rows read the same to the last digit). VKL
 takes in 505 fC per detection from the cathode logic, which whatever holds VKL
 must sink.
 
@@ -200,7 +202,7 @@ crowbar current (see the design notes). Over the corners the energy runs from
 26.0 pJ (ss_cold) to 34.3 pJ (ff_hot). The specification gives the energy row
 at tt only.
 
-The hold-off codes, in ns, from the same run (no mismatch):
+The hold-off codes, in ns, from that run at commit a217bcd (no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +589,7 @@ come from the same clean-clone CI run.
      - 62.4 x 30.6 um (1912 um2)
      - an nMOS row in the substrate, pMOS rows in a VQ well (quench) and a VDD
        well, metal2 track bands between the rows
-     - quench delay 0.92 to 1.37 ns
+     - quench delay 1.04 to 1.53 ns
    * - lshift
      - 24.6 x 8.7 um (213 um2)
      - sink and cascode in the substrate; load, pull-up and receiver in a deep
@@ -597,7 +599,7 @@ come from the same clean-clone CI run.
      - 10.3 x 16.4 um (168 um2)
      - R_KQ over the n-well at VK; the switch's two fingers and the dummy's one
        side by side with matched gate contacts
-     - cathode error 6.1 to 10.9 mV
+     - cathode error 8.7 to 12.2 mV
 
 Four planted faults, each a patch that sign-off applies to a copy of the
 project, check that CI sees a designer's slip. Each was caught in the CI run.
