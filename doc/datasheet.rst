@@ -71,7 +71,9 @@ Supply order
 ------------
 
 VDD, VQ and IBIAS must be up before VK, VK must be removed first, and VKL must
-follow VK so that VK - VKL never exceeds 5.5 V. With VK up and VQ absent, the
+follow VK so that VK - VKL never exceeds 5.5 V. Whatever holds VKL must sink
+about 505 fC per detection (tt), the charge that the cathode logic draws
+from VK. With VK up and VQ absent, the
 quench pMOS's drain junction clamps the anode near 0.6 V, and R_KQ then feeds
 the avalanche more than its 100 uA hold current, so one photon latches it until
 VQ arrives. Every sign-off bench that ramps its supplies follows the order.
