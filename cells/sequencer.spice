@@ -42,16 +42,13 @@ XMN_OUT OUT LATCH_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as
 XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * reset timing chain
-* TIME2 rising starts the reset, TIME3 falling ends it and CLEAR rising
-* clears the flag. When the flag clears, the chain empties in the same order,
-* so RG cannot pulse again. Each timing edge is starved by a long nMOS with
-* its gate on VQ, so the delays do not follow VDD and spread over the corners
-* about as the cathode switch does. The return edges run at full speed.
+* FLAG sets the reset (with QG back near VQ, see the RG_N stack below), TIME3
+* falling ends it and CLEAR rising clears the flag. When the flag clears, the
+* chain empties in the same order, so RG cannot pulse again. TIME1 and TIME2
+* end LSP and lead into TIME3, whose starving nMOS on VQ sets the reset
+* width. The return edges run at full speed.
 * TIME1_STARVE sits below the switch: next to TIME1, its channel formed at
 * each turn-on and drew enough charge to lift TIME1 0.9 V above VDD.
-* The drawn cell puts 7 to 9 fF of wiring on each timing node, so the
-* starving devices are short. The TIME1 pull-down and the TIME2 trip point
-* set DONE to RG, and TIME3_STARVE sets the reset width.
 XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_TIME1 TIME1 FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
