@@ -205,7 +205,37 @@ Quench and reset overlap while the rails ramp
    lifts RG while RG_N sits at two thirds of VDD. The two RG_N pull-ups went
    from 0.42 to 1 um, which left 0.2 ns at ss_hot and 0.3 ns at ss_cold (runs
    ``c1_fn_*``). The reset nMOS is still below its threshold there, but the
-   row counts it, so the row stays open.
+   row counts it.
+
+   An nMOS from RG to ground gated by LATCH, so that RG is held low while
+   the quench is on, left 0.1 ns at ss_cold at 0.42 um (run ``fn1``), and at
+   1 um RG still peaked at 0.70 V (run ``fn2``). A scratch run that saved
+   the inner nodes of the ramp showed why: at the peak (VDD 2.26 V) LATCH is
+   at 1.0 V, so the clamp barely conducts, and a wider clamp lifts RG higher
+   (0.73 V at 3 um, 0.76 V at 10 um) because the rising LATCH couples
+   through its gate overlap. RG, with only about 2 fF of wiring to ground,
+   is coupled up by the ramp through the 3 um pull-up and the wiring to RG_N
+   and VDD; no device conducts enough at that VDD to hold it. A capacitor
+   to ground divides the coupling instead: 1 fF brought the peak to
+   0.67 V and an nMOS gate of 1/1 to 0.63 V in the same scratch deck. The
+   clamp was dropped, and RG now carries an nMOS gate capacitor of 0.84/1
+   at the end of the nMOS row. With it the function bench counts no
+   overlap at the five corners, and RG peaks at 0.61 V at ss_cold (runs
+   ``h1`` and ``B``). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
+   with a 1/1 capacitor, run ``h1_pixel_tt``), which the shorter level-shift
+   pulse below wins back.
+
+Level-shift pulse shortened for energy
+   LSP was 0.89 ns wide at tt (above half of VDD), while the monostable
+   holds the switch on by itself once SWD is past 6 V, 0.54 ns after LSP
+   rises; the sink drew 350 to 500 uA from VK all that time, 3.85 pJ of the
+   pixel's 29.8 pJ. The LSP_END pMOS went from 0.84 to 2.5 um, which raises
+   the trip point on TIME1's fall and makes LSP 0.72 ns wide (scratch runs
+   of the pixel deck at tt with the inner nodes saved). With the
+   RG capacitor the pixel draws 29.66 pJ at tt (the level shifter 3.35 pJ)
+   against 29.78 pJ with a 1.5 um pMOS, which draws less crowbar current on
+   TIME1's slow fall but saves less VK charge (runs ``A`` and ``B``). The switch lead stays 0.24 to
+   0.31 ns and the lag 0.54 ns or more over the five corners.
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had

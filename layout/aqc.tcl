@@ -38,6 +38,7 @@ set devices {
     {MN_RG_SET_START  n 1    0.5 RG_SET_STACK FLAG      VSS}
     {MN_RG_CLAMP      n 0.42 0.5 RG_SET_STACK CLEAR     VSS}
     {MN_RG            n 0.42 0.7 RG           RG_N      VSS}
+    {MN_RG_HOLD       n 0.84 1   VSS          RG        VSS}
     {MP_SENSE_LOAD    p 0.42 8   SN           LATCH     VDD}
     {MP_RECOVER       p 0.5  0.5 SN           TIME3     VDD}
     {MP_FLAG_N        p 0.42 0.5 FLAG_N       FLAG      VDD}
@@ -55,7 +56,7 @@ set devices {
     {MP_TIME3_RISE    p 0.42 1   TIME3        VSS       TIME3_RISE}
     {MP_CLEAR         p 0.42 0.5 CLEAR_STARVE TIME3     VDD}
     {MP_CLEAR_STARVE  p 0.42 3   CLEAR        VSS       CLEAR_STARVE}
-    {MP_LSP_END       p 0.84 0.5 LSP_END      TIME1     VDD}
+    {MP_LSP_END       p 2.5  0.5 LSP_END      TIME1     VDD}
     {MP_LSP_END_STACK p 2    0.5 LSP_STACK    LSP_END   VDD}
     {MP_LSP_DONE_N    p 2    0.5 LSP          DONE_N    LSP_STACK}
     {MP_DONE_N        p 0.84 0.5 DONE_N       DONE      VDD}
@@ -106,7 +107,7 @@ set row_n {
     MN_LATCH_FLAG_N MN_DONE_N MN_LSP_DONE_N MN_LSP_STOP MN_LATCH_CLAMP MN_TIME1_STARVE
     MN_TIME1 MN_LSP_END MN_TIME2 MN_RG_SET_START MN_TIME3 MN_TIME3_STARVE
     MN_RG_SET_END MN_RG_SET_QUENCH MN_RG MN_RESET MN_FLAG_N MN_FLAG MN_CLEAR MN_FLAG_CLEAR
-    MN_RG_CLAMP
+    MN_RG_CLAMP MN_RG_HOLD
 }
 set row_p {
     MQ_QG MQ_QUENCH MP_SENSE_LOAD MP_LATCH MP_START MP_OUT MP_SENSED_LATCH
