@@ -68,14 +68,16 @@ XMP_CLEAR CLEAR_STARVE TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 a
 XMP_CLEAR_STARVE CLEAR VSS CLEAR_STARVE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shifter pulse, from DONE until TIME1 has fallen part way, about
-* 0.72 ns at tt; the monostable holds the switch by itself after 0.54 ns.
-* The sink draws VK for as long as LSP is high, so the wide LSP_END pMOS
-* raises the trip point on TIME1's fall and ends the pulse early.
+* 0.80 ns at tt; the monostable holds the switch by itself after 0.54 ns.
+* The sink draws VK for as long as LSP is high, so the 1.5 um LSP_END pMOS
+* raises the trip point on TIME1's fall and ends the pulse early. Wider, it
+* ends LSP as DONE falls at ff_hot, and the two edges kick DONE_N below
+* ground through the LSP pMOS.
 * DONE_N is a light local copy of DONE, so the switch path starts one fast
 * stage after DONE instead of waiting on the loaded FLAG_N.
 XMN_DONE_N DONE_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_DONE_N DONE_N DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP_LSP_END LSP_END TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP_LSP_END LSP_END TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LSP_END LSP_END TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_LSP_DONE_N LSP DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_LSP_STOP LSP LSP_END VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,8 +99,9 @@ XMN_RG_SET_START RG_SET_STACK FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.
 * CLEAR clamps RG_SET_STACK when FLAG falls under TIME3 at the flag clear
 XMN_RG_CLAMP RG_SET_STACK CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The weak pull-down gives a release edge of about 0.3 ns, which keeps
-* more of the reset channel charge out of the anode.
-XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* more of the reset channel charge out of the anode; it is 0.6 um long
+* against the gate capacitor below, which would otherwise stretch the reset.
+XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate capacitor to ground, about 2.5 fF: during a fast supply ramp, with
 * every node near half of VDD, the 3 um pull-up and the wiring couple RG up
 * to 0.71 V at ss_cold; this holds it near 0.61 V, under the reset nMOS's

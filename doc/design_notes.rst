@@ -221,7 +221,7 @@ Quench and reset overlap while the rails ramp
    clamp was dropped, and RG now carries an nMOS gate capacitor of 0.84/1
    at the end of the nMOS row. With it the function bench counts no
    overlap at the five corners, and RG peaks at 0.61 V at ss_cold (runs
-   ``h1`` and ``B``). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
+   ``h1`` and ``r2b``). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
    with a 1/1 capacitor, run ``h1_pixel_tt``), which the shorter level-shift
    pulse below wins back.
 
@@ -229,13 +229,34 @@ Level-shift pulse shortened for energy
    LSP was 0.89 ns wide at tt (above half of VDD), while the monostable
    holds the switch on by itself once SWD is past 6 V, 0.54 ns after LSP
    rises; the sink drew 350 to 500 uA from VK all that time, 3.85 pJ of the
-   pixel's 29.8 pJ. The LSP_END pMOS went from 0.84 to 2.5 um, which raises
-   the trip point on TIME1's fall and makes LSP 0.72 ns wide (scratch runs
-   of the pixel deck at tt with the inner nodes saved). With the
-   RG capacitor the pixel draws 29.66 pJ at tt (the level shifter 3.35 pJ)
-   against 29.78 pJ with a 1.5 um pMOS, which draws less crowbar current on
-   TIME1's slow fall but saves less VK charge (runs ``A`` and ``B``). The switch lead stays 0.24 to
-   0.31 ns and the lag 0.54 ns or more over the five corners.
+   pixel's 29.8 pJ. A wider LSP_END pMOS raises the trip point on TIME1's
+   fall and ends LSP earlier: 0.80 ns wide at 1.5 um and 0.72 ns at 2.5 um
+   (scratch runs of the pixel deck at tt with the inner nodes saved). With
+   the RG capacitor the pixel drew 29.78 pJ at tt with 1.5 um and 29.66 pJ
+   with 2.5 um, where the larger crowbar on TIME1's slow fall gives back part
+   of the VK saving (runs ``r2a`` and ``r2b``). 2.5 um went into CI first.
+
+LSP ended with DONE and kicked DONE_N below ground
+   In the CI run at commit 602b621, with the 2.5 um LSP_END pMOS, the stress
+   bench read 5.87 V at ff_hot on the LSP stack's DONE_N pMOS: at ff_hot LSP
+   now ended just as DONE fell, and the falling LSP and DONE both coupled
+   into DONE_N, which only a 0.42 um nMOS holds, down to -0.37 V against the
+   5.5 V well. The 1.5 um pMOS ends LSP a little later, while DONE_N rises,
+   and the worst gate pair is back on the sense node's SENSED pMOS (5.74 V
+   at ff_hot and ff_cold, runs ``r4e``). A 0.84 or 1.5 um DONE_N nMOS also
+   held DONE_N (5.75 V), but it starts LSP earlier, and the pixel drew 29.89
+   and 30.11 pJ at tt (runs ``r4f`` and ``r3d``), so it was not kept.
+
+Reset stretched by the RG capacitor
+   The same CI run gave 1084 fC at ss_hot for a photon 0.1 ns into the
+   reset, against 1008 fC before the RG capacitor, because the capacitor
+   slows the reset's release edge as well. The RG pull-down went from
+   0.42/0.7 to 0.42/0.6, which brings the worst at ss_hot to 1029 fC, and
+   the anode residue at ff_hot from 20 to 26 mV (runs ``r3d`` and ``r5``). The
+   charge of a photon 0.1 ns into the reset is decided on an edge: it
+   avalanches only if the junction is back above breakdown before the
+   150 ps photon ends, and with a 1.5 um DONE_N nMOS it did not (0.2 fC).
+
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had

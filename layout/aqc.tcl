@@ -37,7 +37,7 @@ set devices {
     {MN_RG_SET_END    n 1    0.5 RG_SET_QUENCH TIME3    RG_SET_STACK}
     {MN_RG_SET_START  n 1    0.5 RG_SET_STACK FLAG      VSS}
     {MN_RG_CLAMP      n 0.42 0.5 RG_SET_STACK CLEAR     VSS}
-    {MN_RG            n 0.42 0.7 RG           RG_N      VSS}
+    {MN_RG            n 0.42 0.6 RG           RG_N      VSS}
     {MN_RG_HOLD       n 0.84 1   VSS          RG        VSS}
     {MP_SENSE_LOAD    p 0.42 8   SN           LATCH     VDD}
     {MP_RECOVER       p 0.5  0.5 SN           TIME3     VDD}
@@ -56,7 +56,7 @@ set devices {
     {MP_TIME3_RISE    p 0.42 1   TIME3        VSS       TIME3_RISE}
     {MP_CLEAR         p 0.42 0.5 CLEAR_STARVE TIME3     VDD}
     {MP_CLEAR_STARVE  p 0.42 3   CLEAR        VSS       CLEAR_STARVE}
-    {MP_LSP_END       p 2.5  0.5 LSP_END      TIME1     VDD}
+    {MP_LSP_END       p 1.5  0.5 LSP_END      TIME1     VDD}
     {MP_LSP_END_STACK p 2    0.5 LSP_STACK    LSP_END   VDD}
     {MP_LSP_DONE_N    p 2    0.5 LSP          DONE_N    LSP_STACK}
     {MP_DONE_N        p 0.84 0.5 DONE_N       DONE      VDD}
