@@ -72,7 +72,7 @@ Supply order
 
 VDD, VQ and IBIAS must be up before VK, VK must be removed first, and VKL must
 follow VK so that VK - VKL never exceeds 5.5 V. Whatever holds VKL must sink
-about 505 fC per detection (tt), the charge that the cathode logic draws
+about 504 fC per detection (tt), the charge that the cathode logic draws
 from VK. With VK up and VQ absent, the
 quench pMOS's drain junction clamps the anode near 0.6 V, and R_KQ then feeds
 the avalanche more than its 100 uA hold current, so one photon latches it until
@@ -81,8 +81,7 @@ VQ arrives. Every sign-off bench that ramps its supplies follows the order.
 ``make supply-order`` runs the wrong order: VDD and the bias first, VK and VKL
 at 4 to 10 ns, VQ held at 0 V until 300 ns, and one photon at 100 ns. The
 latched avalanche lasts until VQ comes up, at every corner (``make
-supply-order`` at commit 058bb83, whose anode-side changes since do not touch
-the path that holds the avalanche):
+supply-order`` at commit 3b17afd, runs ``build/signoff/supply_order_*``):
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +137,10 @@ that the quench turns off, and one gate after the timer's output fires a
 current pulse into the cathode domain. A cascoded sink and a pMOS diode load
 carry it across, and the monostable pulls the shorting switch's gate down in one
 stage. The blanking flag sets the reset gate once the quench gate is back near
-VQ, so quench and reset never conduct together, and the switch conducts before
+VQ, so quench and reset never conduct together (nor while the supplies ramp,
+when a gate capacitor on RG keeps it below the reset nMOS's threshold), and the switch conducts before
 the reset gate reaches 1 V at every corner. The reset nMOS then pulls the anode
-to 0 V for about 1 ns. The switch releases at least 0.36 ns after the reset,
+to 0 V for about 1 ns. The switch releases at least 0.61 ns after the reset,
 with a half-size dummy whose gate moves on the complementary edge to absorb its
 channel charge. The blanking flag clears after the reset, and from then on the
 sense level alone can start a new detection. The pixel is armed again once the
@@ -150,7 +150,7 @@ Performance
 -----------
 
 The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone of this release at commit 61a5558 (``signoff
+.ci/run`` made on a clean clone of this release at commit 3b17afd (``signoff
 run`` of each configuration in ``signoff/``, corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot). Its last column says which netlist made each figure:
 "extracted" for a drawn block in its own configuration, "pixel, drawn blocks
@@ -162,11 +162,9 @@ are extracted and the hold-off timer and monostable are schematics, and
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt the 29.8 pJ split as below (pixel bench in ``signoff run
-signoff/balqua.toml`` at commit a217bcd, whose circuits are those of the CI
-run and whose rows read the same to the last digit). VKL
-takes in 505 fC per detection from the cathode logic, which whatever holds VKL
-must sink.
+that energy. At tt the 29.76 pJ split as below (the pixel bench's figures in
+the same CI run at commit 3b17afd). VKL takes in 504 fC per detection from the
+cathode logic, which whatever holds VKL must sink.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +174,7 @@ must sink.
      - Energy
    * - AQC (sense, quench, reset, sequencer)
      - VDD
-     - 12.65 pJ
+     - 12.88 pJ
    * - AQC (quench lift)
      - VQ
      - 1.86 pJ
@@ -188,23 +186,23 @@ must sink.
      - 1.78 pJ
    * - level shifter
      - VK
-     - 3.84 pJ
+     - 3.57 pJ
    * - monostable
      - VK
      - 4.00 pJ
    * - cathode switch (the avalanche from VK)
      - VK
-     - 4.42 pJ
+     - 4.43 pJ
 
-By rail the figure is VDD 14.21, VQ 3.57 and VK 11.96 pJ, and VKL delivers
+By rail the figure is VDD 14.44, VQ 3.57 and VK 11.69 pJ, and VKL delivers
 0.07 pJ. The avalanche and the quench lift are about 5.5 pJ of it. The AQC's
 VDD share doubled when its drawn cell replaced the schematic: its signal nets
 carry about 150 fF of wiring, and its starved edges and ratioed overrides draw
 crowbar current (see the design notes). Over the corners the energy runs from
-26.0 pJ (ss_cold) to 34.3 pJ (ff_hot). The specification gives the energy row
+25.95 pJ (ss_cold) to 34.27 pJ (ff_hot). The specification gives the energy row
 at tt only.
 
-The hold-off codes, in ns, from that run at commit a217bcd (no mismatch):
+The hold-off codes, in ns, from the same CI run (the runs without mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -230,60 +228,60 @@ The hold-off codes, in ns, from that run at commit a217bcd (no mismatch):
      - 10.00
      -
    * - tt
-     - 1.94
-     - 2.95
-     - 4.04
-     - 5.17
-     - 6.28
-     - 7.46
-     - 8.65
-     - 9.89
-     - 6.1%
+     - 1.97
+     - 2.97
+     - 4.07
+     - 5.19
+     - 6.30
+     - 7.49
+     - 8.67
+     - 9.91
+     - 5.4%
    * - ss_cold
-     - 1.88
-     - 2.79
-     - 3.87
-     - 4.99
-     - 6.09
-     - 7.27
-     - 8.46
-     - 9.72
-     - 11.1%
-   * - ss_hot
-     - 2.39
-     - 3.20
-     - 4.33
-     - 5.45
-     - 6.55
-     - 7.71
-     - 8.87
-     - 10.08
-     - 19.5%
-   * - ff_cold
-     - 1.72
+     - 1.91
      - 2.82
      - 3.90
-     - 5.03
-     - 6.16
-     - 7.35
-     - 8.56
-     - 9.82
-     - 13.8%
+     - 5.01
+     - 6.12
+     - 7.30
+     - 8.49
+     - 9.74
+     - 10.2%
+   * - ss_hot
+     - 2.42
+     - 3.24
+     - 4.36
+     - 5.48
+     - 6.58
+     - 7.74
+     - 8.90
+     - 10.11
+     - 21.2%
+   * - ff_cold
+     - 1.75
+     - 2.84
+     - 3.92
+     - 5.05
+     - 6.17
+     - 7.37
+     - 8.58
+     - 9.85
+     - 12.7%
    * - ff_hot
-     - 2.14
-     - 3.19
-     - 4.30
-     - 5.43
-     - 6.55
-     - 7.73
-     - 8.91
-     - 10.14
-     - 7.1%
+     - 2.17
+     - 3.22
+     - 4.32
+     - 5.46
+     - 6.58
+     - 7.75
+     - 8.93
+     - 10.16
+     - 8.4%
 
 Most of the spread is code 0, which carries the sequencer's path from the
 timer's output through the latch clear and the quench interlock to the reset
 gate. That path is a chain of gate delays, which slows by half from cold to
-hot, so code 0 runs from 1.72 ns (ff_cold) to 2.39 ns (ss_hot).
+hot, so code 0 runs from 1.75 ns (ff_cold) to 2.42 ns (ss_hot).
 
 .. figure:: pixel_tt.png
 
@@ -323,19 +321,19 @@ The model bench (``python3 -m balqua.modelbench``, a command bench of
 block runs on the same netlists that sign-off simulates, the drawn blocks
 extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
-comes from the CI run at commit 61a5558.
+comes from the CI run at commit 3b17afd.
 
 ===========================  ======  =======  ======  =======  ======
 Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========================  ======  =======  ======  =======  ======
-Model charge, fC             407.3   408.6    406.4   409.4    405.7
-Transistor charge, fC        406.9   403.7    409.2   404.8    404.2
-Charge error, %              0.08    1.21     0.68    1.16     0.37
-Model quench delay, ns       1.297   1.323    1.559   1.089    1.253
-Transistor quench delay, ns  1.388   1.418    1.686   1.176    1.384
-Model dead time, ns          8.29    7.98     9.48    7.48     8.74
-Transistor dead time, ns     8.48    8.15     9.76    7.62     8.94
-C_AQC, fF                    37.9    37.4     36.9    38.7     38.2
+Model charge, fC             408.2   409.3    407.1   409.8    406.8
+Transistor charge, fC        406.9   403.6    409.1   404.7    404.2
+Charge error, %              0.31    1.39     0.50    1.26     0.65
+Model quench delay, ns       1.297   1.323    1.559   1.072    1.254
+Transistor quench delay, ns  1.388   1.417    1.686   1.176    1.383
+Model dead time, ns          8.28    8.02     9.49    7.47     8.75
+Transistor dead time, ns     8.47    8.15     9.77    7.63     8.94
+C_AQC, fF                    37.9    37.4     36.9    38.3     38.2
 C_KSW, fF                    19.7    20.0     20.2    19.0     19.2
 R_KQ, kOhm                   10.00   10.79    11.35   8.65     9.10
 R_Q, Ohm                     599     546      721     500      659
@@ -343,24 +341,24 @@ I_RS, mA                     1.84    1.65     1.39    2.33     1.96
 R_RS, Ohm                    599     564      775     491      650
 R_SW, Ohm                    906     843      1068    774      969
 V_TH, V                      1.141   1.222    1.163   1.116    1.051
-T_LOOP, ns                   1.058   1.081    1.291   0.875    1.016
-T_HO0, ns                    1.98    1.92     2.41    1.77     2.17
-T_HO1, ns                    2.97    2.81     3.21    2.84     3.20
-T_HO2, ns                    4.06    3.90     4.34    3.92     4.31
-T_HO3, ns                    5.19    5.01     5.47    5.04     5.44
-T_HO4, ns                    6.30    6.12     6.56    6.16     6.56
-T_HO5, ns                    7.48    7.29     7.72    7.36     7.74
-T_HO6, ns                    8.67    8.49     8.88    8.56     8.92
-T_HO7, ns                    9.91    9.74     10.09   9.82     10.14
-T_RS, ns                     0.877   0.971    1.176   0.709    0.823
-T_LS, ns                     -0.399  -0.351   -0.444  -0.344   -0.426
-W_MONO, ns                   2.33    2.12     3.05    1.80     2.61
-T_CLR, ns                    0.669   0.772    1.014   0.464    0.648
+T_LOOP, ns                   1.058   1.081    1.291   0.857    1.016
+T_HO0, ns                    2.01    1.94     2.45    1.79     2.19
+T_HO1, ns                    2.99    2.84     3.24    2.86     3.23
+T_HO2, ns                    4.09    3.92     4.38    3.94     4.34
+T_HO3, ns                    5.21    5.03     5.50    5.07     5.47
+T_HO4, ns                    6.32    6.14     6.60    6.19     6.59
+T_HO5, ns                    7.51    7.32     7.76    7.38     7.76
+T_HO6, ns                    8.69    8.51     8.92    8.58     8.94
+T_HO7, ns                    9.93    9.76     10.12   9.84     10.17
+T_RS, ns                     0.906   1.002    1.211   0.731    0.848
+T_LS, ns                     -0.425  -0.377   -0.473  -0.366   -0.452
+W_MONO, ns                   2.32    2.11     3.06    1.80     2.61
+T_CLR, ns                    0.678   0.781    1.037   0.465    0.654
 ===========================  ======  =======  ======  =======  ======
 
 The transistor figures in this table come from the model bench's own short
 pixel deck, which starts from the operating point, so they differ by up to
-1.5% from the pixel bench's. The model's quench delay is 0.09 to 0.13 ns
+1.7% from the pixel bench's. The model's quench delay is 0.09 to 0.13 ns
 short of the transistors'. The
 fitted R_Q is the quench pMOS's slope near VQ with its gate at 0 V, while in the
 pixel the lift begins with the gate only halfway down. The model's own
@@ -419,7 +417,7 @@ The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
 Each cell gives the second photon's avalanche charge (the CI run at commit
-61a5558, rows reset_photon_charge and reset_photon_count).
+3b17afd, rows reset_photon_charge and reset_photon_count).
 
 .. list-table::
    :header-rows: 1
@@ -431,34 +429,34 @@ Each cell gives the second photon's avalanche charge (the CI run at commit
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 967 fC
-     - 1001 fC
-     - 1008 fC
-     - 938 fC
-     - 924 fC
+     - 997 fC
+     - 1033 fC
+     - 1029 fC
+     - 976 fC
+     - 948 fC
    * - 0.3 ns
-     - 932 fC
-     - 992 fC
-     - 1001 fC
-     - 871 fC
-     - 868 fC
-   * - 0.6 ns
-     - 738 fC
-     - 807 fC
+     - 968 fC
+     - 1011 fC
+     - 1009 fC
      - 903 fC
-     - 585 fC
-     - 667 fC
+     - 913 fC
+   * - 0.6 ns
+     - 826 fC
+     - 844 fC
+     - 909 fC
+     - 657 fC
+     - 743 fC
    * - 1.0 ns
-     - 444 fC
-     - 471 fC
-     - 644 fC
-     - 441 fC
-     - 439 fC
+     - 467 fC
+     - 463 fC
+     - 571 fC
+     - 443 fC
+     - 458 fC
 
 Every second photon avalanched and was counted exactly once. The charge of an
 early one stays nearly twice the 550 fC row, because the reset lasts about 1 ns
-(0.95 ns at ff_cold to 1.6 ns at ss_hot): a shorter reset left the anode 55 to
-88 mV high as the cathode recovered. This row is open (see Limits of this
+(T_RS fitted by the model bench from 0.73 ns at ff_cold to 1.21 ns at ss_hot):
+a shorter reset left the anode 55 to 88 mV high as the cathode recovered. This row is open (see Limits of this
 release).
 
 Release edge of the shorting switch
@@ -468,12 +466,11 @@ Release edge of the shorting switch
 of its driver) in the pixel bench, at code 3. The cathode figure is the worst
 distance from VK from the middle of the release edge to re-arm. The dummy's
 edge stays where it is, so a faster switch edge leaves part of its kick
-uncancelled. The design's 0.14 ns edge (tt) sits near the minimum, which
-lies at about 0.18 ns.
+uncancelled. The design's 0.145 ns edge (tt) sits near the minimum, which
+lies at about 0.19 ns.
 
-The table comes from ``make switch-edge`` at commit a217bcd, whose circuits
-are those of this release (runs ``build/signoff/switch_edge_tt`` and
-``build/signoff/switch_edge_ss_hot``).
+The table comes from ``make switch-edge`` at commit 3b17afd (runs
+``build/signoff/switch_edge_tt`` and ``build/signoff/switch_edge_ss_hot``).
 
 .. list-table::
    :header-rows: 1
@@ -484,41 +481,41 @@ are those of this release (runs ``build/signoff/switch_edge_tt`` and
      - Edge, ss_hot
      - Cathode, ss_hot
      - Dead time, ss_hot
-   * - 0.062 ns
-     - 66.3 mV
+   * - 0.060 ns
+     - 66.6 mV
      - 8.30 ns
-     - 0.077 ns
-     - 67.4 mV
-     - 9.58 ns
-   * - 0.094 ns
-     - 33.7 mV
+     - 0.078 ns
+     - 67.3 mV
+     - 9.59 ns
+   * - 0.095 ns
+     - 34.2 mV
      - 8.28 ns
-     - 0.116 ns
-     - 36.1 mV
+     - 0.120 ns
+     - 34.3 mV
      - 9.56 ns
-   * - 0.144 ns (design)
-     - 10.1 mV
+   * - 0.145 ns (design)
+     - 9.5 mV
      - 8.37 ns
      - 0.197 ns
-     - 9.8 mV
-     - 9.65 ns
-   * - 0.183 ns
-     - 6.8 mV
+     - 9.6 mV
+     - 9.66 ns
+   * - 0.186 ns
+     - 6.3 mV
      - 8.40 ns
-     - 0.221 ns
-     - 6.6 mV
+     - 0.224 ns
+     - 5.9 mV
      - 9.72 ns
-   * - 0.251 ns
-     - 13.4 mV
-     - 8.49 ns
-     - 0.299 ns
-     - 12.0 mV
+   * - 0.247 ns
+     - 13.1 mV
+     - 8.48 ns
+     - 0.302 ns
+     - 11.5 mV
      - 9.82 ns
-   * - 0.321 ns
-     - 20.8 mV
+   * - 0.327 ns
+     - 20.6 mV
      - 8.58 ns
-     - 0.398 ns
-     - 19.6 mV
+     - 0.399 ns
+     - 19.1 mV
      - 9.93 ns
 
 Crossings
@@ -542,11 +539,11 @@ and 85 C for the sense threshold. No mismatch samples were run there.
      - 1.056 V
      - 1.203 V
    * - holdoff: worst error, codes 0 to 7
-     - 10.9%
-     - 6.8%
-     - 13.8%
+     - 10.2%
+     - 8.2%
+     - 12.7%
    * - function: count errors, quench and reset overlap
-     - 0, 0.3 ns
+     - 0, 0 ns
      - 0, 0 ns
      - 0, 0 ns
    * - aqc (extracted): quench delay
@@ -563,12 +560,10 @@ and 85 C for the sense threshold. No mismatch samples were run there.
      - 8.5 mV
 
 The sense threshold reads 1.027 V at sf (4.5 V, -20 C) and 1.310 V at fs
-(5.5 V, 85 C), inside 0.5 to 1.4 V. Every block works at every crossing. The
-0.3 ns of quench and reset overlap at the slow cold crossing falls, as at
-ss_cold, in the supply ramp at power-up (see Limits of this release); every
-other row that a block has at the locked corners is met there. The pixel
+(5.5 V, 85 C), inside 0.5 to 1.4 V. Every block works at every crossing, and
+every row that a block has at the locked corners is met there. The pixel
 benches there simulate the AQC, level shifter and cathode switch extracted
-(``make crossings`` at commit a217bcd, runs ``build/signoff/crossings_*``).
+(``make crossings`` at commit 3b17afd, runs ``build/signoff/crossings_*``).
 
 Layout
 ------
@@ -588,7 +583,7 @@ come from the same clean-clone CI run.
      - Content
      - Row, extracted
    * - aqc
-     - 62.4 x 30.6 um (1912 um2)
+     - 64.3 x 30.6 um (1970 um2)
      - an nMOS row in the substrate, pMOS rows in a VQ well (quench) and a VDD
        well, metal2 track bands between the rows
      - quench delay 1.04 to 1.53 ns
@@ -617,8 +612,9 @@ project, check that CI sees a designer's slip. Each was caught in the CI run.
      - LVS of ``signoff/kswitch.toml``
    * - ``narrow_reset.patch``
      - the reset nMOS netlisted and drawn 1 um wide instead of 3 um
-     - the dead-time row (at tt the anode peaks at 481 mV after the release
-       and is not back within 50 mV by the bench's end, 80 ns after the
+     - the dead-time row (at tt the short reset leaves the anode near 1.1 V,
+       at the sense threshold, and the pixel keeps starting detections with no
+       photon, so it has not re-armed by the bench's end, 80 ns after the
        photon)
    * - ``quench_small.patch``
      - the quench pMOS netlisted and drawn 1 um wide instead of 10 um
@@ -691,21 +687,18 @@ release will bring synthesisable logic.
 Limits of this release
 ----------------------
 
-Three rows of the project's own are open, each listed in ``signoff/pending``
-with its attempts and recorded in the design notes:
+Two rows of the project's own are open, each listed in ``signoff/pending``
+with its analysis and attempts and recorded in the design notes:
 
-- A photon early in the reset gives up to 1008 fC (ss_hot, 0.1 ns after the
+- A photon early in the reset gives up to 1033 fC (ss_cold, 0.1 ns after the
   reset gate rises) against the 550 fC of a normal detection's row, because
   the reset lasts about 1 ns and the photon avalanches until it releases.
-- Gate pairs reach 5.74 V at VDD = 5.5 V (ff_cold and ff_hot): the sense node
-  is kicked about 0.24 V below ground through its drawn wiring, and fast
-  logic nodes overshoot their rails by 50 to 150 mV.
-- While VDD ramps through 2.0 to 2.5 V at power-up, the quench and reset
-  gates both sit past their 0.7 V thresholds for 0.3 ns at ss_cold and 0.2 ns
-  at ss_hot. Every AQC node is then near half of VDD, and none of this happens
-  in operation.
+- Gate pairs reach 5.74 V at VDD = 5.5 V (ff_cold and ff_hot): the SENSED node
+  overshoots VDD by about 0.18 V while the sense node it is gated by is kicked
+  below ground through its drawn wiring, and the hold-off and level shifter
+  reach 5.57 and 5.53 V.
 
-Besides these, the energy per detection (29.8 pJ at tt) meets the 30 pJ row
+Besides these, the energy per detection (29.76 pJ at tt) meets the 30 pJ row
 with little margin and misses the 12 pJ stretch, the 2T charge is 0.87 of the
 1T reference's against the 0.85 stretch, the hold-off timer and the monostable
 are not drawn, and the records use the model's default parameters.

@@ -243,7 +243,8 @@ LSP ended with DONE and kicked DONE_N below ground
    into DONE_N, which only a 0.42 um nMOS holds, down to -0.37 V against the
    5.5 V well. The 1.5 um pMOS ends LSP a little later, while DONE_N rises,
    and the worst gate pair is back on the sense node's SENSED pMOS (5.74 V
-   at ff_hot and ff_cold, runs ``r4e``). A 0.84 or 1.5 um DONE_N nMOS also
+   at ff_hot and ff_cold, runs ``r4e``), whose drain SENSED overshoots VDD by
+   0.18 V while its gate SN dips 0.06 V below ground. A 0.84 or 1.5 um DONE_N nMOS also
    held DONE_N (5.75 V), but it starts LSP earlier, and the pixel drew 29.89
    and 30.11 pJ at tt (runs ``r4f`` and ``r3d``), so it was not kept.
 

@@ -27,7 +27,8 @@ row says extracted, they are schematic.
      - DONE sets a blanking flag that clears a fixed time (about 1.5 ns at tt)
        after latch, DONE and RG are all low.
      - function bench: count_errors and overlap_ns, every corner
-     - Closed on the schematic
+     - Closed with the AQC extracted: no count error and no overlap at the
+       five corners, power-up included (CI run at commit 3b17afd)
    * - R2
      - Blanking that ended on the anode level left the pixel blind after a
        photon in reset.
@@ -99,7 +100,7 @@ row says extracted, they are schematic.
        pull-down, stress bench.
      - stress bench: gate_v, every corner
      - Open: logic nodes overshoot their rails at ff (5.74 V at ff_hot with
-       the AQC extracted, CI run at commit 61a5558); see R18
+       the AQC extracted, CI run at commit 3b17afd); see R18
    * - R12
      - The avalanche reaches Ith after the quench lift begins.
      - Minor
@@ -108,7 +109,7 @@ row says extracted, they are schematic.
      - model_tb (a pixel whose avalanche quenches below the threshold, and one
        whose avalanche outlives the lift); planted fault
        ``model_ith_order.patch``, caught by model_tb
-     - Closed (CI run at commit 61a5558: model_tb failures 0)
+     - Closed (CI run at commit 3b17afd: model_tb failures 0)
    * - R13
      - ff_hot is not the fast corner.
      - Minor
@@ -124,10 +125,11 @@ row says extracted, they are schematic.
        shifter were rebuilt for less charge, and the pixel bench prints energy
        by block.
      - pixel bench: energy_pj and its rails and blocks
-     - Met with the AQC, level shifter and switch extracted: 29.8 pJ at tt
-       (VDD 14.2, VQ 3.6, VK 12.0 pJ; the AQC alone draws 12.7 pJ from VDD),
-       VKL sinking 505 fC (CI run at commit 61a5558). The schematic gave 20.3 pJ; the drawn AQC's wiring and its
-       crowbar currents on the starved edges take most of the margin
+     - Met with the AQC, level shifter and switch extracted: 29.76 pJ at tt
+       (VDD 14.4, VQ 3.6, VK 11.7 pJ; the AQC alone draws 12.9 pJ from VDD),
+       VKL sinking 504 fC (CI run at commit 3b17afd). The schematic gave
+       20.3 pJ; the drawn AQC's wiring and its crowbar currents on the
+       starved edges take most of the margin
    * - R15
      - The switch turned on 0.12 to 0.15 ns after RG reached 1 V, and the reset
        was stretched to 0.9 to 1.5 ns, so a photon in reset gave about 1 pC.
@@ -135,14 +137,15 @@ row says extracted, they are schematic.
      - LSP one gate after DONE, a one-stage switch path in the monostable, and
        RG set by the blanking flag once the quench gate is back near VQ, so
        the switch conducts first at every corner and quench and reset never
-       overlap. The reset lasts about 1 ns, because a shorter one leaves the
+       overlap; a gate capacitor on RG keeps it off while the supplies ramp.
+       The reset lasts about 1 ns, because a shorter one leaves the
        anode 55 to 88 mV high as the cathode recovers.
      - pixel bench: switch_lead_ns (row switch_before_reset); reset_photon
        bench at 0.1, 0.3, 0.6 and 1.0 ns (row reset_photon_charge)
-     - Switch order closed with the AQC extracted (the switch conducts 0.23 to
-       0.29 ns before RG reaches 1 V and lets go 0.69 ns or more after it).
-       Photon-in-reset charge open: 439 to 1008 fC, worst at ss_hot 0.1 ns
-       into the reset (CI run at commit 61a5558)
+     - Switch order closed with the AQC extracted (the switch conducts 0.24 to
+       0.32 ns before RG reaches 1 V and lets go 0.61 ns or more after it).
+       Photon-in-reset charge open: 443 to 1033 fC, worst at ss_cold 0.1 ns
+       into the reset (CI run at commit 3b17afd)
    * - R16
      - The hold-off missed 25% at ss_hot with mismatch (19.8 to 25.3%).
      - Serious
@@ -151,9 +154,9 @@ row says extracted, they are schematic.
        was recentred for the rebuilt sequencer's longer DONE to RG.
      - holdoff bench, every corner; 20 mismatch samples at tt (locked) and at
        ss_hot (row holdoff_mismatch_slow)
-     - Met with the AQC extracted: 19.5% worst over the corners (ss_hot),
-       8.3% over 20 samples at tt and 20.5% over 20 at ss_hot, no reversals
-       (CI run at commit 61a5558). The 12% aim
+     - Met with the AQC extracted: 21.2% worst over the corners (ss_hot),
+       7.4% over 20 samples at tt and 22.6% over 20 at ss_hot, no reversals
+       (CI run at commit 3b17afd). The 12% aim
        is missed, because DONE to RG is still a chain of gate delays (the latch
        clear and the quench interlock) that slows by half from cold to hot
    * - R17
@@ -171,7 +174,7 @@ row says extracted, they are schematic.
        clamped, the level restore removed, START's gates reordered.
      - stress bench: gate_v, every corner
      - Open: 5.74 V at ff_hot and ff_cold with the AQC extracted (5.22 V at
-       tt, CI run at commit 61a5558), listed with its attempts
+       tt, CI run at commit 3b17afd), listed with its attempts and analysis
    * - R19
      - The dead time and anode residue were read before the blanking flag
        cleared.

@@ -23,50 +23,50 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit 61a5558 (40 min wall time on 8 cores, which other simulations shared). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. In them the AQC, the level shifter and the cathode switch are extracted and the hold-off timer and the monostable are schematics, so signoff calls every transistor row "met on the schematic". The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit 3b17afd (23.5 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. In them the AQC, the level shifter and the cathode switch are extracted and the hold-off timer and the monostable are schematics, so signoff calls every transistor row "met on the schematic". The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 412.36 | fC | tt | 408.43 | 412.36 | met on the schematic |
-| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.7241 | ns | ss_hot | 1.1789 | 1.7241 | met on the schematic |
-| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.6545 | ns | ss_hot | 7.5337 | 9.6545 | met on the schematic |
-| Cathode distance from VK when reset ends, code 3 | at most 50 | 10.369 | mV | ss_cold | 9.2925 | 10.369 | met on the schematic |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 19.452 | % | ss_hot | 6.0981 | 19.452 | met on the schematic |
+| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 412.33 | fC | tt | 408.4 | 412.33 | met on the schematic |
+| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.724 | ns | ss_hot | 1.1788 | 1.724 | met on the schematic |
+| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.6559 | ns | ss_hot | 7.5316 | 9.6559 | met on the schematic |
+| Cathode distance from VK when reset ends, code 3 | at most 50 | 10.652 | mV | ss_cold | 9.0792 | 10.652 | met on the schematic |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 21.228 | % | ss_hot | 5.385 | 21.228 | met on the schematic |
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Quiescent current, all rails and the bias, no photons | at most 4 | 2.0316 | uA | tt | 2.0316 | 2.0316 | met on the schematic |
-| Energy per detection, all rails, code 3 | at most 30 | 29.815 | pJ | tt | 29.815 | 29.815 | met on the schematic |
-| Model charge per detection against the transistors | at most 15 | 1.2135 | % | ss_cold | 0.076617 | 1.2135 | met on the schematic |
+| Energy per detection, all rails, code 3 | at most 30 | 29.764 | pJ | tt | 29.764 | 29.764 | met on the schematic |
+| Model charge per detection against the transistors | at most 15 | 1.3897 | % | ss_cold | 0.31411 | 1.3897 | met on the schematic |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.1805 | V | tt sample 15 | 1.156 | 1.1805 | met |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 8.2785 | % | tt sample 17 | 3.6908 | 8.2785 | met on the schematic |
+| Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.183 | V | tt sample 15 | 1.1556 | 1.183 | met |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 7.3891 | % | tt sample 4 | 4.0152 | 7.3891 | met on the schematic |
 | Self-checks failed by the model's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-on | at most 0 | 0 |  | tt | 0 | 0 | met |
-| 2T charge over the 1T reference's | at most 0.85 | 0.86789 |  | tt | 0.8536 | 0.86789 | missed on the schematic (stretch) |
-| Energy per detection, stretch | at most 12 | 29.815 | pJ | tt | 29.815 | 29.815 | missed on the schematic (stretch) |
-| Time with quench and reset both conducting, over the photon sequence | at most 0 | 0.3 | ns | ss_cold | 0 | 0.3 | missed on the schematic |
+| 2T charge over the 1T reference's | at most 0.85 | 0.86792 |  | tt | 0.85364 | 0.86792 | missed on the schematic (stretch) |
+| Energy per detection, stretch | at most 12 | 29.764 | pJ | tt | 29.764 | 29.764 | missed on the schematic (stretch) |
+| Time with quench and reset both conducting, over the photon sequence | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Detections missed or spurious after a power-up with the blanking flag set | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 37.714 | mV | ff_hot | 7.5718 | 37.714 | met on the schematic |
-| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.69269 | ns | ss_cold | 0.69269 | 1.2964 | met on the schematic |
-| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7443 | V | ff_hot | 5.0976 | 5.7443 | missed on the schematic |
-| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.4493 | V | ss_cold | 6.36 | 6.4493 | met on the schematic |
+| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 29.193 | mV | ff_hot | 7.9028 | 29.193 | met on the schematic |
+| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.60784 | ns | ss_cold | 0.60784 | 1.1917 | met on the schematic |
+| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7415 | V | ff_hot | 5.0971 | 5.7415 | missed on the schematic |
+| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.447 | V | ss_cold | 6.36 | 6.447 | met on the schematic |
 | Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | tt | 10 | 10.001 | met on the schematic |
-| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.22766 | ns | ff_cold | 0.22766 | 0.2946 | met on the schematic |
-| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1007.7 | fC | ss_hot reset_photon=0.1n | 438.56 | 1007.7 | missed on the schematic |
+| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.23726 | ns | ff_cold | 0.23726 | 0.31534 | met on the schematic |
+| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1032.6 | fC | ss_cold reset_photon=0.1n | 443.2 | 1032.6 | missed on the schematic |
 | Detections missed or spurious with a second photon in reset, code 3 | at most 0 | 0 |  | tt reset_photon=0.1n | 0 | 0 | met on the schematic |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 20.498 | % | ss_hot sample 16 | 18.509 | 20.498 | met on the schematic |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 22.582 | % | ss_hot sample 2 | 19.997 | 22.582 | met on the schematic |
 | Hold-off with the code changed from 3 to 7 halfway through it, distance outside the range from code 3 to code 7 | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.5587 | ns | ss_hot | 1.0895 | 1.5587 | met on the schematic |
+| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.5594 | ns | ss_hot | 1.0719 | 1.5594 | met on the schematic |
 
 The three drawn blocks, each in its own configuration (kind analog), pass DRC, LVS and their one row on the extracted netlist at every corner (SIGNOFF PASS), and the planted layout fault in `signoff/kswitch.toml` is caught by LVS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Photon to anode at 90% of Vov + Vho, the anode quenching circuit alone with the SPAD model, cathode at VK (extracted) | at most 2 | 1.5338 | ns | ss_hot | 1.0351 | 1.5338 | met |
+| Photon to anode at 90% of Vov + Vho, the anode quenching circuit alone with the SPAD model, cathode at VK (extracted) | at most 2 | 1.5337 | ns | ss_hot | 1.035 | 1.5337 | met |
 | Level-shifter pulses missed or spurious over a pulse train, the level shifter alone between its driver and the monostable's input (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 12.178 | mV | ss_cold | 8.7388 | 12.178 | met |
 
-The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds three rows of the project's own, each with its attempts: the gate-pair stress at ff (5.74 V against 5.5 V), the charge of a photon early in the reset (up to 1008 fC against 550 fC), and 0.2 to 0.3 ns of quench and reset overlap at ss while the supplies ramp at power-up. Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 29.8 pJ against 30 pJ.
+The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds two rows of the project's own, each with its analysis and attempts: the gate-pair stress at ff (5.74 V against 5.5 V) and the charge of a photon early in the reset (up to 1033 fC against 550 fC). Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 29.76 pJ against 30 pJ.
 
 ## Sign-off
 
