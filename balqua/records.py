@@ -7,6 +7,7 @@ import math
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -274,8 +275,10 @@ def count_rate_figure(rows, path, note):
     for axis in (top, bottom):
         axis.tick_params(labelsize=7)
         axis.grid(True, which="major", color="0.9")
-    figure.text(0.01, 0.01, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    # the run's note, wrapped so that a long one stays inside the figure
+    lines = textwrap.wrap(note, 120) or [""]
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6)
+    figure.tight_layout(rect=(0, 0.015 + 0.02 * len(lines), 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
 

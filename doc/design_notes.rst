@@ -872,6 +872,19 @@ detection and the specification's 550 fC. This is the model's side of the
 photon-in-reset row, which the transistor pixel misses as well, and the record
 shows how often it happens.
 
+Records rerun with the fitted parameters
+   ``make count-rate`` and ``make reset-window`` now take the tt parameters
+   that the model bench fitted in the CI run at commit 3b17afd (its
+   params.json, through ``PARAMS``). Against the default parameters the dead
+   times grew (code 0 from 4.55 to 5.07 ns, code 3 from 7.77 to 8.28 ns and
+   code 7 from 12.49 to 13.00 ns), the deviation at 479 Mcps grew to +24.5%
+   at code 0 and +15.0% at code 3, and the share of detections in reset at
+   479 Mcps to 59%, with up to 1.16 pC. The fitted reset (0.91 ns) is
+   shorter than the default (1.0 ns), so the worst charge of a photon in
+   reset fell from 1.33 pC to 1.16 pC. Within 4.2 Mcps the formula still holds
+   to 0.8%. The idle gaps that the runs cut left the anode up to 45 mV from
+   0 V (19 mV with the default parameters), inside the 50 mV of re-arm.
+
 Model too slow for a 1 kcps record
    The model evaluates its closed forms every 5 ps, and Icarus runs about
    180 ns of model time a second on this machine, so 2000 photons at 1 kcps
