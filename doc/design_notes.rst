@@ -221,7 +221,8 @@ Quench and reset overlap while the rails ramp
    clamp was dropped, and RG now carries an nMOS gate capacitor of 0.84/1
    at the end of the nMOS row. With it the function bench counts no
    overlap at the five corners, and RG peaks at 0.61 V at ss_cold (runs
-   ``h1`` and ``r2b``). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
+   ``h1`` and ``r2b``; 0.60 V with the 0.42/0.6 pull-down below, in the CI
+   run at commit 3b17afd). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
    with a 1/1 capacitor, run ``h1_pixel_tt``), which the shorter level-shift
    pulse below wins back.
 
