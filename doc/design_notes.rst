@@ -222,9 +222,9 @@ Quench and reset overlap while the rails ramp
    at the end of the nMOS row. With it the function bench counts no
    overlap at the five corners, and RG peaks at 0.61 V at ss_cold (runs
    ``h1`` and ``r2b``; 0.60 V with the 0.42/0.6 pull-down below, in the CI
-   run at commit 3b17afd). The slower RG edges cost about 0.2 pJ at tt (30.04 pJ
-   with a 1/1 capacitor, run ``h1_pixel_tt``), which the shorter level-shift
-   pulse below wins back.
+   run at commit 3b17afd). The slower RG edges cost about 0.2 pJ at tt
+   (30.04 pJ with a 1/1 capacitor, run ``h1_pixel_tt``), which the shorter
+   level-shift pulse below wins back.
 
 Level-shift pulse shortened for energy
    LSP was 0.89 ns wide at tt (above half of VDD), while the monostable
@@ -245,20 +245,22 @@ LSP ended with DONE and kicked DONE_N below ground
    5.5 V well. The 1.5 um pMOS ends LSP a little later, while DONE_N rises,
    and the worst gate pair is back on the sense node's SENSED pMOS (5.74 V
    at ff_hot and ff_cold, runs ``r4e``), whose drain SENSED overshoots VDD by
-   0.18 V while its gate SN dips 0.06 V below ground. A 0.84 or 1.5 um DONE_N nMOS also
-   held DONE_N (5.75 V), but it starts LSP earlier, and the pixel drew 29.89
-   and 30.11 pJ at tt (runs ``r4f`` and ``r3d``), so it was not kept.
+   0.18 V while its gate SN dips 0.06 V below ground. A 0.84 or 1.5 um
+   DONE_N nMOS also held DONE_N (5.75 V), but it starts LSP earlier, and the
+   pixel drew 29.89 and 30.11 pJ at tt (runs ``r4f`` and ``r3d``), so it was
+   not kept.
 
 Reset stretched by the RG capacitor
    The same CI run gave 1084 fC at ss_hot for a photon 0.1 ns into the
    reset, against 1008 fC before the RG capacitor, because the capacitor
    slows the reset's release edge as well. The RG pull-down went from
-   0.42/0.7 to 0.42/0.6, which brings the worst at ss_hot to 1029 fC, and
-   the anode residue at ff_hot from 20 to 26 mV (runs ``r3d`` and ``r5``). The
+   0.42/0.7 to 0.42/0.6, which brought the worst at ss_hot to 1029 fC in a
+   scratch run (run ``r5``). In the CI run at commit 3b17afd the worst is
+   1033 fC (ss_cold, 1029 fC at ss_hot), and the anode residue at ff_hot rose
+   from 20 to 29 mV against its 50 mV row. The
    charge of a photon 0.1 ns into the reset is decided on an edge: it
    avalanches only if the junction is back above breakdown before the
    150 ps photon ends, and with a 1.5 um DONE_N nMOS it did not (0.2 fC).
-
 
 Devices without metal1
    The kit's generators drew no metal1 or contact to it when the script had
