@@ -5,7 +5,7 @@ Balqua function bench: photon sequence at code 0
 .include benches/photons.spice
 
 * Cycles start every 20 ns once the bias has settled. Second photons land in
-* hold-off, at four points of reset and just after re-arm.
+* hold-off, at four points of reset and 0.1 ns after re-arm.
 .param cycle = 20n
 .param first = 1.5u
 
@@ -23,7 +23,6 @@ COUT OUT 0 20f
 .param t7 = {first + 3 * cycle}
 .param t9 = {first + 4 * cycle}
 .param t11 = {first + 5 * cycle}
-.param t12 = {first + 5 * cycle + 5.0n}
 VPH PH_TIMED 0 pwl(0 0
 + {t1} 0 {t1 + 50p} 1 {t1 + 150p} 1 {t1 + 200p} 0
 + {t2} 0 {t2 + 50p} 1 {t2 + 150p} 1 {t2 + 200p} 0
@@ -31,8 +30,7 @@ VPH PH_TIMED 0 pwl(0 0
 + {t5} 0 {t5 + 50p} 1 {t5 + 150p} 1 {t5 + 200p} 0
 + {t7} 0 {t7 + 50p} 1 {t7 + 150p} 1 {t7 + 200p} 0
 + {t9} 0 {t9 + 50p} 1 {t9 + 150p} 1 {t9 + 200p} 0
-+ {t11} 0 {t11 + 50p} 1 {t11 + 150p} 1 {t11 + 200p} 0
-+ {t12} 0 {t12 + 50p} 1 {t12 + 150p} 1 {t12 + 200p} 0)
++ {t11} 0 {t11 + 50p} 1 {t11 + 150p} 1 {t11 + 200p} 0)
 
 * photons in reset, 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises in the
 * cycles that start at t3, t5, t7 and t9
@@ -41,7 +39,12 @@ xreset_photon4 PH4 RG_COPY VDD photon_in_reset start={t3} offset=0.1n
 xreset_photon6 PH6 RG_COPY VDD photon_in_reset start={t5} offset=0.3n
 xreset_photon8 PH8 RG_COPY VDD photon_in_reset start={t7} offset=0.6n
 xreset_photon10 PH10 RG_COPY VDD photon_in_reset start={t9} offset=1.0n
-BPHOTON PH 0 V = max(max(v(PH_TIMED), v(PH4)), max(v(PH6), max(v(PH8), v(PH10))))
+
+* photon 0.1 ns after the re-arm of the cycle that starts at t11
+BSWG_COPY SWG_COPY 0 V = v(xpixel.swg)
+BFLAG_COPY FLAG_COPY 0 V = v(xpixel.xaqc.flag)
+xrearm_photon12 PH12 RG_COPY SWG_COPY FLAG_COPY ANODE VDD VK VKL photon_after_rearm start={t11} offset=0.1n
+BPHOTON PH 0 V = max(max(max(v(PH_TIMED), v(PH4)), max(v(PH6), max(v(PH8), v(PH10)))), v(PH12))
 
 .tran 1n 1.62u 0 100p
 

@@ -14,3 +14,24 @@ BPHOTON PH_SET 0 V = (v(RAMP) > {OFFSET * 1e9} && v(RAMP) < {OFFSET * 1e9 + 0.15
 RPHOTON PH_SET PH 1k
 CPHOTON PH 0 20f
 .ends photon_in_reset
+
+* A photon OFFSET seconds after re-arm, on the first reset after START: the
+* reset gate has risen and fallen back under 10% of VDD, the switch gate is
+* past 90% of its swing toward off, the blanking flag is clear and the anode
+* is within 50 mV of 0 V. Timing it from the measured re-arm keeps it just
+* outside the dead time at every corner.
+.subckt photon_after_rearm PH RG SWG FLAG ANODE VDD VK VKL START=0 OFFSET=0
+BSEEN SEEN_SET 0 V = (v(SEEN) > 0.5 || (v(RG) > v(VDD) / 2 && time > {START} && time < {START + 15n})) ? 1 : 0
+RSEEN SEEN_SET SEEN 5k
+CSEEN SEEN 0 1f
+BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(SEEN) > 0.5 && v(RG) < 0.1 * v(VDD)
++ && v(SWG) > v(VKL) + 0.9 * (v(VK) - v(VKL)) && v(FLAG) < v(VDD) / 2 && abs(v(ANODE)) < 0.05)) ? 1 : 0
+RARM ARM_SET ARM 5k
+CARM ARM 0 1f
+BRAMP 0 RAMP I = (v(ARM) > 0.5 && v(RAMP) < 5) ? 1m : 0
+CRAMP RAMP 0 1p
+RRAMP RAMP 0 1g
+BPHOTON PH_SET 0 V = (v(RAMP) > {OFFSET * 1e9} && v(RAMP) < {OFFSET * 1e9 + 0.15}) ? 1 : 0
+RPHOTON PH_SET PH 1k
+CPHOTON PH 0 20f
+.ends photon_after_rearm

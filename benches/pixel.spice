@@ -1,21 +1,22 @@
-Balqua pixel bench: 2T pixel and 1T reference, one photon at code 3
+Balqua pixel bench: 2T pixel and 1T reference, one photon, code 3 unless holdoff_code says otherwise
 .include cells/pixel.spice
 .include benches/spad.spice
 .include benches/rails.spice
 
 .param photon = 1.5u
 .param switch_release = 3
+.param holdoff_code = 3
 
 * 2T pixel
 xrails VDD VQ VK VKL IBIAS 0 rails
-xcode HO2 HO1 HO0 VDD 0 code_pins code=3
+xcode HO2 HO1 HO0 VDD 0 code_pins code={holdoff_code}
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel switch_release={switch_release}
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 
 * 1T reference, cathode tied to VK, own rails
 xrails_ref VDD_REF VQ_REF VK_REF VKL_REF IBIAS_REF 0 rails
-xcode_ref HO2_REF HO1_REF HO0_REF VDD_REF 0 code_pins code=3
+xcode_ref HO2_REF HO1_REF HO0_REF VDD_REF 0 code_pins code={holdoff_code}
 xpixel_ref ANODE_REF VK_REF VDD_REF VQ_REF 0 VK_REF VKL_REF IBIAS_REF HO2_REF HO1_REF HO0_REF OUT_REF pixel
 xspad_ref VK_REF ANODE_REF PH spad
 COUT_REF OUT_REF 0 20f
