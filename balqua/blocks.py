@@ -1,4 +1,4 @@
-"""Post scripts of the level-shifter and cathode-switch benches: python3 -m balqua.blocks BENCH."""
+"""Post scripts of the level-shifter, monostable and cathode-switch benches: python3 -m balqua.blocks BENCH."""
 
 import sys
 from pathlib import Path
@@ -20,6 +20,10 @@ COUNT_LEAD = 20e-9
 # is read for 2 ns after it.
 CATHODE_SETTLE = 2e-9
 SMALLEST_DIP = 0.1
+# A switch-gate pulse belongs to the LSK pulse that started at most this long
+# before it. The monostable answers in about 0.1 ns, and the next LSK pulse
+# comes 5 ns or more later.
+SWG_WINDOW = 1e-9
 
 
 def _vector(record, name):
@@ -65,6 +69,41 @@ def lshift(record):
     return figures
 
 
+def mono(record):
+    time = record["time"]
+    vk = _settled(record, "vk")
+    vkl = _settled(record, "vkl")
+    middle = (vk + vkl) / 2
+    lsk = _vector(record, "lsk")
+    swg = _vector(record, "swg")
+
+    sent = [start for start, _ in measure.pulses(time, lsk, middle)]
+    if not sent:
+        raise MeasureError("the record holds no LSK pulse")
+    begin = sent[0] - COUNT_LEAD
+    if begin < time[0]:
+        raise MeasureError("the record starts too close to the first LSK pulse")
+
+    # the switch is on while SWG is low, so count the pulses of its mirror image
+    switched = [(start, stop) for start, stop in measure.pulses(time, vk + vkl - swg, middle) if start >= begin]
+    figures = {
+        "count_errors": measure.count_errors(sent, [start for start, _ in switched], SWG_WINDOW),
+        "lsk_pulses": len(sent),
+        "swg_pulses": len(switched),
+    }
+
+    # W_mono and the VK energy of the first pulse, from a monostable at rest
+    answers = [(start, stop) for start, stop in switched if sent[0] <= start <= sent[0] + SWG_WINDOW]
+    if answers and answers[0][1] < time[-1]:
+        figures["w_mono_ns"] = (answers[0][1] - answers[0][0]) * 1e9
+    if len(sent) > 1:
+        idle = (sent[0] - 15e-9, sent[0] - 1e-9)
+        window = (sent[0] - 1e-9, sent[1] - 1e-9)
+        figures["energy_vk_pj"] = measure.event_energy(time, _vector(record, "vk"), _vector(record, "mono_vk_i"),
+                                                       idle, window) * 1e12
+    return figures
+
+
 def kswitch(record):
     time = record["time"]
     vk = _settled(record, "vk")
@@ -96,7 +135,7 @@ def kswitch(record):
     }
 
 
-BENCHES = {"lshift": lshift, "kswitch": kswitch}
+BENCHES = {"lshift": lshift, "mono": mono, "kswitch": kswitch}
 
 
 def run(bench, folder):

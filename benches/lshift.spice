@@ -1,16 +1,7 @@
-Balqua level-shifter bench: a pulse train from the sequencer's kind of driver into the monostable's input
+Balqua level-shifter bench: a pulse train from the sequencer's LSP stage into the monostable's input
 .include cells/mono.spice
 .include cells/kswitch.spice
-
-* LSP driver on VDD, as in the sequencer: a small inverter, then a 3/1 output
-* stage into the wiring of the LSP net
-.subckt lsp_driver IN LSP VDD VSS
-XMN1 DRIVE_N IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 DRIVE_N IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2 LSP DRIVE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 LSP DRIVE_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CW_LSP LSP VSS 8f
-.ends lsp_driver
+.include benches/lsp_driver.spice
 
 * supplies in the pixel's order, VK and VKL together
 VDD VDD 0 pwl(0 0 1n 0 4n {vdd})
@@ -31,20 +22,39 @@ VKL VKL 0 pwl(0 0 4n 0 10n {vkl})
 .param p8 = {first + 60n}
 .param width = 0.6n
 .param short = 0.4n
-VIN IN_DRIVE 0 pwl(0 0
-+ {p1} 0 {p1 + 100p} {vdd} {p1 + width} {vdd} {p1 + width + 100p} 0
-+ {p2} 0 {p2 + 100p} {vdd} {p2 + width} {vdd} {p2 + width + 100p} 0
-+ {p3} 0 {p3 + 100p} {vdd} {p3 + width} {vdd} {p3 + width + 100p} 0
-+ {p4} 0 {p4 + 100p} {vdd} {p4 + width} {vdd} {p4 + width + 100p} 0
-+ {p5} 0 {p5 + 100p} {vdd} {p5 + width} {vdd} {p5 + width + 100p} 0
-+ {p6} 0 {p6 + 100p} {vdd} {p6 + width} {vdd} {p6 + width + 100p} 0
-+ {p7} 0 {p7 + 100p} {vdd} {p7 + width} {vdd} {p7 + width + 100p} 0
-+ {p8} 0 {p8 + 100p} {vdd} {p8 + short} {vdd} {p8 + short + 100p} 0)
-RIN IN_DRIVE IN 1k
-CIN IN 0 2f
+
+* DONE for 1.2 ns and LSP_END for 1 ns, both with 100 ps edges through
+* 1 kOhm. LSP rises about 0.2 ns after DONE, so LSP_END follows DONE by
+* that much more than the pulse width.
+.param hold = 1.2n
+.param stop = 1n
+.param lag = 0.2n
+VDONE DONE_DRIVE 0 pwl(0 0
++ {p1} 0 {p1 + 100p} {vdd} {p1 + hold} {vdd} {p1 + hold + 100p} 0
++ {p2} 0 {p2 + 100p} {vdd} {p2 + hold} {vdd} {p2 + hold + 100p} 0
++ {p3} 0 {p3 + 100p} {vdd} {p3 + hold} {vdd} {p3 + hold + 100p} 0
++ {p4} 0 {p4 + 100p} {vdd} {p4 + hold} {vdd} {p4 + hold + 100p} 0
++ {p5} 0 {p5 + 100p} {vdd} {p5 + hold} {vdd} {p5 + hold + 100p} 0
++ {p6} 0 {p6 + 100p} {vdd} {p6 + hold} {vdd} {p6 + hold + 100p} 0
++ {p7} 0 {p7 + 100p} {vdd} {p7 + hold} {vdd} {p7 + hold + 100p} 0
++ {p8} 0 {p8 + 100p} {vdd} {p8 + hold} {vdd} {p8 + hold + 100p} 0)
+VEND END_DRIVE 0 pwl(0 0
++ {p1 + lag + width} 0 {p1 + lag + width + 100p} {vdd} {p1 + lag + width + stop} {vdd} {p1 + lag + width + stop + 100p} 0
++ {p2 + lag + width} 0 {p2 + lag + width + 100p} {vdd} {p2 + lag + width + stop} {vdd} {p2 + lag + width + stop + 100p} 0
++ {p3 + lag + width} 0 {p3 + lag + width + 100p} {vdd} {p3 + lag + width + stop} {vdd} {p3 + lag + width + stop + 100p} 0
++ {p4 + lag + width} 0 {p4 + lag + width + 100p} {vdd} {p4 + lag + width + stop} {vdd} {p4 + lag + width + stop + 100p} 0
++ {p5 + lag + width} 0 {p5 + lag + width + 100p} {vdd} {p5 + lag + width + stop} {vdd} {p5 + lag + width + stop + 100p} 0
++ {p6 + lag + width} 0 {p6 + lag + width + 100p} {vdd} {p6 + lag + width + stop} {vdd} {p6 + lag + width + stop + 100p} 0
++ {p7 + lag + width} 0 {p7 + lag + width + 100p} {vdd} {p7 + lag + width + stop} {vdd} {p7 + lag + width + stop + 100p} 0
++ {p8 + lag + short} 0 {p8 + lag + short + 100p} {vdd} {p8 + lag + short + stop} {vdd} {p8 + lag + short + stop + 100p} 0)
+RDONE DONE_DRIVE DONE 1k
+REND END_DRIVE LSP_END 1k
+CDONE DONE 0 2f
+CEND LSP_END 0 2f
 
 * level shifter between its driver and the monostable, which drives the switch
-xdriver IN LSP VDD 0 lsp_driver
+xdriver DONE LSP_END LSP VDD 0 lsp_driver
+CW_LSP LSP 0 8f
 xlshift LSP LSK VK VKL 0 lshift
 xmono LSK SWG SWD VK VKL mono
 xkswitch CATHODE SWG SWD VK kswitch
