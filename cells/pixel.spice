@@ -10,7 +10,7 @@ xlshift LSP LSK LSHIFT_VK LSHIFT_VKL VSS lshift
 
 * cathode domain
 * switch_release moves the switch's release edge, for its sweep only
-xmono LSK SWG SWD MONO_VK MONO_VKL mono release={switch_release} clear={max(1, switch_release / 3)}
+xmono LSK SWG SWD MONO_VK MONO_VKL mono
 xkswitch CATHODE SWG SWD KSWITCH_VK kswitch
 
 * supply current probes, one per block and rail, at 0 V
