@@ -80,12 +80,13 @@ crossings: deps layout
 			--out build/signoff/crossings_sense_$$corner | grep '^sense ' || exit 1; \
 	done
 
-# the switch's release edge from about 0.05 to 0.3 ns, by the width of its release pull-up
-SWITCH_RELEASES := 20,6,3,2,1.2,0.8
+# the switch's release edge slowed by an extra load on the switch gate in the
+# switch bench; the drawn driver sets the fastest edge
+SWITCH_LOADS := 0,5f,10f,20f,40f
 switch-edge: deps layout
 	@for corner in tt ss_hot; do \
-		signoff sim signoff/balqua.toml pixel --corner $$corner --at switch_release=$(SWITCH_RELEASES) -j 3 \
-			--out build/signoff/switch_edge_$$corner | grep '^pixel' || exit 1; \
+		signoff sim signoff/kswitch.toml kswitch --corner $$corner --at switch_load=$(SWITCH_LOADS) -j 2 \
+			--out build/signoff/switch_edge_$$corner | grep '^kswitch' || exit 1; \
 	done
 
 clean:

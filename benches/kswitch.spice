@@ -15,6 +15,10 @@ VKL VKL 0 pwl(0 0 4n 0 10n {vkl})
 .param photon = 40n
 .param trigger = {photon + 2.0n}
 .param reset = {photon + 2.6n}
+
+* extra load on the switch gate, which slows its edges for the release-edge
+* sweep (make switch-edge)
+.param switch_load = 0
 VPH PH 0 pwl(0 0 {photon} 0 {photon + 50p} 1 {photon + 150p} 1 {photon + 200p} 0)
 VANODE ANODE_DRIVE 0 pwl(0 0 {photon + 0.2n} 0 {photon + 0.6n} {vq} {reset} {vq} {reset + 0.3n} 0)
 RANODE ANODE_DRIVE ANODE 300
@@ -37,7 +41,7 @@ xlshift LSP LSK VK VKL 0 lshift
 xmono LSK SWG SWD VK VKL mono
 xkswitch CATHODE SWG SWD VK kswitch
 CW_LSK LSK VK 2f
-CW_SWG SWG VK 3f
+CW_SWG SWG VK {3f + switch_load}
 CW_SWD SWD VK 3f
 CW_CATHODE CATHODE 0 10f
 

@@ -6,7 +6,8 @@
 * the LSK stack, so a late LSK never fights the release; an LSK that outlasts
 * the pulse and its recovery fires the monostable again.
 
-* release pull-up, about 0.1 ns edge (10-90%) into the switch gate at tt
+* release pull-up, 0.23 to 0.32 ns edge (10-90%) into the switch gate at tt, set
+* by CLRB's fall
 XMGP1 SWG CLRB VK VK sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * holds SWG at VK while idle
 XMGP2 HOLD SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,26 +20,37 @@ XMGN2 SWG SWD GN VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 XMGN3 GN CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch, SWD = NOR(SWG, TRIP), which is also the dummy's gate. It falls
-* one stage after TRIP, as CLRB does, so the dummy's channel forms as
-* the switch's goes. The 0.5 um pull-down puts the middle of that edge
-* about 40 ps ahead of SWG's, where the kick on the cathode is least.
+* one stage after TRIP, as CLRB does, so the dummy's channel forms as the
+* switch's goes. The 1.5 um pull-down brings SWD down ahead of SWG, so the
+* latch branch has let go before the release pull-up comes on; at 0.5 um
+* the two fought and the drawn cell drew 0.46 pJ more.
 XMLP1 LATCH SWG VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP2 SWD TRIP LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN2 SWD TRIP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* width timer
+* width timer. RAMP idles at VK. While SWD is high the long nMOS, its gate
+* on VK, discharges RAMP and its gate capacitor, and the pulse ends when
+* RAMP is a pMOS threshold below VK. The capacitor (about 12 fF) is twice
+* the drawn wiring on RAMP, and RAMP swings less than 2 V.
+* precharge, back within 0.1 V of VK about 0.5 ns after the release
 XMRP RAMP SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The current source sits next to RAMP and the switch below it. The other
+* way round, STARVE's charge jumped onto RAMP at each start and set most of
+* the width, so the source length hardly moved it.
 XMRS RAMP VK STARVE VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRC STARVE SWD VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* width capacitor
 XMRG VKL RAMP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trip stage
+* trip stage. TRIP's only pull-down is off while SWG is low, so the slow
+* ramp on the trip pMOS draws no crowbar current. TRIP falls again only
+* once SWG is back at VK and RAMP has been precharged, so the monostable
+* recovers after the release.
 XMTP TRIP RAMP VK VK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN TRIP SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CLRB
+* CLRB, strong toward the release and weak on the way back
 XMCP CLRB TRIP VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN CLRB TRIP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 .ends mono

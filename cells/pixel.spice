@@ -9,7 +9,6 @@ xholdoff START DONE HO2 HO1 HO0 IBIAS NB HOLDOFF_VQ HOLDOFF_VDD VSS holdoff
 xlshift LSP LSK LSHIFT_VK LSHIFT_VKL VSS lshift
 
 * cathode domain
-* switch_release moves the switch's release edge, for its sweep only
 xmono LSK SWG SWD MONO_VK MONO_VKL mono
 xkswitch CATHODE SWG SWD KSWITCH_VK kswitch
 

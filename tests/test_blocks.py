@@ -154,3 +154,78 @@ def test_main_fails_on_garbled_or_missing_record(tmp_path, monkeypatch, capsys):
     assert blocks.main(["lshift"]) == 1
     assert blocks.main(["photon"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def mono_record(switched=None, width=2.0, delay=0.1, burst=None):
+    switched = [start + delay for start in SENT] if switched is None else switched
+    record = {"time": TIME}
+    record["lsk"] = trapezoids(SENT, 0.6, 5.0, 10.0)
+    record["swg"] = trapezoids(switched, width, 10.0, 5.0)
+    for rail, volts in (("vk", 10.0), ("vkl", 5.0)):
+        record[rail] = np.full_like(TIME, volts)
+    # 10 uA idle, 100 uA more for 1 ns while the first pulse starts
+    current = np.full_like(TIME, 10e-6)
+    if burst is not None:
+        current[(TIME >= burst * 1e-9) & (TIME < (burst + 1.0) * 1e-9)] += 100e-6
+    record["mono_vk_i"] = current
+    return record
+
+
+def test_mono_clean_train():
+    figures = blocks.mono(mono_record(burst=40.2))
+    assert figures["count_errors"] == 0
+    assert figures["lsk_pulses"] == 8
+    assert figures["swg_pulses"] == 8
+    # SWG crosses its middle 0.05 ns into each edge, so W_mono is the flat part plus one edge
+    assert figures["w_mono_ns"] == pytest.approx(2.1, abs=0.005)
+    # 100 uA for 1 ns from the 10 V rail, idle current removed
+    assert figures["energy_vk_pj"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_mono_width_of_the_first_pulse():
+    switched = [start + 0.1 for start in SENT]
+    record = mono_record(switched, width=2.0)
+    record["swg"] = np.minimum(trapezoids(switched[:1], 3.0, 10.0, 5.0), trapezoids(switched[1:], 2.0, 10.0, 5.0))
+    assert blocks.mono(record)["w_mono_ns"] == pytest.approx(3.1, abs=0.005)
+
+
+def test_mono_missed_pulse():
+    switched = [start + 0.1 for start in SENT]
+    del switched[4]
+    figures = blocks.mono(mono_record(switched))
+    assert figures["count_errors"] == 1
+    assert figures["swg_pulses"] == 7
+
+
+def test_mono_spurious_pulse():
+    switched = sorted([start + 0.1 for start in SENT] + [50.0])
+    assert blocks.mono(mono_record(switched))["count_errors"] == 1
+
+
+def test_mono_switch_gate_of_the_wrong_sense_fails_the_count():
+    record = mono_record()
+    record["swg"] = 15.0 - record["swg"]
+    assert blocks.mono(record)["count_errors"] > 0
+
+
+def test_mono_no_pulse_and_missing_vector():
+    record = mono_record()
+    record["lsk"] = np.full_like(TIME, 5.0)
+    with pytest.raises(MeasureError):
+        blocks.mono(record)
+    record = mono_record()
+    del record["swg"]
+    with pytest.raises(MeasureError):
+        blocks.mono(record)
+    record = mono_record()
+    del record["mono_vk_i"]
+    with pytest.raises(MeasureError):
+        blocks.mono(record)
+
+
+def test_mono_main_fails_on_garbled_or_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert blocks.main(["mono"]) == 1
+    (tmp_path / "mono.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\nValues:\n")
+    assert blocks.main(["mono"]) == 1
+    assert "error" in capsys.readouterr().err
