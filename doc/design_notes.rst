@@ -545,6 +545,108 @@ K shorted to SWG in the first kswitch layout
    The metal2 strap from R_KQ's upper end to K crossed the SWG track. LVS
    reported the short. The gate straps now leave the devices upward.
 
+Monostable width moved with the wiring
+   The starved inverters set W_mono with a few femtofarads of gate and
+   junction on WIDTH1 and WIDTH2, so the drawn wiring would have moved it,
+   and their slow edges drew 4.00 pJ from VK in the pixel at tt. The width
+   now comes from RAMP. It is precharged to VK, discharged while SWD is high
+   by a 0.42/6 nMOS with its gate on VK into a 2/2 nMOS gate capacitor
+   (about 12 fF, twice RAMP's drawn wiring), and the pulse ends once RAMP
+   is a pMOS threshold below VK. TRIP has no pull-down while SWG is low, so
+   the slow ramp draws no crowbar current, and RAMP swings less than 2 V.
+   The monostable bench on the extracted cell gives:
+
+   ========  ============
+   Corner    W_mono (ns)
+   ========  ============
+   tt        2.50
+   ss_cold   2.52
+   ss_hot    3.28
+   ff_cold   1.98
+   ff_hot    2.57
+   ========  ============
+
+   The trip level follows the pMOS threshold, which is highest at the cold
+   corners, so W_mono at ss_cold equals that at tt, where the schematic it
+   replaces was 0.2 ns shorter (2.04 against 2.24 ns). With the drawn cell
+   in the pixel the switch releases 1.17 ns after the reset at ss_cold
+   (0.61 ns before), and the dead time at ss_hot is 10.12 ns (9.66 ns
+   before).
+
+Width set by a charge step
+   A first cut had the switch next to RAMP and the current source above
+   it. STARVE's charge then jumped onto RAMP at each start and made up most
+   of the swing to the trip, and a 6 or 8 um source gave 1.70 and 1.63 ns.
+   The source now sits next to RAMP with the switch below it. Its channel
+   forms at each start and lifts RAMP 0.15 V above VK, so the capacitor
+   sees 5.15 V.
+
+Latch branch fighting the release
+   In the first layout SWD fell after CLRB, and the latch branch still held
+   SWG down while the release pull-up came on. The SWD pull-down went from
+   0.5 to 1.5 um, and the cell's VK energy fell from 5.22 to 4.76 pJ (mono
+   bench, tt). SWD's edge now leads SWG's by about 0.2 ns, and the pixel's
+   cathode error at tt is 29 mV. A 1 um pull-down gave 20.5 mV and 0.19 pJ
+   more, and was not kept.
+
+Slow release edge after extraction
+   TRIP takes about 0.5 ns to rise through 7 fF of drawn wiring and the
+   gates on it, and CLRB follows it, so the release edge (10 to 90%) is
+   0.30 ns at tt and 0.37 ns at ss_hot in the pixel, against 0.14 ns for
+   the schematic it replaces. Two squaring stages between TRIP and CLRB
+   brought it to 0.17 ns but drew 6.2 pJ, and a feedback pMOS on TRIP gated
+   by CLRB left the edge at 0.23 ns (all on the extracted cell, mono bench).
+   Neither was kept.
+
+Monostable energy with drawn wiring
+   The drawn cell draws 5.0 pJ from VK per pulse (mono bench, every
+   corner) and 5.02 pJ in the pixel at tt, code 3, which brings the pixel
+   to 30.96 pJ against the 30 pJ limit. Most of it is charge: SWG carries
+   about 30 fF (the switch gate, 9 fF of the cell's own wiring and the
+   3 fF between blocks), SWD 22 fF, CLRB 16 fF and TRIP 11 fF, and each
+   swing from VK costs 50 fJ/fF, about 4 pJ in all. RAMP adds 0.36 pJ and
+   crowbar current the rest. SWG and SWD alone take 2.6 pJ, so 2.5 pJ
+   needs a smaller switch or charge shared between SWG and SWD at each
+   edge. These tries drew more (extracted cell, tt): a keeper on TRIP gated
+   by SWD (6.2 to 7.5 pJ) or by CLRB (5.6 to 6.0 pJ), wider NOR pull-ups
+   (5.25 pJ), and SWD as an inverter of SWG with a pMOS pull-down on CLRB
+   (5.8 pJ).
+
+Shared ring sides in the monostable layout
+   Neighbouring devices first shared a guard-ring side. Rings of different
+   heights overlapped only in part, and the contacts of two top sides came
+   closer than the contact spacing, so DRC failed. The rings now sit
+   0.77 um apart, as in the level shifter. Half widths written as w / 2
+   were integer divisions for w = 3 and put those rings 0.5 um off, which
+   the first DRC run also showed.
+
+Wiring of the monostable layout
+   One 41 um row put the switch driver, the latch, the timer and the trip
+   stage side by side. Two nMOS rows, with the long nMOS and the capacitor
+   under the logic, cut the cell's width to 27 um, but the signal wiring
+   hardly moved (SWG 8.7 to 9.2 fF, SWD 8.2 to 8.5 fF, TRIP 7.1 to 6.7 fF,
+   CLRB 6.9 to 7.2 fF), because most of it sits in the devices' own
+   stripes and in the risers into the band between the rows. Magic writes
+   the capacitor's whole VKL diffusion as its source, as for the switch's
+   dummy.
+
+Short LSP pulse lost in the sequencer's stage
+   The benches now drive LSP through the sequencer's own output stage, so
+   LSP is DONE and not LSP_END and rises about 0.2 ns after DONE. With
+   LSP_END 0.4 ns after DONE, the short pulse of the level-shifter bench
+   reached only 3.87 V for 0.2 ns and gave no LSK (count_errors = 1 at tt).
+   LSP_END now follows DONE by the pulse width plus 0.2 ns. In the first
+   monostable bench LSP_END ended before DONE and LSP pulsed a second time,
+   so LSP_END now ends after DONE in every bench.
+
+Release-edge sweep
+   The drawn monostable has fixed sizes, so ``make switch-edge`` no longer
+   widens its release pull-up. It loads the switch gate in the switch
+   bench instead (switch_load of 0 to 40 fF), which slows the release edge
+   from 0.15 to 0.35 ns at tt and moves the cathode error from 21.5 to
+   29.3 mV (schematic monostable, run ``switch_edge_tt``). Edges faster
+   than the drawn driver's are no longer swept.
+
 Whole pixel
 -----------
 
