@@ -10,8 +10,7 @@ VKL VKL 0 pwl(0 0 4n 0 10n {vkl})
 
 * Seven pulses. The gaps shrink from 20 ns to 5 ns, about the pixel's
 * shortest cycle, and the last two LSP pulses are 0.4 ns and 1.2 ns wide.
-* The long one holds LSK past the middle of the monostable's pulse, as the
-* sequencer's LSP can at ss_hot.
+* The long one keeps LSK high for about half of the monostable's pulse.
 .param first = 40n
 .param p1 = {first}
 .param p2 = {first + 20n}
