@@ -65,10 +65,10 @@ supply-order: deps
 # each block's shortest bench, and the pixel bench, once at the crossings outside the locked corners
 CROSSINGS := ss_5v5_cold_high ff_4v5_hot_low ff_5v5_cold_high
 crossings: deps layout
-	@for source in balqua aqc lshift kswitch; do \
+	@for source in balqua aqc lshift kswitch mono; do \
 		$(PYTHON) -m balqua.config build/crossings/$$source --crossings --source signoff/$$source.toml > /dev/null || exit 1; \
 	done
-	@for run in balqua:sense balqua:holdoff balqua:function balqua:pixel aqc:aqc lshift:lshift kswitch:kswitch; do \
+	@for run in balqua:sense balqua:holdoff balqua:function balqua:pixel aqc:aqc lshift:lshift kswitch:kswitch mono:mono; do \
 		source=$${run%%:*}; bench=$${run#*:}; \
 		for corner in $(CROSSINGS); do \
 			signoff sim build/crossings/$$source/records.toml $$bench --corner $$corner --samples 0 \

@@ -4,13 +4,12 @@ Balqua pixel bench: 2T pixel and 1T reference, one photon, code 3 unless holdoff
 .include benches/rails.spice
 
 .param photon = 1.5u
-.param switch_release = 3
 .param holdoff_code = 3
 
 * 2T pixel
 xrails VDD VQ VK VKL IBIAS 0 rails
 xcode HO2 HO1 HO0 VDD 0 code_pins code={holdoff_code}
-xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel switch_release={switch_release}
+xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 

@@ -1,5 +1,5 @@
 * Balqua pixel front end, top level
-.subckt pixel ANODE CATHODE VDD VQ VSS VK VKL IBIAS HO2 HO1 HO0 OUT switch_release=3
+.subckt pixel ANODE CATHODE VDD VQ VSS VK VKL IBIAS HO2 HO1 HO0 OUT
 
 * anode domain
 xaqc ANODE DONE START LSP OUT NB AQC_VQ AQC_VDD VSS aqc
