@@ -200,9 +200,11 @@ def holdoff(record):
     if photons.size != 8:
         raise MeasureError(f"expected 8 photons, found {photons.size}")
     vdd = float(np.median(_vector(record, "vdd")[-100:]))
+    # QG swings from 0 to VQ, RG from 0 to VDD
+    vq = float(np.median(_vector(record, "vq")[-100:]))
     measured = []
     for code, photon in enumerate(photons):
-        start = measure.crossing(time, _vector(record, "qg"), vdd / 2, "fall", after=photon, what=f"quench gate, code {code}")
+        start = measure.crossing(time, _vector(record, "qg"), vq / 2, "fall", after=photon, what=f"quench gate, code {code}")
         end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, code {code}")
         if code < 7 and end > photons[code + 1]:
             raise MeasureError(f"code {code}: the hold-off runs into the next photon")

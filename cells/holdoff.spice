@@ -29,45 +29,36 @@ XMN_MIRROR_B2 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 XMN_MIRROR_B3 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_MIRROR_B4 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* switches and cascode
+* switches, holds and cascode
+* START closes the switches itself, so the ramp starts one gate after the
+* latch. The holds follow START_N a gate later and are long, so the short
+* overlap at the start pulls little charge from the cascode node.
 * The cascode holds the mirror drains near 0.9 V, about the diode's own drain voltage.
-XMN_SWITCH_A CAS START_D DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_SWITCH_B SOURCE_B START_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_IDLE_A DRAIN_A HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_IDLE_B SOURCE_B HOLD CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_SWITCH_A CAS START DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_SWITCH_B SOURCE_B START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_IDLE_A DRAIN_A START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_IDLE_B SOURCE_B START_N CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start inverters and idle hold
-* The switches close on START_D and the idle holds follow HOLD, a NOR of START
-* and START_D, so the holds open before the switches close and close after
-* they open. An overlap shorts the cascode node to ground and makes code 0
-* depend on the START_N edge.
+* start inverter, for the holds and the trip reset
 XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_START_D START_D START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_START_D START_D START_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_HOLD_START HOLD START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_HOLD_START_D HOLD START_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* START, which ends the hold first, sits next to the output
-XMP_HOLD_START_D HOLD_STACK START_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_HOLD_START HOLD START HOLD_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ramp precharge to VQ, released by START itself
 XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V)
-* C0 sets code 0 together with the fixed delays (START, trip and the sequencer's
-* DONE to RG). That path takes 0.8 to 1.4 ns and slows when hot, so C0 is
-* kept small and centres code 0 between ff_cold (short) and ss_hot (long).
+* C0 carries code 0 beside the start and trip delays and the sequencer's DONE
+* to RG. It is the one knob for code 0.
 XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 * one unit is about 1.14 ns at 28 uA over the 2 V swing
-XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
-XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
@@ -93,37 +84,38 @@ XMN_HO2_N_CAP VSS HO2_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=
 XMP_HO2_N HO2_N HO2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trip inverter on VQ, threshold near 2 V
-XMN_TRIP TRIP RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Once TRIP_N falls, the foot opens and the latch pMOS holds TRIP at VQ, so
+* the inverter conducts only until the trip and not for the rest of the
+* hold-off. START_N clears the latch at the end of the cycle.
 XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_TRIP TRIP RAMP TRIP_FOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TRIP_FOOT TRIP_FOOT TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_TRIP_LATCH TRIP TRIP_N VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TRIP_RESET TRIP START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level restore to VDD
-* The pMOS is weak, because TRIP only reaches VQ and leaves it
-* partly on while the strong nMOS holds TRIP_N low.
+* The pMOS is weak and long, because TRIP only reaches VQ and leaves it
+* partly on while the nMOS holds TRIP_N low.
 XMN_TRIP_N TRIP_N TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
-* DONE follows the trip alone. It falls about 0.5 ns after START, as the
-* precharge lifts the ramp, which is long before the reset ends.
 XMN_DONE DONE TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_DONE DONE TRIP_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-CW_RAMP RAMP VSS 2f
-CW_CAS CAS VSS 1f
-CW_SOURCE_B SOURCE_B VSS 1f
-CW_START_N START_N VSS 2f
-CW_START_D START_D VSS 2f
-CW_HOLD HOLD VSS 1f
-CW_HOLD_STACK HOLD_STACK VSS 0.5f
-CW_DRAIN_A DRAIN_A VSS 2f
-* code nets run along their units
-CW_UNIT0 UNIT0 VSS 1f
-CW_UNIT1 UNIT1 VSS 2f
-CW_UNIT2 UNIT2 VSS 4f
-CW_HO0_N HO0_N VSS 1f
-CW_HO1_N HO1_N VSS 1f
-CW_HO2_N HO2_N VSS 1f
-CW_TRIP TRIP VSS 1f
-CW_TRIP_N TRIP_N VSS 1f
+* wire estimates, after the drawn AQC's per-net figures
+CW_RAMP RAMP VSS 6f
+CW_CAS CAS VSS 5f
+CW_SOURCE_B SOURCE_B VSS 5f
+CW_START_N START_N VSS 5f
+CW_DRAIN_A DRAIN_A VSS 5f
+CW_UNIT0 UNIT0 VSS 3f
+CW_UNIT1 UNIT1 VSS 5f
+CW_UNIT2 UNIT2 VSS 8f
+CW_HO0_N HO0_N VSS 3f
+CW_HO1_N HO1_N VSS 3f
+CW_HO2_N HO2_N VSS 3f
+CW_TRIP TRIP VSS 3f
+CW_TRIP_N TRIP_N VSS 3f
+CW_FOOT TRIP_FOOT VSS 1f
 .ends

@@ -103,25 +103,47 @@ def test_pixel_missing_event():
         post.pixel(record)
 
 
-def test_holdoff_figures():
-    record = {"time": np.linspace(0, 200e-9, 200001), "vdd": None}
-    time = record["time"]
-    record["vdd"] = np.full_like(time, 5.0)
+def holdoff_record(measured):
+    time = np.linspace(0, 200e-9, 200001)
+    record = {"time": time, "vdd": np.full_like(time, 5.0), "vq": np.full_like(time, 4.0)}
     photons = 40e-9 + 20e-9 * np.arange(8)
-    nominal = 2e-9 + 8e-9 / 7 * np.arange(8)
-    measured = nominal * np.array([1.2, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.9])
     ph = np.zeros_like(time)
-    qg = np.full_like(time, 5.0)
     rg = np.zeros_like(time)
+    # QG swings 0 to VQ with a 1 ns fall, so it passes VQ/2 at the middle and VDD/2 0.125 ns earlier
+    qg = np.full_like(time, 4.0)
     for photon, holdoff in zip(photons, measured):
         ph[(time >= photon) & (time < photon + 0.1e-9)] = 1
-        qg[(time >= photon + 1e-9) & (time < photon + 1e-9 + holdoff)] = 0
+        fall = (time >= photon + 0.5e-9) & (time < photon + 1.5e-9)
+        qg[fall] = 4.0 - 4.0 * (time[fall] - photon - 0.5e-9) / 1e-9
+        qg[(time >= photon + 1.5e-9) & (time < photon + 1e-9 + holdoff)] = 0
         rg[(time >= photon + 1e-9 + holdoff) & (time < photon + 1.6e-9 + holdoff)] = 5
     record.update(ph=ph, qg=qg, rg=rg)
-    figures = post.holdoff(record)
+    return record
+
+
+def test_holdoff_figures():
+    nominal = 2e-9 + 8e-9 / 7 * np.arange(8)
+    measured = nominal * np.array([1.2, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.9])
+    figures = post.holdoff(holdoff_record(measured))
     assert figures["error_pct"] == pytest.approx(20, abs=0.2)
     assert figures["reversals"] == 0
+    # read at VQ/2; VDD/2 would give 2.525 ns
     assert figures["code0_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_holdoff_worst_in_both_orders():
+    nominal = 2e-9 + 8e-9 / 7 * np.arange(8)
+    early = post.holdoff(holdoff_record(nominal * np.array([0.9] + [1.0] * 6 + [1.15])))
+    late = post.holdoff(holdoff_record(nominal * np.array([1.15] + [1.0] * 6 + [0.9])))
+    assert early["error_pct"] == pytest.approx(15, abs=0.2)
+    assert late["error_pct"] == pytest.approx(15, abs=0.2)
+
+
+def test_holdoff_without_vq():
+    record = holdoff_record(2e-9 + 8e-9 / 7 * np.arange(8))
+    del record["vq"]
+    with pytest.raises(MeasureError, match="vq"):
+        post.holdoff(record)
 
 
 def test_main_fails_without_record(tmp_path, monkeypatch, capsys):
