@@ -1,5 +1,15 @@
 Balqua hold-off bench: one photon at each code 0 to 7
 .include cells/pixel.spice
+* Blocks that a configuration does not list come from these schematics.
+.include cells/aqc.spice
+.include cells/sense.spice
+.include cells/quench.spice
+.include cells/reset.spice
+.include cells/sequencer.spice
+.include cells/holdoff.spice
+.include cells/lshift.spice
+.include cells/mono.spice
+.include cells/kswitch.spice
 .include benches/spad.spice
 .include benches/rails.spice
 

@@ -103,19 +103,4 @@ XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XMN_DONE DONE TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_DONE DONE TRIP_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates, after the drawn AQC's per-net figures
-CW_RAMP RAMP VSS 6f
-CW_CAS CAS VSS 5f
-CW_SOURCE_B SOURCE_B VSS 5f
-CW_START_N START_N VSS 5f
-CW_DRAIN_A DRAIN_A VSS 5f
-CW_UNIT0 UNIT0 VSS 3f
-CW_UNIT1 UNIT1 VSS 5f
-CW_UNIT2 UNIT2 VSS 8f
-CW_HO0_N HO0_N VSS 3f
-CW_HO1_N HO1_N VSS 3f
-CW_HO2_N HO2_N VSS 3f
-CW_TRIP TRIP VSS 3f
-CW_TRIP_N TRIP_N VSS 3f
-CW_FOOT TRIP_FOOT VSS 1f
 .ends
