@@ -33,42 +33,45 @@ XMN_MIRROR_B4 CAS NB SOURCE_B VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 * START closes the switches itself, so the ramp starts one gate after the
 * latch. The holds follow START_N a gate later and are long, so the short
 * overlap at the start pulls little charge from the cascode node.
-* The cascode holds the mirror drains near 0.9 V, about the diode's own drain voltage.
+* The cascode holds the mirror drains near 0.9 V, about the diode's own drain
+* voltage. It is wide so that the drawn DRAIN_A and CAS wiring, which the
+* ramp charges at START, settles well inside code 0.
 XMN_SWITCH_A CAS START DRAIN_A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_SWITCH_B SOURCE_B START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_IDLE_A DRAIN_A START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_IDLE_B SOURCE_B START_N CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start inverter, for the holds and the trip bypass
 XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ramp precharge to VQ, released by START itself
-XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V)
-* C0 carries code 0 beside the start and trip delays and the sequencer's DONE
-* to RG. It is the one knob for code 0.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-* one unit is about 1.14 ns at 28 uA over the 2 V swing
-XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
-XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.97 l=2 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+* C0 is the one knob for code 0, at about 0.05 ns per fF. Drawn, the ramp's
+* own wiring, the select junctions and the trip gates already come to about
+* 35 fF, so C0 is small.
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* one unit, with its select junction and wiring, is about 1.14 ns at 28 uA
+XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT1_2 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT2_1 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT2_2 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * code switches
 * pMOS only, because the ramp never falls below 1.5 V. A deselected group
 * is held at VQ, so a code change during a hold-off gives a hold-off between
 * the two settings instead of pulling the ramp under the trip point.
-XMP_SELECT0 UNIT0 HO0_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_SELECT0 UNIT0 HO0_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_HOLD0 UNIT0 HO0 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_SELECT1 UNIT1 HO1_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP_SELECT1 UNIT1 HO1_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_HOLD1 UNIT1 HO1 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_SELECT2 UNIT2 HO2_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP_SELECT2 UNIT2 HO2_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP_HOLD2 UNIT2 HO2 VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * code inverters
 * Strong, with gate capacitors, so the select gates stay inside the rails
@@ -88,15 +91,15 @@ XMP_HO2_N HO2_N HO2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 * the rest of the hold-off while its pMOS holds TRIP at VQ. START_N closes a
 * bypass of the foot at the end of the cycle, so TRIP falls only as the
 * ramp recovers and DONE stays up until the ramp is back near VQ.
-XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_TRIP TRIP RAMP TRIP_FOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_TRIP TRIP RAMP VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_TRIP TRIP RAMP TRIP_FOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_TRIP_FOOT TRIP_FOOT TRIP_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TRIP_IDLE TRIP_FOOT START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level restore to VDD
 * The pMOS is weak, because TRIP only reaches VQ and leaves it
 * partly on while the nMOS holds TRIP_N low.
-XMN_TRIP_N TRIP_N TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_TRIP_N TRIP_N TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_TRIP_N TRIP_N TRIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output

@@ -34,27 +34,30 @@ set array_b {
     {MIRROR_A9 5 5 DRAIN_A NB VSS} {MIRROR_B4 5 5 CAS NB SOURCE_B} {MIRROR_A10 5 5 DRAIN_A NB VSS}
     {DUMMY_B3 5 5 VSS VSS VSS} {NB_CAP_2 5 10 VSS NB VSS}
 }
-# The code groups (2 1 2 C0 0 2 1 2) share one centroid with C0.
+# The trip stage, C0, the cascode and the mirror switches sit between the
+# code inverters and the capacitors, to keep RAMP, START and TRIP short. The
+# code groups (2 1 2 0 2 1 2) share one centroid.
 set logic_n {
-    {IBIAS_CAP 5 5 VSS IBIAS VSS} {CASCODE_BIAS 0.42 0.5 IBIAS IBIAS NB} {CASCODE 4 0.5 RAMP IBIAS CAS}
-    {SWITCH_A 2 0.5 DRAIN_A START CAS} {IDLE_A 0.42 1 DRAIN_A START_N VSS} {IDLE_B 0.42 1 SOURCE_B START_N CAS}
-    {SWITCH_B 1 0.5 SOURCE_B START VSS} {START_N 0.42 0.5 START_N START VSS}
-    {UNIT2_1 1.97 2 VSS UNIT2 VSS} {UNIT1_1 1.97 2 VSS UNIT1 VSS} {UNIT2_2 1.97 2 VSS UNIT2 VSS}
-    {C0 1.45 2 VSS RAMP VSS} {UNIT0_1 1.97 2 VSS UNIT0 VSS} {UNIT2_3 1.97 2 VSS UNIT2 VSS}
-    {UNIT1_2 1.97 2 VSS UNIT1 VSS} {UNIT2_4 1.97 2 VSS UNIT2 VSS}
+    {IBIAS_CAP 5 5 VSS IBIAS VSS} {CASCODE_BIAS 0.42 0.5 IBIAS IBIAS NB}
     {HO0_N_CAP 2 1 VSS HO0_N VSS} {HO0_N 2 0.5 HO0_N HO0 VSS} {HO1_N_CAP 2 1 VSS HO1_N VSS}
     {HO1_N 2 0.5 HO1_N HO1 VSS} {HO2_N_CAP 2 1 VSS HO2_N VSS} {HO2_N 2 0.5 HO2_N HO2 VSS}
-    {TRIP 0.42 1 TRIP RAMP TRIP_FOOT} {TRIP_FOOT 0.42 0.5 TRIP_FOOT TRIP_N VSS}
-    {TRIP_IDLE 0.42 0.5 TRIP_FOOT START_N VSS} {TRIP_N 1 0.5 TRIP_N TRIP VSS} {DONE 1 0.5 DONE TRIP_N VSS}
+    {DONE 1 0.5 DONE TRIP_N VSS} {TRIP_N 2 0.5 VSS TRIP TRIP_N} {TRIP_IDLE 0.42 0.5 VSS START_N TRIP_FOOT}
+    {TRIP_FOOT 0.42 0.5 VSS TRIP_N TRIP_FOOT} {TRIP 2 0.5 TRIP RAMP TRIP_FOOT} {C0 1.2 1 VSS RAMP VSS}
+    {CASCODE_1 4 0.5 RAMP IBIAS CAS} {CASCODE_2 4 0.5 CAS IBIAS RAMP} {SWITCH_A 2 0.5 CAS START DRAIN_A} {IDLE_A 0.42 1 DRAIN_A START_N VSS}
+    {START_N 0.42 0.5 START_N START VSS} {SWITCH_B 1 0.5 VSS START SOURCE_B} {IDLE_B 0.42 1 SOURCE_B START_N CAS}
+    {UNIT2_1 2.5 2 VSS UNIT2 VSS} {UNIT1_1 2.5 2 VSS UNIT1 VSS}
+    {UNIT2_2 2.5 2 VSS UNIT2 VSS} {UNIT0_1 2.5 2 VSS UNIT0 VSS} {UNIT2_3 2.5 2 VSS UNIT2 VSS}
+    {UNIT1_2 2.5 2 VSS UNIT1 VSS} {UNIT2_4 2.5 2 VSS UNIT2 VSS}
 }
-# VQ well, then VDD well; SELECT2 is drawn as two halves
+# VDD well over the code inverters, then the VQ well with each select over
+# its own units; SELECT2 is drawn as two halves
 set logic_p {
-    {PRECHARGE 4 0.5 RAMP START VQ} {SELECT0 2 0.5 UNIT0 HO0_N RAMP} {HOLD0 0.42 0.5 UNIT0 HO0 VQ}
-    {SELECT1 4 0.5 UNIT1 HO1_N RAMP} {HOLD1 0.42 0.5 UNIT1 HO1 VQ} {SELECT2_1 4 0.5 UNIT2 HO2_N RAMP}
-    {SELECT2_2 4 0.5 UNIT2 HO2_N RAMP} {HOLD2 0.42 0.5 UNIT2 HO2 VQ} {TRIP_P 1.5 1 TRIP RAMP VQ}
+    {HO0_N_P 2 0.5 HO0_N HO0 VDD} {HO1_N_P 2 0.5 HO1_N HO1 VDD} {HO2_N_P 2 0.5 HO2_N HO2 VDD}
+    {DONE_P 2 0.5 DONE TRIP_N VDD} {TRIP_N_P 0.42 0.5 VDD TRIP TRIP_N} {START_N_P 0.84 0.5 START_N START VDD}
     WELL
-    {START_N_P 0.84 0.5 START_N START VDD} {HO0_N_P 2 0.5 HO0_N HO0 VDD} {HO1_N_P 2 0.5 HO1_N HO1 VDD}
-    {HO2_N_P 2 0.5 HO2_N HO2 VDD} {TRIP_N_P 0.42 0.5 TRIP_N TRIP VDD} {DONE_P 2 0.5 DONE TRIP_N VDD}
+    {TRIP_P 2 0.5 VQ RAMP TRIP} {PRECHARGE 0.84 0.5 VQ START RAMP} {SELECT2_1 2 0.5 UNIT2 HO2_N RAMP}
+    {HOLD2 0.42 0.5 UNIT2 HO2 VQ} {SELECT1 2 0.5 UNIT1 HO1_N RAMP} {HOLD1 0.42 0.5 UNIT1 HO1 VQ}
+    {SELECT0 1 0.5 RAMP HO0_N UNIT0} {HOLD0 0.42 0.5 VQ HO0 UNIT0} {SELECT2_2 2 0.5 RAMP HO2_N UNIT2}
 }
 
 # Channels: the y of the lowest track and each net's track, by hand
@@ -65,22 +68,22 @@ set base(n) 26.1
 set channel(a) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
 set channel(b) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
 set channel(n) {
-    VSS 0 IBIAS 1 UNIT1 1 HO1 1 TRIP_FOOT 1 NB 2 SOURCE_B 2 UNIT2 2 HO2 2
-    CAS 3 UNIT0 3 HO0 3 TRIP_N 3 DRAIN_A 4 HO1_N 4 START 5 HO0_N 5 DONE 5
-    RAMP 6 START_N 7 HO2_N 8 TRIP 9
+    VSS 0 IBIAS 1 UNIT0 1 NB 2 HO0_N 2 HO2_N 2 TRIP_FOOT 2 CAS 2 UNIT2 2
+    HO0 3 HO1 3 TRIP_N 3 START 3 HO1_N 4 HO2 4 TRIP 4 DRAIN_A 4 UNIT1 4
+    DONE 5 RAMP 5 SOURCE_B 5 START_N 6
 }
-set base(p) 32.7
+set base(p) 30.9
 set channel(p) {
-    VQ 0 VDD 0 RAMP 1 TRIP_N 1 START 2 DONE 2 UNIT0 3 START_N 3 UNIT1 4 TRIP 4
-    UNIT2 5 HO0_N 6 HO0 7 HO1_N 8 HO1 9 HO2_N 10 HO2 11
+    VDD 0 VQ 0 DONE 1 START_N 1 RAMP 1 TRIP_N 2 UNIT2 2 TRIP 3 UNIT1 3 START 4 UNIT0 4
+    HO2_N 5 HO2 6 HO1_N 7 HO1 8 HO0_N 9 HO0 10
 }
-set pmos_bottom 39.9
+set pmos_bottom 37.5
 
 # Straps: metal3 across the channels at the x given, one net each
 set straps {
-    VSS -0.4 NB 7.0 DRAIN_A 11.5 CAS 13.3 SOURCE_B 15.2 START 17.0 RAMP 18.4 VQ 21.0
-    UNIT1 24.2 UNIT2 28.0 VQ 31.0 UNIT0 33.0 START_N 43.0 VDD 44.0 HO0_N 45.2 HO0 46.4
-    HO1_N 47.6 HO1 48.8 HO2_N 50.0 HO2 51.2 TRIP 53.0 TRIP_N 54.2 DONE 55.4 VDD 56.6 VSS 68.0
+    VSS -0.4 NB 6.6 VDD 7.6 HO0_N 8.8 HO0 10.0 HO1_N 11.2 HO1 12.4 HO2_N 13.6 DONE 14.8
+    HO2 16.0 VDD 17.2 START_N 18.4 TRIP_N 19.6 TRIP 22.0 RAMP 29.0 VQ 30.2 START 31.4
+    CAS 32.6 DRAIN_A 33.8 SOURCE_B 38.6 UNIT1 39.8 UNIT0 42.0 UNIT2 43.2 VQ 45.6 VSS 68.0
 }
 
 # Devices and their terminals
@@ -110,15 +113,14 @@ set right [place_n $array_a 6.6 a]
 place_n $array_b 16.0 b
 place_n $logic_n 25.4 n
 
-# the VQ well sits over the code groups, the VDD well over the code inverters
-set x 17.0
+set x 8.0
 set wells {}
 set well_start $x
 set top_p 0.0
 foreach device [concat $logic_p WELL] {
     if {$device eq "WELL"} {
         lappend wells [list $well_start [expr {$x - 0.3}]]
-        set x [expr {max($x + 4.0, 45.0)}]
+        set x [expr {max($x + 4.0, 30.0)}]
         set well_start $x
         continue
     }
@@ -167,7 +169,7 @@ strip mvpsubdiff mvpsubdiffcont $ring_left -0.25 [expr {$ring_left + 0.5}] [expr
 strip mvpsubdiff mvpsubdiffcont [expr {$ring_right - 0.5}] -0.25 $ring_right [expr {$ring_top + 0.25}]
 rect metal2 $ring_left -0.15 $ring_right 0.15
 for {set x [expr {$ring_left + 0.5}]} {$x < $ring_right} {set x [expr {$x + 2.0}]} { via1 $x 0 }
-foreach well $wells net {VQ VDD} {
+foreach well $wells net {VDD VQ} {
     lassign $well x1 x2
     rect nwell [expr {$x1 - 1.0}] [expr {$pmos_bottom - 0.3}] [expr {$x2 + 0.7}] [expr {$ytap_p + 0.75}]
     strip mvnsubdiff mvnsubdiffcont [expr {$x1 - 0.3}] [expr {$ytap_p - 0.25}] $x2 [expr {$ytap_p + 0.25}]
