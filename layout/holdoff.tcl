@@ -63,8 +63,8 @@ set logic_p {
 # Channels: the y of the lowest track and each net's track, by hand
 set pitch 0.6
 set base(a) 7.3
-set base(b) 16.7
-set base(n) 26.1
+set base(b) 17.7
+set base(n) 27.9
 set channel(a) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
 set channel(b) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
 set channel(n) {
@@ -72,12 +72,12 @@ set channel(n) {
     HO0 3 HO1 3 TRIP_N 3 START 3 HO1_N 4 HO2 4 TRIP 4 DRAIN_A 4 UNIT1 4
     DONE 5 RAMP 5 SOURCE_B 5 START_N 6
 }
-set base(p) 30.9
+set base(p) 32.7
 set channel(p) {
     VDD 0 VQ 0 DONE 1 START_N 1 RAMP 1 TRIP_N 2 UNIT2 2 TRIP 3 UNIT1 3 START 4 UNIT0 4
     HO2_N 5 HO2 6 HO1_N 7 HO1 8 HO0_N 9 HO0 10
 }
-set pmos_bottom 37.5
+set pmos_bottom 39.3
 
 # Straps: metal3 across the channels at the x given, one net each
 set straps {
@@ -110,8 +110,8 @@ proc place_n {row top channel} {
     return $x
 }
 set right [place_n $array_a 6.6 a]
-place_n $array_b 16.0 b
-place_n $logic_n 25.4 n
+place_n $array_b 17.0 b
+place_n $logic_n 27.2 n
 
 set x 8.0
 set wells {}
@@ -141,7 +141,7 @@ foreach device [concat $logic_p WELL] {
 }
 
 # Rails: a VSS p+ ring round the cell, an n-tap strip along the top of each
-# well, contacts every 1 um and the metal2 rail over each strip
+# well, contacts every 1 um and the metal2 rail over the bottom and well strips
 set ring_left -2.0
 set ring_right [expr {$right + 1.0}]
 set ytap_p [expr {$top_p + 0.9}]
@@ -152,7 +152,7 @@ proc strip {diff cont x1 y1 x2 y2} {
     rect locali $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
-        for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
+        for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.8} {set x [expr {$x + 1.0}]} {
             set yc [expr {($y1 + $y2) / 2.0}]
             rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
         }
@@ -164,6 +164,9 @@ proc strip {diff cont x1 y1 x2 y2} {
     }
 }
 strip mvpsubdiff mvpsubdiffcont $ring_left -0.25 $ring_right 0.25
+# two more tap rows across the cell keep every nMOS within the latch-up reach
+strip mvpsubdiff mvpsubdiffcont $ring_left 10.3 $ring_right 10.8
+strip mvpsubdiff mvpsubdiffcont $ring_left 20.7 $ring_right 21.2
 strip mvpsubdiff mvpsubdiffcont $ring_left [expr {$ring_top - 0.25}] $ring_right [expr {$ring_top + 0.25}]
 strip mvpsubdiff mvpsubdiffcont $ring_left -0.25 [expr {$ring_left + 0.5}] [expr {$ring_top + 0.25}]
 strip mvpsubdiff mvpsubdiffcont [expr {$ring_right - 0.5}] -0.25 $ring_right [expr {$ring_top + 0.25}]
