@@ -339,16 +339,28 @@ cascoded mirror of 14 units (28 uA) taken from the IBIAS diode. The ramp
 capacitance is C0 plus code x Cu, all thick-oxide nMOS in inversion, and a
 deselected code group is held at VQ by its own pMOS. A trip inverter on VQ
 fires near 2 V, a ratioed stage restores the level to VDD, and an inverter
-drives DONE. C0 is the knob for code 0, which also carries the sequencer's
-DONE to RG delay.
+drives DONE. Once TRIP_N falls, a foot device in the trip inverter's nMOS leg
+opens, so the inverter conducts only until the trip, and START_N bypasses the
+foot again at the end of the cycle. C0 is the knob for code 0, which also
+carries the sequencer's DONE to RG delay. In the drawn cell it moves code 0 by
+about 0.05 ns per fF (0.48 ns for the 8.7 fF of the first drawn C0 at tt).
 
 The mirror is split. Ten units (group A) idle in triode with their drains at
 0 V, four (group B) idle cut off with source and drain on the cascode node.
 When the mirror starts, group A gives a third of its channel charge back to
 NB and group B takes two thirds of its own, so to first order the two cancel
-at every corner and NB needs no dummy devices. The switches close on START_D,
-two stages after START, and the idle holds follow a NOR of START and START_D,
-so the holds always open before the switches close and close after they open.
+at every corner and NB needs no dummy devices. START drives the mirror
+switches and the precharge itself, so the ramp starts one gate after the
+sequencer's latch. The idle holds follow START_N and are long (0.42/1), so
+the one gate of overlap at the start draws little from the cascode node.
+
+The cell is drawn in layout/holdoff.tcl. The bias diode and the 14 mirror
+units sit in two rows of ten 5/5 devices, point-symmetric about the array's
+centre with a dummy at each end of each row, and NB_CAP is split into two
+halves at the rows' ends. The code groups (2 1 2 0 2 1 2) share one centroid
+beside C0, the trip stage and the cascode, and each select sits over its own
+units. A VSS p+ ring and two tap rows across the cell keep every nMOS within
+the latch-up reach, and the well taps carry a contact every micron.
 
 The hold-off bench gave these figures with the first-cut sequencer and
 C0 = 2.55 um (runs ``ho_v22_*``, no mismatch samples). The rebuilt sequencer
@@ -437,6 +449,60 @@ Code 0 spread with the rebuilt sequencer
    between the two corners (21.6% at both) and keeps the ss_hot mismatch
    samples within 20.8 to 23.1%. The first unit's step shrinks with a small
    C0 (0.75 ns instead of 1.14 ns at ss_cold), so a smaller C0 does not help.
+
+VQ charge is the precharge, not the trip
+   Splitting the timer's VQ source by device at tt (schematic, wire
+   estimates of 0.5 to 4 fF) gave 32 fC through the trip inverter and 252 fC
+   through the precharge at code 0, and 103 fC against 492 fC at code 7. Of
+   the precharge's share about 200 fC a cycle goes back into the cascode node
+   and SOURCE_B, which the cascode lifts to about 1.44 V after every ramp
+   while group B's gate capacitance is still on SOURCE_B. Idling group B with
+   SOURCE_B floating saved about 120 fC at code 7 but upset the charge
+   balance on NB (code steps of 0.88 to 1.05 ns with four to six units in
+   group B), so it was not kept. This charge is the largest energy item left
+   in the timer.
+
+Latched trip drew more than the plain inverter
+   A latch pMOS on TRIP, set by TRIP_N and cleared by START_N, made the trip
+   faster, but the clear fought the latch for as long as TRIP_N took to rise
+   and the trip's VQ charge went up to 92 to 150 fC over the codes. The latch
+   was dropped for the foot and its START_N bypass, which cut the
+   conduction after the trip without a fight.
+
+Drawn wiring made code 0 too long
+   The first drawn cell ran RAMP 48 um across the logic row and UNIT0 from
+   one end of the code array to the other. Extracted, RAMP carried 26 fF,
+   DRAIN_A 34 fF, CAS 25 fF and TRIP 9 fF against the schematic's 2 to 6 fF
+   estimates, and the hold-off bench gave code 0 at 2.78 ns (39%) at tt with
+   the first unit's step 1.22 ns and bit 0 about 30% larger than the other
+   bits. The trip stage, C0, the cascode and the mirror switches now sit
+   together beside the code array with the VDD and VQ wells above them, each
+   select sits over its own units, C0 went from 1.45/2 to 1.2/1, the trip
+   inverter from 1.5/1 and 0.42/1 to 2/0.5 and 2/0.5 (0.7 ns of trip delay at
+   code 0 at ss_hot with the long inverter), TRIP_N's nMOS from 1 to 2 um, the
+   precharge from 4 to 0.84 um and the selects from 2, 4 and 8 to 1, 2 and
+   4 um. RAMP still carries about 18 fF of wiring.
+
+The first unit's step is short
+   At START the cascode charges DRAIN_A (about 50 fF drawn) from 0 V to about
+   0.75 V out of the ramp, and the last part of that settles with the
+   cascode's small-signal time constant, about 0.4 ns at 4 um. Code 0 trips
+   before it has settled and the higher codes after, so the first unit added
+   only 0.5 to 0.7 ns at ss_hot and code 0 stood 0.35 to 0.6 ns above the
+   line through the other codes. The cascode went from 4 to 8 um (two 4 um
+   devices). Holding the precharge on for two gates after the switches close,
+   so that the ramp starts after the dump, made the codes even but put
+   1.0 ns on code 0 at every corner, beyond what a smaller C0 can take back.
+   The code 0 spread over the corners (0.75 to 0.8 ns, of which 0.44 ns is
+   the sequencer's DONE to RG) is the largest error left.
+
+The AQC's schematic alone re-fires in the hold-off bench
+   With every block but the timer on its schematic, the pixel set its latch
+   again after each reset from code 3 on: the schematic AQC's reset lasted
+   about 0.4 ns, left the anode near 1.0 V, and the sense inverter tripped
+   once blanking cleared. The AQC's timing chain is tuned on its drawn
+   wiring, so the timer's configuration takes the AQC, the level shifter and
+   the switch from their layouts as well.
 
 Cathode side
 ------------
