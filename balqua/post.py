@@ -200,11 +200,15 @@ def holdoff(record):
     if photons.size != 8:
         raise MeasureError(f"expected 8 photons, found {photons.size}")
     vdd = float(np.median(_vector(record, "vdd")[-100:]))
-    # QG swings from 0 to VQ, RG from 0 to VDD
-    vq = float(np.median(_vector(record, "vq")[-100:]))
+    # QG swings from 0 to VQ, so its start is read at half its idle level
+    qg = _vector(record, "qg")
+    idle = (time > photons[0] - 100e-9) & (time < photons[0])
+    if not idle.any():
+        raise MeasureError("the record holds no idle quench gate before the first photon")
+    half = float(np.median(qg[idle])) / 2
     measured = []
     for code, photon in enumerate(photons):
-        start = measure.crossing(time, _vector(record, "qg"), vq / 2, "fall", after=photon, what=f"quench gate, code {code}")
+        start = measure.crossing(time, qg, half, "fall", after=photon, what=f"quench gate, code {code}")
         end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, code {code}")
         if code < 7 and end > photons[code + 1]:
             raise MeasureError(f"code {code}: the hold-off runs into the next photon")

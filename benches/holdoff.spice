@@ -46,6 +46,6 @@ VPH PH 0 pulse(0 1 {first} 50p 50p 100p {cycle} 8)
 run
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
-write holdoff.raw ph qg rg vdd vq
+write holdoff.raw ph qg rg vdd
 .endc
 .end

@@ -105,7 +105,7 @@ def test_pixel_missing_event():
 
 def holdoff_record(measured):
     time = np.linspace(0, 200e-9, 200001)
-    record = {"time": time, "vdd": np.full_like(time, 5.0), "vq": np.full_like(time, 4.0)}
+    record = {"time": time, "vdd": np.full_like(time, 5.0)}
     photons = 40e-9 + 20e-9 * np.arange(8)
     ph = np.zeros_like(time)
     rg = np.zeros_like(time)
@@ -139,10 +139,10 @@ def test_holdoff_worst_in_both_orders():
     assert late["error_pct"] == pytest.approx(15, abs=0.2)
 
 
-def test_holdoff_without_vq():
+def test_holdoff_quench_gate_never_high():
     record = holdoff_record(2e-9 + 8e-9 / 7 * np.arange(8))
-    del record["vq"]
-    with pytest.raises(MeasureError, match="vq"):
+    record["qg"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="quench gate"):
         post.holdoff(record)
 
 
