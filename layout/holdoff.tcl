@@ -195,10 +195,6 @@ foreach t $terms {
     via1 $tx $y
     lappend span($ch,$net) $tx
 }
-foreach key [lsort [array names span]] {
-    set xs [lsort -real $span($key)]
-    puts [format "terms %-12s %7.2f %7.2f" $key [lindex $xs 0] [lindex $xs end]]
-}
 foreach {net xs} $straps {
     foreach ch {a b n p} {
         if {[info exists span($ch,$net)]} { lappend span($ch,$net) $xs }
@@ -243,16 +239,11 @@ foreach {net ch} {START n DONE n HO2 n HO1 n HO0 n IBIAS n NB n VQ p VDD p VSS n
     incr index
 }
 
-foreach {ch net} [concat {*}[lmap key [lsort [array names span]] {split $key ,}]] {
-    set xs [lsort -real $span($ch,$net)]
-    puts [format "span %s %-10s %7.2f %7.2f" $ch $net [lindex $xs 0] [lindex $xs end]]
-}
-puts "top_p $top_p right $right"
+# checks and output
 select top cell
 drc check
 drc catchup
 puts "holdoff: [drc list count total] DRC errors"
-foreach {why boxes} [drc listall why] { puts "DRC $why: [llength $boxes] [lmap b [lrange $boxes 0 2] {lmap v $b {expr {$v / 200.0}}}]" }
 file mkdir build/layout
 gds write build/layout/holdoff.gds
 quit -noprompt
