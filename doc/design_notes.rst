@@ -504,6 +504,21 @@ The AQC's schematic alone re-fires in the hold-off bench
    wiring, so the timer's configuration takes the AQC, the level shifter and
    the switch from their layouts as well.
 
+Drawn timer over the energy row
+   With the drawn timer extracted, the pixel bench gives 31.92 pJ at tt and
+   code 3 against the 30 pJ row (29.76 pJ with the schematic timer), and
+   33.32 pJ at code 7. The timer itself draws 2.12 pJ from VDD and 3.20 pJ
+   from VQ at code 3, and 2.26 and 4.41 pJ at code 7. Split by device in a
+   scratch run at code 3, the trip inverter's VQ charge is 351 fC (the 2/0.5
+   inverter conducts through the window from 3 V down to its trip), the
+   precharge 429 fC, the TRIP_N stage 165 fC and the DONE driver 165 fC of
+   VDD. A 0.42/6 foot cut the trip's share to 134 fC at code 3, but it
+   limits the nMOS leg, so the trip level follows the pMOS threshold: the
+   codes came out 20% short and, with larger units, code 0 reached 23.8% at
+   ss_hot and code 1 -24.3% at ff_cold. The weaker 1.5/1 inverter drew
+   143 fC and gave 34.5% at ss_hot. Neither was kept, and the energy row is
+   not met with the timer drawn.
+
 Cathode side
 ------------
 
