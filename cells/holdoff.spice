@@ -49,7 +49,7 @@ XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0
 * ramp precharge to VQ, released by START itself
 XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V)
+* ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V until the trip)
 * C0 is the one knob for code 0, at about 0.05 ns per fF. Drawn, the ramp's
 * own wiring, the select junctions and the trip gates already come to about
 * 35 fF, so C0 is small.
@@ -64,7 +64,7 @@ XMN_UNIT2_3 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as
 XMN_UNIT2_4 VSS UNIT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * code switches
-* pMOS only, because the ramp never falls below 1.5 V. A deselected group
+* pMOS only, because the ramp stays above 1.5 V until the trip. A deselected group
 * is held at VQ, so a code change during a hold-off gives a hold-off between
 * the two settings instead of pulling the ramp under the trip point.
 XMP_SELECT0 UNIT0 HO0_N RAMP VQ sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
