@@ -3,6 +3,6 @@
 xsense A SN LATCH VDD VSS sense
 xquench A QG VQ quench
 xreset A RG NB VSS reset
-xsequencer SN DONE START QG RG LSP OUT LATCH VQ VDD VSS sequencer
+xsequencer SN DONE START QG RG LSP OUT LATCH FLAG VQ VDD VSS sequencer
 
 .ends aqc

@@ -1,16 +1,20 @@
 * Balqua AQC sequencer
-.subckt sequencer SN DONE START QG RG LSP OUT LATCH VQ VDD VSS
+.subckt sequencer SN DONE START QG RG LSP OUT LATCH FLAG VQ VDD VSS
 
 * blanking flag, set by DONE and cleared by CLEAR
-* Each side is an inverter that a wider nMOS overrides. A NOR latch left a
-* pMOS stack node floating above VDD, which put 5.9 V across a gate at ff.
+* Two NOR gates, so the setting or clearing input cuts the pull-up that it
+* overrides and neither edge is a ratioed fight. Each input's pMOS sits at VDD
+* with the feedback pMOS below it: the other way round, the stack node floated
+* at VDD and the rising feedback gate kicked it above the rail.
+XMP_FLAG_N_DONE FLAG_N_STACK DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP_FLAG_N FLAG_N FLAG FLAG_N_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_FLAG_N_DONE FLAG_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_FLAG_N FLAG_N FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_FLAG_N FLAG_N FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_FLAG_N FLAG_N FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_FLAG_CLEAR FLAG_STACK CLEAR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMP_FLAG FLAG FLAG_N FLAG_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMN_FLAG_CLEAR FLAG CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * wide hold-down, FLAG_N couples into FLAG as it falls
 XMN_FLAG FLAG FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP_FLAG FLAG FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * detection latch, set by SN low, reset by FLAG_N low
 * A stack node left floating is kicked below ground by the falling gate under
@@ -43,18 +47,22 @@ XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as
 
 * reset timing chain
 * FLAG sets the reset (with QG back near VQ, see the RG_N stack below), TIME3
-* falling ends it and CLEAR rising clears the flag. When the flag clears, the
-* chain empties in the same order, so RG cannot pulse again. TIME1 and TIME2
-* end LSP and lead into TIME3, whose starving nMOS on VQ sets the reset
-* width. The return edges run at full speed.
+* falling ends it and CLEAR rising clears the flag. TIME1 falls slowly and
+* ends LSP through TIME2, and TIME2 starts the starved fall of TIME3, which
+* sets the reset width. A stage that follows a starved edge has its pull-down
+* on FLAG_N, which is already off when the edge runs, so it draws no crowbar
+* current. When the flag clears the chain empties at full speed in the same
+* order, so RG cannot pulse again.
 * TIME1_STARVE sits below the switch: next to TIME1, its channel formed at
 * each turn-on and drew enough charge to lift TIME1 0.9 V above VDD.
 XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_TIME1 TIME1 FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* high trip point, so TIME2 rises early in the slow fall of TIME1
-XMN_TIME2 TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate capacitor, about 4 fF, so that the ramp and not the wiring sets the
+* level-shift pulse
+XMN_TIME1_HOLD VSS TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_TIME2 TIME2 TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_TIME2 TIME2 FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
@@ -63,25 +71,20 @@ XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 XMP_TIME3 TIME3_RISE TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_TIME3_RISE TIME3 VSS TIME3_RISE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * blanking ends about 0.2 to 0.5 ns after the reset release
-XMN_CLEAR CLEAR TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_CLEAR CLEAR_STARVE TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_CLEAR_STARVE CLEAR VSS CLEAR_STARVE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_CLEAR CLEAR FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* level-shifter pulse, from DONE until TIME1 has fallen part way, about
-* 0.80 ns at tt; the monostable holds the switch by itself after 0.54 ns.
-* The sink draws VK for as long as LSP is high, so the 1.5 um LSP_END pMOS
-* raises the trip point on TIME1's fall and ends the pulse early. Wider, it
-* ends LSP as DONE falls at ff_hot, and the two edges kick DONE_N below
-* ground through the LSP pMOS.
+* level-shifter pulse, from DONE until TIME2 rises, about 0.8 ns at tt
+* The monostable holds the switch by itself 0.54 ns after LSP rises, and the
+* sink draws VK for as long as LSP is high.
 * DONE_N is a light local copy of DONE, so the switch path starts one fast
 * stage after DONE instead of waiting on the loaded FLAG_N.
 XMN_DONE_N DONE_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_DONE_N DONE_N DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP_LSP_END LSP_END TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN_LSP_END LSP_END TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_LSP_DONE_N LSP DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_LSP_STOP LSP LSP_END VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_LSP_END_STACK LSP_STACK LSP_END VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_LSP_STOP LSP TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_LSP_STOP LSP_STACK TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_LSP_DONE_N LSP DONE_N LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset gate, high from FLAG rising to TIME3 falling
@@ -93,11 +96,12 @@ XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * because FLAG reaches RG in as many stages as it reaches QG. It has no pMOS,
 * which a 4 V gate would leave half on. QG is low only while FLAG is, or
 * while RG_N already stands high after DONE.
+* TIME3 sits at the bottom: when the flag clears under a low TIME3, the node
+* below FLAG was lifted with RG_N, so the falling FLAG only pulls it down a
+* little and no clamp is needed.
 XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_RG_SET_END RG_SET_QUENCH TIME3 RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_RG_SET_START RG_SET_STACK FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CLEAR clamps RG_SET_STACK when FLAG falls under TIME3 at the flag clear
-XMN_RG_CLAMP RG_SET_STACK CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The weak pull-down gives a release edge of about 0.3 ns, which keeps
 * more of the reset channel charge out of the anode; it is 0.6 um long
 * against the gate capacitor below, which would otherwise stretch the reset.
@@ -109,10 +113,12 @@ XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.1218 as=0.
 XMN_RG_HOLD VSS RG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* sense recovery, from the reset's end until the chain empties
+* sense recovery, from the reset's release until the chain empties
 * The weak sense load alone takes several ns to bring SN back. A photon after
 * the release still pulls SN low against it and sets the latch once the flag
-* clears.
-XMP_RECOVER SN TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clears. RG holds it off until the release: on TIME3 alone it started while
+* the anode was still falling and fought the sense nMOS.
+XMP_RECOVER_END RECOVER_STACK TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_RECOVER SN RG RECOVER_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sequencer

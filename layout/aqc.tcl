@@ -1,356 +1,370 @@
-# Balqua anode AQC layout from the kit's device generators, written to build/layout/aqc.gds
+# Balqua anode AQC, drawn as rows of shared-diffusion strips, written to build/layout/aqc.gds
 
 drc off
 snap internal
 load aqc
-
-# name type w l drain gate source
-set devices {
-    {MN_SENSE         n 4    0.5 SENSE_MID    A         VSS}
-    {MN_SENSE_CASCODE n 4    0.5 SN           VDD       SENSE_MID}
-    {MN_RESET         n 3    0.5 A            RG        VSS}
-    {MN_KEEPER        n 2.5  5   A            NB        VSS}
-    {MN_FLAG_N_DONE   n 1    0.5 FLAG_N       DONE      VSS}
-    {MN_FLAG_N        n 1    0.5 FLAG_N       FLAG      VSS}
-    {MN_FLAG_CLEAR    n 1.2  0.5 FLAG         CLEAR     VSS}
-    {MN_FLAG          n 0.84 0.5 FLAG         FLAG_N    VSS}
-    {MN_SENSED_LATCH  n 1    0.5 SENSED       LATCH_N   SENSED_STACK}
-    {MN_SENSED_SN     n 1    0.5 SENSED_STACK SN        VSS}
-    {MN_LATCH_FLAG_N  n 1.5  0.5 LATCH_N      FLAG_N    LATCH_STACK}
-    {MN_LATCH_SENSED  n 1.5  0.5 LATCH_STACK  SENSED    VSS}
-    {MN_LATCH_CLAMP   n 0.42 0.5 LATCH_STACK  FLAG      VSS}
-    {MN_LATCH         n 2.5  0.5 LATCH        LATCH_N   VSS}
-    {MN_QG            n 3    0.5 QG           LATCH     VSS}
-    {MN_START         n 1    0.5 START        LATCH_N   VSS}
-    {MN_OUT           n 0.6  0.5 OUT          LATCH_N   VSS}
-    {MN_TIME1         n 1    0.5 TIME1        FLAG      TIME1_STARVE}
-    {MN_TIME1_STARVE  n 1    0.5 TIME1_STARVE VQ        VSS}
-    {MN_TIME2         n 0.42 0.8 TIME2        TIME1     VSS}
-    {MN_TIME3         n 0.42 0.5 TIME3_STARVE TIME2     VSS}
-    {MN_TIME3_STARVE  n 0.42 0.5 TIME3        VQ        TIME3_STARVE}
-    {MN_CLEAR         n 0.84 0.5 CLEAR        TIME3     VSS}
-    {MN_LSP_END       n 0.42 1.5 LSP_END      TIME1     VSS}
-    {MN_LSP_DONE_N    n 0.42 0.5 LSP          DONE_N    VSS}
-    {MN_DONE_N        n 0.42 0.5 DONE_N       DONE      VSS}
-    {MN_LSP_STOP      n 1    0.5 LSP          LSP_END   VSS}
-    {MN_RG_SET_QUENCH n 1    0.5 RG_N         QG        RG_SET_QUENCH}
-    {MN_RG_SET_END    n 1    0.5 RG_SET_QUENCH TIME3    RG_SET_STACK}
-    {MN_RG_SET_START  n 1    0.5 RG_SET_STACK FLAG      VSS}
-    {MN_RG_CLAMP      n 0.42 0.5 RG_SET_STACK CLEAR     VSS}
-    {MN_RG            n 0.42 0.6 RG           RG_N      VSS}
-    {MN_RG_HOLD       n 0.84 1   VSS          RG        VSS}
-    {MP_SENSE_LOAD    p 0.42 8   SN           LATCH     VDD}
-    {MP_RECOVER       p 0.5  0.5 SN           TIME3     VDD}
-    {MP_FLAG_N        p 0.42 0.5 FLAG_N       FLAG      VDD}
-    {MP_FLAG          p 0.6  0.5 FLAG         FLAG_N    VDD}
-    {MP_SENSED_SN     p 0.6  0.5 SENSED       SN        VDD}
-    {MP_SENSED_LATCH  p 0.42 0.5 SENSED       LATCH_N   VDD}
-    {MP_LATCH_SENSED  p 1.5  0.5 LATCH_N      SENSED    VDD}
-    {MP_LATCH_FLAG_N  p 2.4  0.5 LATCH_N      FLAG_N    VDD}
-    {MP_LATCH         p 3    0.5 LATCH        LATCH_N   VDD}
-    {MP_START         p 2    0.5 START        LATCH_N   VDD}
-    {MP_OUT           p 1.2  0.5 OUT          LATCH_N   VDD}
-    {MP_TIME1         p 0.42 0.5 TIME1        FLAG      VDD}
-    {MP_TIME2         p 1.5  0.5 TIME2        TIME1     VDD}
-    {MP_TIME3         p 0.84 0.5 TIME3_RISE   TIME2     VDD}
-    {MP_TIME3_RISE    p 0.42 1   TIME3        VSS       TIME3_RISE}
-    {MP_CLEAR         p 0.42 0.5 CLEAR_STARVE TIME3     VDD}
-    {MP_CLEAR_STARVE  p 0.42 3   CLEAR        VSS       CLEAR_STARVE}
-    {MP_LSP_END       p 1.5  0.5 LSP_END      TIME1     VDD}
-    {MP_LSP_END_STACK p 2    0.5 LSP_STACK    LSP_END   VDD}
-    {MP_LSP_DONE_N    p 2    0.5 LSP          DONE_N    LSP_STACK}
-    {MP_DONE_N        p 0.84 0.5 DONE_N       DONE      VDD}
-    {MP_RG_SET_START  p 1    0.5 RG_N         FLAG      VDD}
-    {MP_RG_SET_END    p 1    0.5 RG_N         TIME3     VDD}
-    {MP_RG            p 3    0.5 RG           RG_N      VDD}
-    {MQ_QG            p 3    0.5 QG           LATCH     VQ}
-    {MQ_QUENCH        p 10   0.5 A            QG        VQ}
-}
-set ports {A DONE START LSP OUT NB VQ VDD VSS}
-set probed {QG RG SN FLAG}
-
-# rules and spacings, um
-set gap 0.6
-set well_gap 4.0
-set track_pitch 0.6
-set track_width 0.3
-set line_width 0.23
-set strap_pitch 1.0
-
 source layout/draw.tcl
 
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# Devices, as strips placed at x in a row: n tokens and p tokens share columns.
+# A node is a net, "." for a shared node without contact or "-" for no
+# diffusion; a gate is {net w l} or "-". Gates of one net on both sides share
+# one poly.
+set strips {
+    anode 0 a
+    {QG {LATCH 3 0.5} VSS {RG 3 0.5} A - A {NB 2.5 5} VSS - VSS {A 4 0.5} . {VDD 4 0.5} SN}
+    {QG {LATCH 3 0.5} VQ {QG 5 0.5} A {QG 5 0.5} VQ - - - - - - - -}
+
+    outputs 14.2 a
+    {START {LATCH_N 1 0.5} VSS {LATCH_N 1.25 0.5} LATCH {LATCH_N 1.25 0.5} VSS {LATCH_N 0.6 0.5} OUT}
+    {START {LATCH_N 2 0.5} VDD {LATCH_N 1.5 0.5} LATCH {LATCH_N 1.5 0.5} VDD {LATCH_N 1.2 0.5} OUT}
+    latch +0.4 a
+    {SENSED {LATCH_N 1 0.5} . {SN 1 0.5} VSS {SENSED 1.5 0.5} LATCH_STACK {FLAG_N 1.5 0.5} LATCH_N}
+    {VDD {LATCH_N 0.42 0.5} SENSED {SN 0.6 0.5} VDD {SENSED 1.5 0.5} LATCH_N {FLAG_N 2.4 0.5} VDD}
+    clamp +0.4 a
+    {LATCH_STACK {FLAG 0.42 0.5} VSS}
+    {- - -}
+    flag +0.4 a
+    {VSS {CLEAR 1.2 0.5} FLAG {FLAG_N 0.84 0.5} VSS}
+    {VDD {CLEAR 1.2 0.5} . {FLAG_N 1.2 0.5} FLAG}
+    flag_n +0.4 a
+    {DONE_N {DONE 0.42 0.5} VSS {DONE 1 0.5} FLAG_N {FLAG 0.42 0.5} VSS}
+    {DONE_N {DONE 0.84 0.5} VDD {DONE 0.84 0.5} . {FLAG 0.84 0.5} FLAG_N}
+    time1 +0.4 a
+    {TIME1 {FLAG 1 0.5} . {VQ 0.42 3} VSS {TIME1 1 1.5} VSS {FLAG_N 0.42 0.5} TIME2}
+    {TIME1 {FLAG 0.42 0.5} VDD - VDD {TIME1 1.5 0.5} TIME2 - -}
+
+    rg_n 14.2 b
+    {RG_N {QG 1 0.5} . {FLAG 1 0.5} . {TIME3 1 0.5} VSS}
+    {- - RG_N {FLAG 1 0.5} VDD {TIME3 1 0.5} RG_N}
+    reset +0.4 b
+    {RG {RG_N 0.42 0.6} VSS - VSS {RG 0.84 1} VSS - - - -}
+    {RG {RG_N 3 0.5} VDD {TIME3 1 0.5} . {RG 1 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
+    clear +0.4 b
+    {- - VSS {FLAG_N 0.42 0.5} CLEAR}
+    {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
+    time3 +0.4 b
+    {TIME3 {VQ 0.42 0.5} . {TIME2 0.42 0.5} VSS {TIME2 1 0.5} LSP {DONE_N 0.42 0.5} VSS}
+    {TIME3 {VSS 0.42 1} . {TIME2 0.84 0.5} VDD {TIME2 2 0.5} . {DONE_N 2 0.5} LSP}
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# Rows: the n and p edges that face the gap between them, the direction from
+# n to p, the n-side rail and the p-side rail, each at its centre.
+set rows {
+    a 4.6 6.2 1 0.0 9.1
+    b 14.2 12.6 -1 15.8 9.1
+}
+set anode_rail 11.7
+
+# Straps on metal2: net, height and the x of each terminal it joins (or of a
+# jump that lands on it)
+set straps {
+    QG 5.87 {0.17 1.43 2.27 12.3}
+    TIME2 5.87 {36.01 36.85 37.3}
+    LATCH 5.4 {0.59 16.05 16.5}
+    FLAG 5.4 {22.5 22.99 24.99 25.83 28.67 30.25}
+    SENSED 3.4 {18.47 19.31 20.57}
+    LATCH_N 5.75 {20.99 21.83}
+    NB 4.93 {5.1 5.36 5.6}
+    A 4.3 {1.85 2.69 9.29}
+    LATCH_N 4.3 {14.79 15.63 16.47 17.31 18.89 21.83}
+    DONE 4.3 {26.99 27.83}
+    TIME1 4.3 {29.83 35.09}
+    SN 3.85 {10.51 19.73 20.1}
+    RG 3.4 {1.43 13.0}
+    VQ 2.95 {3.8 32.50 33.1}
+    FLAG_N 6.5 {21.41 25.41 28.25 29.09 32.2 36.43}
+    CLEAR 6.95 {24.57 34.0}
+    DONE_N 7.4 {26.57 39.5}
+    OUT 7.0 {17.73 18.1}
+    START 7.85 {14.0 14.37}
+    VDD 9.1 {10.09 15.21}
+    VQ 11.7 {2.2 3.8}
+    LATCH_STACK 2.5 {20.99 22.57}
+    QG 13.4 {12.3 14.79}
+    TIME2 13.4 {36.97 37.3 37.81}
+    DONE_N 13.4 {38.65 39.5}
+    RG 13.87 {13.0 17.63 20.08}
+    FLAG_N 13.87 {32.2 32.64}
+    LATCH 12.93 {16.5 21.17}
+    RG_N 12.3 {14.37 15.21 16.89 18.10}
+    SN 12.3 {20.1 20.75}
+    CLEAR 12.3 {34.0 34.31}
+    LSP 12.3 {38.23 39.07}
+    FLAG 11.85 {15.63 22.5}
+    VSS 11.85 {25.47 32.64 35.72 40.315}
+    TIME3 11.4 {16.47 18.99 30.55 35.05}
+    VQ 14.95 {33.1 35.72}
 }
 
-# vertical metal1 from a terminal to a track, with its via
-proc riser {x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect metal1 [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-    via1 $x $y2
+# Jumps on metal3 between straps: net x y1 y2
+set jumps {
+    VQ 3.8 11.7 2.95
+    QG 12.3 5.87 13.4
+    RG 13.0 3.4 13.87
+    LATCH 16.5 5.4 12.93
+    SN 20.1 3.85 12.3
+    FLAG 22.5 5.4 11.85
+    FLAG_N 32.2 6.5 13.87
+    VQ 33.1 2.95 14.95
+    CLEAR 34.0 6.95 12.3
+    TIME2 37.3 5.87 13.4
+    DONE_N 39.5 7.4 13.4
 }
 
-# placement order, left to right
-# Each row is ordered on its own so that the devices of a net sit together
-# and its track stays short. The quench devices open the pMOS row in the VQ
-# well, the rest sit in the VDD well.
-set row_n {
-    MN_QG MN_KEEPER MN_SENSE MN_SENSE_CASCODE MN_SENSED_SN MN_LATCH
-    MN_SENSED_LATCH MN_START MN_OUT MN_LATCH_SENSED MN_FLAG_N_DONE
-    MN_LATCH_FLAG_N MN_DONE_N MN_LSP_DONE_N MN_LSP_STOP MN_LATCH_CLAMP MN_TIME1_STARVE
-    MN_TIME1 MN_LSP_END MN_TIME2 MN_RG_SET_START MN_TIME3 MN_TIME3_STARVE
-    MN_RG_SET_END MN_RG_SET_QUENCH MN_RG MN_RESET MN_FLAG_N MN_FLAG MN_CLEAR MN_FLAG_CLEAR
-    MN_RG_CLAMP MN_RG_HOLD
-}
-set row_p {
-    MQ_QG MQ_QUENCH MP_SENSE_LOAD MP_LATCH MP_START MP_OUT MP_SENSED_LATCH
-    MP_SENSED_SN MP_LATCH_SENSED MP_LATCH_FLAG_N MP_LSP_END_STACK
-    MP_LSP_DONE_N MP_DONE_N MP_FLAG_N MP_FLAG MP_TIME1 MP_LSP_END MP_TIME2
-    MP_RG_SET_START MP_RG MP_TIME3 MP_TIME3_RISE MP_RECOVER MP_RG_SET_END
-    MP_CLEAR MP_CLEAR_STARVE
+# Labels: net x y layer, and the port index
+set labels {
+    A 2.2 4.3 metal2 1
+    DONE 27.4 4.3 metal2 2
+    START 14.0 7.85 metal2 3
+    LSP 38.65 12.3 metal2 4
+    OUT 18.1 7.0 metal2 5
+    NB 5.6 4.93 metal2 6
+    VQ 1.8 11.7 metal1 7
+    VDD 20.0 9.1 metal1 8
+    VSS 5.0 0.0 metal1 9
+    FLAG 18.0 11.85 metal2 0
+    QG 13.5 13.4 metal2 0
+    RG 8.0 3.4 metal2 0
+    SN 15.0 3.85 metal2 0
 }
 
-# nMOS row, tops aligned under the lower band, and the x of every pMOS
-# Every terminal gets a riser toward the other row, to a metal2 track in the
-# band between the rows: nMOS terminals to the lower band, pMOS terminals to
-# the upper one. Source and drain risers run on the outer edge of their
-# contact strips, which clears the gate contact by the metal1 spacing.
-set top_n 0.0
-set bottom_n 0.0
+# rules, um
+set node_width 0.34
+set gap_width 0.5
+set pc_offset 0.33
+set half_m1 0.13
+
+foreach {name ny py dir nrail prail} $rows {
+    set row($name) [list $ny $py $dir $nrail $prail]
+}
+
+# metal1 column of a terminal, kept for the risers and the spacing check
+set columns {}
+proc column {net x y1 y2} {
+    global columns half_m1
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    rect metal1 [expr {$x - $half_m1}] $lo [expr {$x + $half_m1}] $hi
+    lappend columns [list $net $x $lo $hi]
+}
+
+proc contact {layer x y1 y2} {
+    rect $layer [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+}
+
+# poly contact with its li and metal1 pads
+proc gate_contact {net x y l} {
+    global terms
+    set h [expr {max($l / 2.0, 0.135)}]
+    rect poly [expr {$x - $h}] [expr {$y - 0.165}] [expr {$x + $h}] [expr {$y + 0.165}]
+    contact polycont $x [expr {$y - 0.085}] [expr {$y + 0.085}]
+    contact locali $x [expr {$y - 0.18}] [expr {$y + 0.18}]
+    contact viali $x [expr {$y - 0.085}] [expr {$y + 0.085}]
+    column $net $x [expr {$y - 0.2}] [expr {$y + 0.2}]
+    lappend terms [list $net $x $y $y]
+}
+
+# one strip: both sides, column by column
 set terms {}
-set pterms {}
-set pmos {}
-set xn 0.0
-set xp 0.0
-set in_vq 1
-foreach name [concat $row_n $row_p] {
-    if {$in_vq && [string match MP_* $name]} {
-        set well(VQ) [list 0.0 [expr {$xp - $gap / 2.0}]]
-        set xp [expr {$xp + $well_gap}]
-        set vdd_start $xp
-        set in_vq 0
-    }
-    set dev [lsearch -inline -index 0 $devices $name]
-    lassign $dev name type w l drain gate source
-    if {$type eq "n"} {
-        set hx [expr {$l / 2.0 + 0.29}]
-        set cx [expr {$xn + $hx}]
-        set cy [expr {-$w / 2.0 - 0.285}]
-        set xn [expr {$cx + $hx + $gap}]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc 1 botc 0]
-        box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um \
-            [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um
-        getcell $cell
-        identify $name
-        set ydiff [expr {$cy - 0.155}]
-        lappend terms [list $source nl [expr {$cx - $l / 2.0 - 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
-        lappend terms [list $drain nl [expr {$cx + $l / 2.0 + 0.19}] [expr {$ydiff + $w / 2.0 - 0.1}] 0.14]
-        lappend terms [list $gate nl $cx [expr {$cy + $w / 2.0 + 0.12}] $line_width]
-        set top_n 0.3
-        set bottom_n [expr {min($bottom_n, $ydiff - $w / 2.0)}]
-    } else {
-        set hx [expr {$l / 2.0 + 0.47}]
-        set cx [expr {$xp + $hx}]
-        lappend pmos [list $name $w $l $cx]
-        lappend pterms [list $source pu [expr {$cx - $l / 2.0 - 0.19}] sd $w]
-        lappend pterms [list $drain pu [expr {$cx + $l / 2.0 + 0.19}] sd $w]
-        lappend pterms [list $gate pu $cx gate $w]
-        set xp [expr {$cx + $hx + $gap / 2.0}]
-    }
-}
-set well(VDD) [list $vdd_start [expr {$xp - $gap / 2.0}]]
-set row_end [expr {max($xn, $xp)}]
+set extent {}
+foreach {name x rowname ntokens ptokens} $strips {
+    lassign $row($rowname) ny py dir nrail prail
+    if {[string index $x 0] eq "+"} { set x [expr {$last_end($rowname) + [string range $x 1 end]}] }
 
-# tap terminals
-set ytap_n [expr {$bottom_n - 0.9}]
-lappend terms [list VSS nl -0.4 $ytap_n $line_width]
-foreach group {VQ VDD} {
-    lassign $well($group) x1 x2
-    lappend pterms [list $group pu [expr {$x1 - 0.4}] tap 0]
-}
-
-# track spans
-foreach t [concat $terms $pterms] {
-    lassign $t net band tx
-    set key "$band,$net"
-    if {[info exists span($key)]} {
-        lassign $span($key) a b
-        set span($key) [list [expr {min($a, $tx)}] [expr {max($b, $tx)}]]
-    } else {
-        set span($key) [list $tx $tx]
-    }
-}
-set all_nets {}
-foreach key [lsort [array names span]] {
-    set net [lindex [split $key ,] 1]
-    if {[lsearch $all_nets $net] < 0} { lappend all_nets $net }
-}
-
-# metal3 straps between the bands
-# Each sits inside its net's spans where it can, a strap pitch clear of the
-# others. The anode's sits left of the rows, beside the quench switch.
-set strap_xs {}
-foreach net $all_nets {
-    set bands {}
-    set lo {}
-    set hi {}
-    foreach band {nl pu} {
-        if {[info exists span($band,$net)]} {
-            lappend bands $band
-            lassign $span($band,$net) a b
-            lappend lo $a
-            lappend hi $b
-        }
-    }
-    if {[llength $bands] < 2} continue
-    if {$net eq "A"} {
-        set xs -2.0
-    } else {
-        set xs [expr {([tcl::mathfunc::max {*}$lo] + [tcl::mathfunc::min {*}$hi]) / 2.0}]
-        set k 0
-        while {1} {
-            set clash 0
-            foreach other $strap_xs {
-                if {abs($other - $xs) < $strap_pitch} { set clash 1 }
+    # column centres
+    set centres {}
+    set cx $x
+    foreach nt $ntokens pt $ptokens k [lsearch -all $ntokens *] {
+        if {$k % 2 == 0} {
+            set w $node_width
+            if {$nt eq "." || $pt eq "."} {
+                foreach tokens [list $ntokens $ptokens] {
+                    set a [lindex $tokens [expr {$k - 1}] 1]
+                    set b [lindex $tokens [expr {$k + 1}] 1]
+                    if {[lindex $tokens $k] eq "." && $a != $b} { set w 0.5 }
+                }
+                if {$w < 0.5 && ($nt in {. -} && $pt in {. -})} { set w 0.3 }
             }
-            if {!$clash} break
-            incr k
-            set xs [expr {$xs + ($k % 2 ? 1 : -1) * $k * $strap_pitch / 2.0}]
-        }
-    }
-    lappend strap_xs $xs
-    set strap($net) $xs
-    foreach band $bands {
-        lassign $span($band,$net) a b
-        set span($band,$net) [list [expr {min($a, $xs)}] [expr {max($b, $xs)}]]
-    }
-}
-
-# track rows, shared by nets whose spans are apart
-foreach band {nl pu} {
-    set items {}
-    foreach net $all_nets {
-        if {[info exists span($band,$net)]} {
-            lassign $span($band,$net) a b
-            lappend items [list $net $a $b]
-        }
-    }
-    set ends {}
-    foreach item [lsort -real -index 1 $items] {
-        lassign $item net a b
-        set row -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 1.2 < $a} { set row $i; break }
-        }
-        if {$row < 0} {
-            set row [llength $ends]
-            lappend ends $b
         } else {
-            lset ends $row $b
+            set w $gap_width
+            foreach t [list $nt $pt] { if {$t ne "-"} { set w [expr {max($w, [lindex $t 2])}] } }
         }
-        set track($band,$net) $row
+        lappend centres [expr {$cx + $w / 2.0}]
+        set cx [expr {$cx + $w}]
     }
-    set rows($band) [llength $ends]
-    puts "tracks $band $rows($band)"
+    set last_end($rowname) $cx
+    lappend extent [list $name $x $cx]
+    set box($name,n) {}
+    set box($name,p) {}
+
+    foreach side {n p} tokens [list $ntokens $ptokens] edge [list $ny $py] sign [list [expr {-$dir}] $dir] {
+        set diff [expr {$side eq "n" ? "mvndiff" : "mvpdiff"}]
+        set cont [expr {$side eq "n" ? "mvndiffc" : "mvpdiffc"}]
+        set rail [expr {$side eq "n" ? $nrail : $prail}]
+        set last [expr {[llength $tokens] - 1}]
+        for {set k 0} {$k <= $last} {incr k} {
+            set t [lindex $tokens $k]
+            set xc [lindex $centres $k]
+            if {$k % 2 == 1} {
+                # gate: diffusion from node centre to node centre, poly over it
+                if {$t eq "-"} continue
+                lassign $t net w l
+                set gl [expr {$xc - $l / 2.0}]
+                set gr [expr {$xc + $l / 2.0}]
+                set x1 [expr {min([lindex $centres [expr {$k - 1}]], $gl - 0.25)}]
+                set x2 [expr {max([lindex $centres [expr {$k + 1}]], $gr + 0.25)}]
+                if {$k == 1 || [lindex $tokens [expr {$k - 2}]] eq "-"} { set x1 [expr {[lindex $centres [expr {$k - 1}]] - 0.145}] }
+                if {$k == $last - 1 || [lindex $tokens [expr {$k + 2}]] eq "-"} { set x2 [expr {[lindex $centres [expr {$k + 1}]] + 0.145}] }
+                set far [expr {$edge + $sign * $w}]
+                rect $diff $x1 [expr {min($edge, $far)}] $x2 [expr {max($edge, $far)}]
+                lappend box($name,$side) $x1 $x2 $edge $far
+                set other [lindex [expr {$side eq "n" ? $ptokens : $ntokens}] $k]
+                set shared [expr {$other ne "-" && [lindex $other 0] eq $net}]
+                set gy [expr {$shared ? ($ny + $py) / 2.0 : $edge - $sign * $pc_offset}]
+                set tip [expr {$far + $sign * 0.13}]
+                rect poly [expr {$xc - $l / 2.0}] [expr {min($tip, $gy)}] [expr {$xc + $l / 2.0}] [expr {max($tip, $gy)}]
+                if {!$shared || $side eq "n"} { gate_contact $net $xc $gy $l }
+                continue
+            }
+
+            # node: contact column, li and metal1 over the narrower neighbour
+            if {$t eq "-" || $t eq "."} continue
+            set w 100
+            foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+                if {$j >= 0 && $j <= $last && [lindex $tokens $j] ne "-"} { set w [expr {min($w, [lindex $tokens $j 1])}] }
+            }
+            set y1 [expr {$edge + $sign * 0.06}]
+            set y2 [expr {$edge + $sign * ($w - 0.06)}]
+            contact $cont $xc $y1 $y2
+            contact locali $xc [expr {$y1 - $sign * 0.08}] [expr {$y2 + $sign * 0.08}]
+            contact viali $xc $y1 $y2
+            set ylo [expr {min($y1, $y2) - 0.06}]
+            set yhi [expr {max($y1, $y2) + 0.06}]
+            if {$t eq "VSS" || $t eq "VDD" || $t eq "VQ"} {
+                set r [expr {$rowname eq "a" && $name eq "anode" && $side eq "p" ? $::anode_rail : $rail}]
+                column $t $xc [expr {min($ylo, $r)}] [expr {max($yhi, $r)}]
+            } else {
+                column $t $xc $ylo $yhi
+            }
+            lappend terms [list $t $xc $ylo $yhi]
+
+            # the same net on both sides of one column is joined across the gap
+            if {$side eq "p" && [lindex $ntokens $k] eq $t} {
+                column $t $xc [expr {min($ny, $py)}] [expr {max($ny, $py)}]
+            }
+        }
+    }
+}
+foreach e $extent { puts "strip $e" }
+
+# bounding box of one side of some strips
+proc span {names side} {
+    global box
+    set xs {}
+    set ys {}
+    foreach name $names {
+        foreach {x1 x2 y1 y2} $box($name,$side) { lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
-# band heights
-set base(nl) [expr {$top_n + 0.4}]
-set base(pu) [expr {$base(nl) + $rows(nl) * $track_pitch + 0.6}]
-set top_pg [expr {$base(pu) + $rows(pu) * $track_pitch}]
-proc track_y {band net} {
-    global base track_pitch track
-    return [expr {$base($band) + $track($band,$net) * $track_pitch}]
-}
-
-# pMOS row, bottoms aligned over the upper band
-set ybottom [expr {$top_pg + 0.6}]
-set top_p 0.0
-foreach p $pmos {
-    lassign $p name w l cx
-    set hx [expr {$l / 2.0 + 0.47}]
-    set cy [expr {$ybottom + $w / 2.0 + 0.32}]
-    set ypmos [expr {$cy + 0.18}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-        w $w l $l nf 1 guard 0 topc 0 botc 1]
-    box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.32}]um \
-        [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.32}]um
-    getcell $cell
-    identify $name
-    set top_p [expr {max($top_p, $ypmos + $w / 2.0)}]
-}
-set ytap_p [expr {$top_p + 0.9}]
-foreach t $pterms {
-    lassign $t net band tx kind w
-    switch $kind {
-        sd { lappend terms [list $net $band $tx [expr {$ybottom + 0.6}] 0.14] }
-        gate { lappend terms [list $net $band $tx [expr {$ybottom + 0.18}] $line_width] }
-        tap { lappend terms [list $net $band $tx $ytap_p $line_width] }
+# tap strip with its rail; a contact every 1.5 um
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "mvnsubdiff" : "mvpsubdiff"}]
+    set cont [expr {$kind eq "n" ? "mvnsubdiffcont" : "mvpsubdiffcont"}]
+    rect $diff $x1 $y1 $x2 $y2
+    set vertical [expr {$y2 - $y1 > $x2 - $x1}]
+    set length [expr {$vertical ? $y2 - $y1 : $x2 - $x1}]
+    set count [expr {max(2, int(($length - 0.5) / 1.5) + 1)}]
+    set step [expr {($length - 0.5) / ($count - 1)}]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {($vertical ? $y1 : $x1) + 0.25 + $i * $step}]
+        set cx [expr {$vertical ? $xm : $t}]
+        set cy [expr {$vertical ? $t : $ym}]
+        rect $cont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+        rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    }
+    if {$vertical} {
+        rect locali [expr {$xm - 0.085}] [expr {$y1 - 0.25}] [expr {$xm + 0.085}] [expr {$y2 + 0.25}]
+        rect metal1 [expr {$xm - 0.2}] [expr {$y1 - 0.25}] [expr {$xm + 0.2}] [expr {$y2 + 0.25}]
+    } else {
+        rect locali [expr {$x1 + 0.08}] [expr {$ym - 0.085}] [expr {$x2 - 0.08}] [expr {$ym + 0.085}]
+        rect metal1 [expr {$x1 + 0.1}] [expr {$ym - 0.2}] [expr {$x2 - 0.1}] [expr {$ym + 0.2}]
     }
 }
 
 # wells and taps
-foreach group {VQ VDD} {
-    lassign $well($group) x1 x2
-    rect nwell [expr {$x1 - 1.0}] [expr {$top_pg + 0.3}] [expr {$x2 + 0.7}] [expr {$ytap_p + 0.75}]
-    rect mvnsubdiff [expr {$x1 - 0.6}] [expr {$ytap_p - 0.25}] $x2 [expr {$ytap_p + 0.25}]
-    rect mvnsubdiffcont [expr {$x1 - 0.5}] [expr {$ytap_p - 0.085}] [expr {$x2 - 0.1}] [expr {$ytap_p + 0.085}]
-    rect locali [expr {$x1 - 0.58}] [expr {$ytap_p - 0.17}] $x2 [expr {$ytap_p + 0.17}]
-    set xt [expr {$x1 - 0.4}]
-    rect viali [expr {$xt - 0.085}] [expr {$ytap_p - 0.085}] [expr {$xt + 0.085}] [expr {$ytap_p + 0.085}]
-    rect metal1 [expr {$xt - 0.15}] [expr {$ytap_p - 0.15}] [expr {$xt + 0.15}] [expr {$ytap_p + 0.15}]
-}
-rect mvpsubdiff -0.6 [expr {$ytap_n - 0.25}] $row_end [expr {$ytap_n + 0.25}]
-rect mvpsubdiffcont -0.5 [expr {$ytap_n - 0.085}] [expr {$row_end - 0.1}] [expr {$ytap_n + 0.085}]
-rect locali -0.58 [expr {$ytap_n - 0.17}] $row_end [expr {$ytap_n + 0.17}]
-rect viali -0.485 [expr {$ytap_n - 0.085}] -0.315 [expr {$ytap_n + 0.085}]
-rect metal1 -0.55 [expr {$ytap_n - 0.15}] -0.25 [expr {$ytap_n + 0.15}]
+set seq_a {outputs latch clamp flag flag_n time1}
+set seq_b {reset rg_n clear time3}
+lassign [span anode p] qx1 qy1 qx2 qy2
+lassign [span [concat $seq_a $seq_b] p] vx1 vy1 vx2 vy2
+set right [expr {$vx2 + 1.1}]
+rect nwell [expr {$qx1 - 0.33}] [expr {$qy1 - 0.33}] [expr {$qx2 + 0.33}] [expr {$anode_rail + 0.56}]
+rect nwell [expr {$vx1 - 0.33}] [expr {$vy1 - 0.33}] [expr {$vx2 + 0.33}] [expr {$vy2 + 0.33}]
+tap n $qx1 [expr {$anode_rail - 0.225}] $qx2 [expr {$anode_rail + 0.225}]
+tap n $vx1 8.875 $vx2 9.325
+lassign [span anode n] ax1 ay1 ax2 ay2
+set ring_x1 [expr {min($ax1, $qx1) - 1.25}]
+set ring_x2 [expr {$ax2 + 0.82}]
+set ring_y2 [expr {$anode_rail + 1.45}]
+tap p $ring_x1 -0.225 [expr {$right + 0.225}] 0.225
+tap p $ring_x1 0.225 [expr {$ring_x1 + 0.45}] [expr {$ring_y2 - 0.45}]
+tap p $ring_x1 [expr {$ring_y2 - 0.45}] $ring_x2 $ring_y2
+tap p [expr {$ring_x2 - 0.45}] 0.225 $ring_x2 [expr {$ring_y2 - 0.45}]
+tap p [expr {$vx1 - 0.6}] 15.575 [expr {$right + 0.225}] 16.025
+tap p [expr {$right - 0.225}] 0.225 [expr {$right + 0.225}] 15.575
 
-# risers, tracks and straps
-foreach t $terms {
-    lassign $t net band tx ty width
-    riser $tx $ty [track_y $band $net] $width
-}
-set hw [expr {$track_width / 2.0}]
-foreach key [array names span] {
-    lassign [split $key ,] band net
-    lassign $span($key) a b
-    set y [track_y $band $net]
-    rect metal2 [expr {$a - 0.3}] [expr {$y - $hw}] [expr {$b + 0.3}] [expr {$y + $hw}]
-}
-foreach net [array names strap] {
-    set xs $strap($net)
-    set ys {}
-    foreach band {nl pu} {
-        if {[info exists span($band,$net)]} { lappend ys [track_y $band $net] }
+# straps, with a via on each terminal of their net at a listed x
+lappend terms [list VQ 2.2 $anode_rail $anode_rail] [list VSS $right 11.85 11.85]
+puts "right $right"
+foreach {net y xs} $straps {
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    rect metal2 [expr {$x1 - 0.17}] [expr {$y - 0.13}] [expr {$x2 + 0.17}] [expr {$y + 0.13}]
+    foreach t $terms {
+        lassign $t tnet tx ylo yhi
+        if {$tnet ne $net} continue
+        set hit 0
+        foreach x $xs { if {abs($x - $tx) < 0.02} { set hit 1 } }
+        if {!$hit} continue
+        if {$y < $ylo - 0.05 || $y > $yhi + 0.05} { column $net $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
+        rect via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
+        rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
     }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal3 [expr {$xs - 0.15}] [expr {$y1 - 0.4}] [expr {$xs + 0.15}] [expr {$y2 + 0.4}]
-    foreach y $ys { via2 $xs $y }
+}
+foreach {net x y1 y2} $jumps {
+    rect metal3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
+    foreach y [list $y1 $y2] {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+}
+
+# metal1 columns of different nets must clear each other
+foreach a $columns {
+    foreach b $columns {
+        lassign $a na xa la ha
+        lassign $b nb xb lb hb
+        if {$na ne $nb && abs($xa - $xb) < 0.4 && $la < $hb + 0.14 && $lb < $ha + 0.14} {
+            puts "clash $na $nb at x $xa $xb"
+        }
+    }
 }
 
 # labels
-foreach net [concat $ports $probed] {
-    foreach band {nl pu} {
-        if {[info exists span($band,$net)]} break
-    }
-    lassign $span($band,$net) a b
-    set y [track_y $band $net]
-    box [expr {$a - 0.3}]um [expr {$y - $hw}]um [expr {$a + 0.3}]um [expr {$y + $hw}]um
-    label $net c metal2
-    if {[lsearch $ports $net] >= 0} { port make }
+foreach {net x y layer index} $labels {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    if {$index > 0} { port $net make $index }
 }
 
 select top cell
+drc check
+drc catchup
+puts "aqc: [drc list count total] DRC errors"
+puts [drc listall why]
 file mkdir build/layout
 gds write build/layout/aqc.gds
 quit -noprompt
