@@ -10,8 +10,8 @@ XMP_FLAG_N_DONE FLAG_N_STACK DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=
 XMP_FLAG_N FLAG_N FLAG FLAG_N_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_FLAG_N_DONE FLAG_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_FLAG_N FLAG_N FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_FLAG_CLEAR FLAG_STACK CLEAR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMP_FLAG FLAG FLAG_N FLAG_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMP_FLAG_CLEAR FLAG_STACK CLEAR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP_FLAG FLAG FLAG_N FLAG_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_FLAG_CLEAR FLAG CLEAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * wide hold-down, FLAG_N couples into FLAG as it falls
 XMN_FLAG FLAG FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -26,7 +26,7 @@ XMP_SENSED_LATCH SENSED LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.
 XMN_SENSED_LATCH SENSED LATCH_N SENSED_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_SENSED_SN SENSED_STACK SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_LATCH_SENSED LATCH_N SENSED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_LATCH_FLAG_N LATCH_N FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMP_LATCH_FLAG_N LATCH_N FLAG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LATCH_FLAG_N LATCH_N FLAG_N LATCH_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LATCH_SENSED LATCH_STACK SENSED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_LATCH_CLAMP LATCH_STACK FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,7 +64,7 @@ XMN_TIME1_HOLD VSS TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 
 XMP_TIME2 TIME2 TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_TIME2 TIME2 FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 * TIME3 must be high again before the next DONE at code 0, or RG only
 * reaches about 1.5 V and the anode is never reset.
@@ -99,9 +99,9 @@ XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * TIME3 sits at the bottom: when the flag clears under a low TIME3, the node
 * below FLAG was lifted with RG_N, so the falling FLAG only pulls it down a
 * little and no clamp is needed.
-XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The weak pull-down gives a release edge of about 0.3 ns, which keeps
 * more of the reset channel charge out of the anode; it is 0.6 um long
 * against the gate capacitor below, which would otherwise stretch the reset.
@@ -111,14 +111,14 @@ XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.1218 as=0.
 * to 0.71 V at ss_cold; this holds it near 0.61 V, under the reset nMOS's
 * threshold. No clamp conducts enough at that VDD to do it.
 XMN_RG_HOLD VSS RG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * sense recovery, from the reset's release until the chain empties
 * The weak sense load alone takes several ns to bring SN back. A photon after
 * the release still pulls SN low against it and sets the latch once the flag
 * clears. RG holds it off until the release: on TIME3 alone it started while
 * the anode was still falling and fought the sense nMOS.
-XMP_RECOVER_END RECOVER_STACK TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_RECOVER SN RG RECOVER_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_RECOVER_END RECOVER_STACK TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMP_RECOVER SN RG RECOVER_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 .ends sequencer

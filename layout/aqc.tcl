@@ -19,13 +19,13 @@ set strips {
     {START {LATCH_N 2 0.5} VDD {LATCH_N 1.5 0.5} LATCH {LATCH_N 1.5 0.5} VDD {LATCH_N 1.2 0.5} OUT}
     latch +0.4 a
     {SENSED {LATCH_N 1 0.5} . {SN 1 0.5} VSS {SENSED 1.5 0.5} LATCH_STACK {FLAG_N 1.5 0.5} LATCH_N}
-    {VDD {LATCH_N 0.42 0.5} SENSED {SN 0.6 0.5} VDD {SENSED 1.5 0.5} LATCH_N {FLAG_N 2.4 0.5} VDD}
+    {VDD {LATCH_N 0.42 0.5} SENSED {SN 0.6 0.5} VDD {SENSED 1.5 0.5} LATCH_N {FLAG_N 1.5 0.5} VDD}
     clamp +0.4 a
     {LATCH_STACK {FLAG 0.42 0.5} VSS}
     {- - -}
     flag +0.4 a
     {VSS {CLEAR 1.2 0.5} FLAG {FLAG_N 0.84 0.5} VSS}
-    {VDD {CLEAR 1.2 0.5} . {FLAG_N 1.2 0.5} FLAG}
+    {VDD {CLEAR 0.84 0.5} . {FLAG_N 0.84 0.5} FLAG}
     flag_n +0.4 a
     {DONE_N {DONE 0.42 0.5} VSS {DONE 1 0.5} FLAG_N {FLAG 0.42 0.5} VSS}
     {DONE_N {DONE 0.84 0.5} VDD {DONE 0.84 0.5} . {FLAG 0.84 0.5} FLAG_N}
@@ -34,16 +34,16 @@ set strips {
     {TIME1 {FLAG 0.42 0.5} VDD - VDD {TIME1 1.5 0.5} TIME2 - -}
 
     rg_n 14.2 b
-    {RG_N {QG 1 0.5} . {FLAG 1 0.5} . {TIME3 1 0.5} VSS}
+    {RG_N {QG 0.42 0.65} . {FLAG 0.42 0.65} . {TIME3 0.42 0.65} VSS}
     {- - RG_N {FLAG 1 0.5} VDD {TIME3 1 0.5} RG_N}
     reset +0.4 b
     {RG {RG_N 0.42 0.6} VSS - VSS {RG 0.84 1} VSS - - - -}
-    {RG {RG_N 3 0.5} VDD {TIME3 1 0.5} . {RG 1 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
+    {RG {RG_N 1.2 0.5} VDD {TIME3 0.6 0.5} . {RG 0.6 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
     clear +0.4 b
     {- - VSS {FLAG_N 0.42 0.5} CLEAR}
     {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
     time3 +0.4 b
-    {TIME3 {VQ 0.42 0.5} . {TIME2 0.42 0.5} VSS {TIME2 1 0.5} LSP {DONE_N 0.42 0.5} VSS}
+    {TIME3 {VQ 0.42 1.3} . {TIME2 0.42 0.5} VSS {TIME2 1 0.5} LSP {DONE_N 0.42 0.5} VSS}
     {TIME3 {VSS 0.42 1} . {TIME2 0.84 0.5} VDD {TIME2 2 0.5} . {DONE_N 2 0.5} LSP}
 }
 
@@ -58,42 +58,42 @@ set anode_rail 11.7
 # Straps on metal2: net, height and the x of each terminal it joins (or of a
 # jump that lands on it)
 set straps {
-    QG 5.87 {0.17 1.43 2.27 12.3}
-    TIME2 5.87 {36.01 36.85 37.3}
-    LATCH 5.4 {0.59 16.05 16.5}
-    FLAG 5.4 {22.5 22.99 24.99 25.83 28.67 30.25}
-    SENSED 3.4 {18.47 19.31 20.57}
-    LATCH_N 5.75 {20.99 21.83}
-    NB 4.93 {5.1 5.36 5.6}
-    A 4.3 {1.85 2.69 9.29}
-    LATCH_N 4.3 {14.79 15.63 16.47 17.31 18.89 21.83}
-    DONE 4.3 {26.99 27.83}
-    TIME1 4.3 {29.83 35.09}
-    SN 3.85 {10.51 19.73 20.1}
-    RG 3.4 {1.43 13.0}
-    VQ 2.95 {3.8 32.50 33.1}
-    FLAG_N 6.5 {21.41 25.41 28.25 29.09 32.2 36.43}
-    CLEAR 6.95 {24.57 34.0}
-    DONE_N 7.4 {26.57 39.5}
-    OUT 7.0 {17.73 18.1}
-    START 7.85 {14.0 14.37}
-    VDD 9.1 {10.09 15.21}
+    QG 5.87 {anode 12.3}
+    TIME2 5.87 {time1 37.3}
+    LATCH 5.4 {anode outputs 16.5}
+    FLAG 5.4 {22.5 clamp flag flag_n time1}
+    LATCH_N 5.75 {latch.n latch.p}
+    NB 4.93 {5.1 anode 5.6}
+    A 4.3 {anode}
+    LATCH_N 4.3 {outputs latch.g latch.n}
+    DONE 4.3 {flag_n}
+    TIME1 4.3 {time1}
+    SN 3.85 {anode latch 20.1}
+    RG 3.4 {anode 13.0}
+    SENSED 3.4 {latch}
+    VQ 2.95 {3.8 time1 33.1}
+    LATCH_STACK 2.5 {latch clamp}
+    FLAG_N 6.5 {latch.g flag.g flag_n time1 32.2}
+    CLEAR 6.95 {flag 34.0}
+    DONE_N 7.4 {flag_n 40.7}
+    OUT 7.0 {outputs 18.1}
+    START 7.85 {14.0 outputs}
+    VDD 9.1 {anode.g outputs.p}
     VQ 11.7 {2.2 3.8}
-    LATCH_STACK 2.5 {20.99 22.57}
-    QG 13.4 {12.3 14.79}
-    TIME2 13.4 {36.97 37.3 37.81}
-    DONE_N 13.4 {38.65 39.5}
-    RG 13.87 {13.0 17.63 20.08}
-    FLAG_N 13.87 {32.2 32.64}
-    LATCH 12.93 {16.5 21.17}
-    RG_N 12.3 {14.37 15.21 16.89 18.10}
-    SN 12.3 {20.1 20.75}
-    CLEAR 12.3 {34.0 34.31}
-    LSP 12.3 {38.23 39.07}
-    FLAG 11.85 {15.63 22.5}
-    VSS 11.85 {25.47 32.64 35.72 40.315}
-    TIME3 11.4 {16.47 18.99 30.55 35.05}
-    VQ 14.95 {33.1 35.72}
+    QG 13.4 {12.3 rg_n}
+    TIME2 13.4 {time3 37.3}
+    DONE_N 13.4 {time3 40.7}
+    RG 13.87 {13.0 reset}
+    FLAG_N 13.87 {32.2 clear}
+    LATCH 12.93 {16.5 reset}
+    RG_N 12.3 {rg_n reset}
+    SN 12.3 {20.1 reset}
+    CLEAR 12.3 {34.0 clear}
+    LSP 12.3 {time3}
+    FLAG 11.85 {rg_n 22.5}
+    VSS 11.85 {reset.g clear.g time3.g edge}
+    TIME3 11.4 {rg_n reset clear time3}
+    VQ 14.95 {33.1 time3}
 }
 
 # Jumps on metal3 between straps: net x y1 y2
@@ -108,24 +108,25 @@ set jumps {
     VQ 33.1 2.95 14.95
     CLEAR 34.0 6.95 12.3
     TIME2 37.3 5.87 13.4
-    DONE_N 39.5 7.4 13.4
+    DONE_N 40.7 7.4 13.4
 }
 
-# Labels: net x y layer, and the port index
+# Labels on the left end of a strap (net, height) or on a rail (net, x, y),
+# with the port index
 set labels {
-    A 2.2 4.3 metal2 1
-    DONE 27.4 4.3 metal2 2
-    START 14.0 7.85 metal2 3
-    LSP 38.65 12.3 metal2 4
-    OUT 18.1 7.0 metal2 5
-    NB 5.6 4.93 metal2 6
-    VQ 1.8 11.7 metal1 7
-    VDD 20.0 9.1 metal1 8
-    VSS 5.0 0.0 metal1 9
-    FLAG 18.0 11.85 metal2 0
-    QG 13.5 13.4 metal2 0
-    RG 8.0 3.4 metal2 0
-    SN 15.0 3.85 metal2 0
+    A 4.3 1
+    DONE 4.3 2
+    START 7.85 3
+    LSP 12.3 4
+    OUT 7.0 5
+    NB 4.93 6
+    VQ {1.8 11.7} 7
+    VDD {20.0 9.1} 8
+    VSS {5.0 0.0} 9
+    FLAG 11.85 0
+    QG 13.4 0
+    RG 3.4 0
+    SN 3.85 0
 }
 
 # rules, um
@@ -161,13 +162,14 @@ proc gate_contact {net x y l} {
     contact locali $x [expr {$y - 0.18}] [expr {$y + 0.18}]
     contact viali $x [expr {$y - 0.085}] [expr {$y + 0.085}]
     column $net $x [expr {$y - 0.2}] [expr {$y + 0.2}]
-    lappend terms [list $net $x $y $y]
+    lappend terms [list $net $x $y $y $::strip g]
 }
 
 # one strip: both sides, column by column
 set terms {}
 set extent {}
 foreach {name x rowname ntokens ptokens} $strips {
+    set strip $name
     lassign $row($rowname) ny py dir nrail prail
     if {[string index $x 0] eq "+"} { set x [expr {$last_end($rowname) + [string range $x 1 end]}] }
 
@@ -246,7 +248,7 @@ foreach {name x rowname ntokens ptokens} $strips {
             } else {
                 column $t $xc $ylo $yhi
             }
-            lappend terms [list $t $xc $ylo $yhi]
+            lappend terms [list $t $xc $ylo $yhi $name $side]
 
             # the same net on both sides of one column is joined across the gap
             if {$side eq "p" && [lindex $ntokens $k] eq $t} {
@@ -316,23 +318,38 @@ tap p [expr {$ring_x2 - 0.45}] 0.225 $ring_x2 [expr {$ring_y2 - 0.45}]
 tap p [expr {$vx1 - 0.6}] 15.575 [expr {$right + 0.225}] 16.025
 tap p [expr {$right - 0.225}] 0.225 [expr {$right + 0.225}] 15.575
 
-# straps, with a via on each terminal of their net at a listed x
-lappend terms [list VQ 2.2 $anode_rail $anode_rail] [list VSS $right 11.85 11.85]
-puts "right $right"
-foreach {net y xs} $straps {
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    rect metal2 [expr {$x1 - 0.17}] [expr {$y - 0.13}] [expr {$x2 + 0.17}] [expr {$y + 0.13}]
-    foreach t $terms {
-        lassign $t tnet tx ylo yhi
-        if {$tnet ne $net} continue
-        set hit 0
-        foreach x $xs { if {abs($x - $tx) < 0.02} { set hit 1 } }
-        if {!$hit} continue
-        if {$y < $ylo - 0.05 || $y > $yhi + 0.05} { column $net $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
-        rect via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
-        rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
+# straps: a via on every terminal of the net in each listed strip (or on
+# one side of it), and a number marks where a jump lands
+lappend terms [list VQ 2.2 $anode_rail $anode_rail rail p] [list VSS $right 11.85 11.85 rail p]
+set spans {}
+foreach {net y refs} $straps {
+    set xs {}
+    foreach ref $refs {
+        if {$ref eq "edge"} { set ref $right }
+        if {[string is double $ref]} {
+            lappend xs $ref
+            set ref rail
+        }
+        lassign [split $ref .] sname sside
+        foreach t $terms {
+            lassign $t tnet tx ylo yhi tstrip tside
+            if {$tnet ne $net || $tstrip ne $sname || ($sside ne "" && $sside ne $tside)} continue
+            if {$tstrip eq "rail" && abs($tx - [lindex $xs end]) > 0.02} continue
+            lappend xs $tx
+            if {$y < $ylo - 0.05 || $y > $yhi + 0.05} { column $net $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
+            rect via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
+            rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
+        }
     }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.17}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.17}]
+    rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    foreach other $spans {
+        lassign $other onet oy ox1 ox2
+        if {$onet ne $net && abs($oy - $y) < 0.4 && $ox1 < $x2 + 0.14 && $x1 < $ox2 + 0.14} { puts "strap clash $net $onet at $y" }
+    }
+    lappend spans [list $net $y $x1 $x2]
+    puts [format "strap %s %.2f %.2f %.2f" $net $y $x1 $x2]
 }
 foreach {net x y1 y2} $jumps {
     rect metal3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
@@ -354,7 +371,15 @@ foreach a $columns {
 }
 
 # labels
-foreach {net x y layer index} $labels {
+foreach {net at index} $labels {
+    if {[llength $at] == 2} {
+        lassign $at x y
+        set layer metal1
+    } else {
+        set y $at
+        set x [expr {[lindex [lsearch -inline -index 1 -real [lsearch -all -inline -index 0 $spans $net] $y] 2] + 0.2}]
+        set layer metal2
+    }
     box ${x}um ${y}um ${x}um ${y}um
     label $net FreeSans 0.2um 0 0 0 c $layer
     if {$index > 0} { port $net make $index }
