@@ -58,13 +58,14 @@ XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as
 XMN_TIME1 TIME1 FLAG TIME1_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_TIME1_STARVE TIME1_STARVE VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_TIME1 TIME1 FLAG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate capacitor, about 4 fF, so that the ramp and not the wiring sets the
-* level-shift pulse
-XMN_TIME1_HOLD VSS TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_TIME2 TIME2 TIME1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_TIME2 TIME2 FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak long hold until TIME1 falls, which also loads TIME1 so that the ramp
+* and not the wiring sets the delay. FLAG_N falling alone left TIME2 floating
+* low, and its gate overlap pushed TIME2 to -0.3 V at ff_hot.
+XMN_TIME2_HOLD TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 * TIME3 must be high again before the next DONE at code 0, or RG only
 * reaches about 1.5 V and the anode is never reset.
@@ -74,6 +75,9 @@ XMP_TIME3_RISE TIME3 VSS TIME3_RISE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 
 XMP_CLEAR CLEAR_STARVE TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_CLEAR_STARVE CLEAR VSS CLEAR_STARVE VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_CLEAR CLEAR FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* TIME3 holds CLEAR until the reset ends, for the same reason (-0.56 V at
+* ff_hot without it); the starved pull-up limits the overlap current
+XMN_CLEAR_HOLD CLEAR TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shifter pulse, from DONE until TIME2 rises, about 0.8 ns at tt
 * The monostable holds the switch by itself 0.54 ns after LSP rises, and the
@@ -84,8 +88,10 @@ XMN_DONE_N DONE_N DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XMP_DONE_N DONE_N DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_LSP_DONE_N LSP DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_LSP_STOP LSP TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_LSP_STOP LSP_STACK TIME2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_LSP_DONE_N LSP DONE_N LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DONE_N at VDD: DONE falls before TIME2 rises, and with TIME2 on top the
+* stack node floated at VDD and TIME2's rise lifted it to 5.9 V at ff_hot.
+XMP_LSP_DONE_N LSP_STACK DONE_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_LSP_STOP LSP TIME2 LSP_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset gate, high from FLAG rising to TIME3 falling
 * FLAG sets it directly, two stages ahead of the timing chain, so that DONE

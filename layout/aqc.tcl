@@ -23,16 +23,16 @@ set strips {
     {VDD {CLEAR 0.84 0.5} . {FLAG_N 0.84 0.5} FLAG}
     flag_n +0.4 a {DONE_N {DONE 0.42 0.5} VSS {DONE 1 0.5} FLAG_N {FLAG 0.42 0.5} VSS}
     {DONE_N {DONE 0.84 0.5} VDD {DONE 0.84 0.5} . {FLAG 0.84 0.5} FLAG_N}
-    time1 +0.4 a {TIME1 {FLAG 1 0.5} : {VQ 0.42 3} VSS {TIME1 1 1.5} VSS {FLAG_N 0.42 0.5} TIME2}
-    {TIME1 {FLAG 0.42 0.5} VDD - VDD {TIME1 1.5 0.5} TIME2 - -}
+    time1 +0.4 a {TIME1 {FLAG 1 0.5} : {VQ 0.42 3} VSS {FLAG_N 0.42 0.5} TIME2 {TIME1 0.42 4} VSS}
+    {TIME1 {FLAG 0.42 0.5} VDD - - - VDD {TIME1 1.5 0.5} TIME2}
     rg_n 14.2 b {RG_N {QG 0.42 0.65} . {FLAG 0.42 0.65} . {TIME3 0.42 0.65} VSS}
     {- - RG_N {FLAG 1 0.5} VDD {TIME3 1 0.5} RG_N}
     reset +0.4 b {RG {RG_N 0.42 0.6} VSS - VSS {RG 0.84 1} VSS - -}
     {RG {RG_N 1.2 0.5} VDD {TIME3 0.5 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
-    clear +0.4 b {- - VSS {FLAG_N 0.42 0.5} CLEAR}
+    clear +0.4 b {VSS {TIME3 0.42 0.5} CLEAR {FLAG_N 0.42 0.5} VSS}
     {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
-    time3 +0.4 b {TIME3 {VQ 0.42 1.6} . {TIME2 0.42 0.5} VSS {TIME2 1 0.5} LSP {DONE_N 0.42 0.5} VSS}
-    {TIME3 {VSS 0.42 1} : {TIME2 0.84 0.5} VDD {TIME2 2 0.5} . {DONE_N 2 0.5} LSP}
+    time3 +0.4 b {TIME3 {VQ 0.42 1.2} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
+    {TIME3 {VSS 0.42 1} : {TIME2 0.84 0.5} VDD {DONE_N 2 0.5} . {TIME2 2 0.5} LSP}
 }
 
 # Rows: the n and p edges that face the gap, the direction from n to p, and
@@ -43,7 +43,7 @@ set anode_rail 11.7
 # Straps on metal2: net, height, and the strips (or one side of a strip) whose
 # terminals of that net it joins; a number is where a jump lands
 set straps {
-    QG 5.87 {anode 12.3}                TIME2 5.87 {time1 37.3}
+    QG 5.87 {anode 12.3}                TIME2 5.75 {time1 37.3}
     LATCH 5.4 {anode outputs 16.5}      FLAG 5.4 {22.5 clamp flag flag_n time1}
     LATCH_N 5.75 {latch.n latch.p}      NB 4.93 {5.1 anode 5.6}
     A 4.3 {anode}                       LATCH_N 4.3 {outputs latch.g latch.n}
@@ -55,7 +55,7 @@ set straps {
     OUT 7.0 {outputs 18.1}              START 7.85 {14.0 outputs}
     VDD 9.1 {anode.g outputs.p}         VQ 11.7 {2.2 3.8}
     QG 13.4 {12.3 rg_n}                 TIME2 13.4 {time3 37.3}
-    DONE_N 13.4 {time3 40.7}            RG 13.87 {13.0 reset}
+    DONE_N 13.87 {time3 40.7}            RG 13.87 {13.0 reset}
     FLAG_N 13.87 {32.2 clear}           LATCH 12.93 {16.5 reset}
     RG_N 12.3 {rg_n reset}              SN 12.3 {20.1 reset}
     CLEAR 12.3 {34.0 clear}             LSP 12.3 {time3}
@@ -68,7 +68,7 @@ set jumps {
     VQ 3.8 11.7 2.95       QG 12.3 5.87 13.4       RG 13.0 3.4 13.87
     LATCH 16.5 5.4 12.93   SN 20.1 3.85 12.3       FLAG 22.5 5.4 11.85
     FLAG_N 32.2 6.5 13.87  VQ 33.1 2.95 14.95      CLEAR 34.0 6.95 12.3
-    TIME2 37.3 5.87 13.4   DONE_N 40.7 7.4 13.4
+    TIME2 37.3 5.75 13.4   DONE_N 40.7 7.4 13.87
 }
 
 # Labels on the left end of a strap (net and height) or on a rail (x y), with
