@@ -331,6 +331,92 @@ Code 0 with the drawn AQC
    price: 12.6 pJ at tt, of which about 5 pJ is crowbar current on the
    starved edges and the flag and latch overrides.
 
+Ratioed flag latch and starved stages
+   Supply probes on every VDD pMOS of the drawn first cut, in a scratch copy
+   of the pixel deck at tt, put 2.8 of the AQC's 12.9 pJ in the two flag
+   pull-ups (the inverter pair that wider nMOS override, with CLEAR ramping
+   slowly into the fight) and 1.9 pJ in the pull-ups of the stages after
+   the starved edges (LSP_END and TIME2 on TIME1, the RG_N stack and CLEAR
+   on TIME3), part of it crowbar current. The flag is now two NOR gates.
+   Each input's pMOS sits at VDD, so DONE and CLEAR cut the pull-up that
+   they override, and the feedback pMOS sits below it, because the other
+   order leaves the stack node at VDD when the feedback gate rises (the NOR
+   latch entry above). TIME2 and CLEAR now pull down from FLAG_N, which is
+   already low when their starved input moves, so they draw no crowbar
+   current, and TIME2 ends LSP itself. With TIME3 at the bottom of the RG_N
+   stack, the node under FLAG is lifted with RG_N before the flag clears,
+   so the RG_SET_STACK clamp went.
+
+TIME1 ramp without the fight
+   Without the TIME2 nMOS against it, TIME2 rose as soon as TIME1 left VDD,
+   and with the schematic at 4 fF a net LSP was 0.34 ns wide and the reset
+   0.6 ns (scratch runs). A weaker TIME1 starving device alone moved little
+   (0.42/6 made LSP 0.26 ns longer), so the starving device is 0.42/3 and
+   TIME1 carries the gate of the long TIME2 hold below, which sets most of
+   the delay instead of the wiring. A 1/1.5 gate capacitor did the same job
+   before the hold went in.
+
+Gate pairs of 6.06 V from floating TIME2 and CLEAR
+   The stress bench read 6.06 V at ff_hot (run ``p3_st_ff_hot``) on the
+   CLEAR pMOS of the flag. With their pull-downs on FLAG_N, TIME2 and CLEAR
+   floated low from the flag set until their starved input moved, and the
+   falling FLAG_N pushed them to -0.30 and -0.56 V through the gate overlap.
+   TIME2 now has a 0.42/4 hold on TIME1 and CLEAR a 0.42/0.5 hold on TIME3.
+   The hold on TIME2 is weak and long, so it barely fights the rise, and
+   the CLEAR pull-up is starved, so its overlap current stays small. The
+   same run showed LSP_STACK at 5.92 V: DONE falls before TIME2 rises, so
+   with TIME2 on top the stack node floated at VDD when TIME2 cut it off.
+   DONE_N is now the device at VDD. The worst gate pair is then 5.71 V at
+   ff_hot, on the CLEAR pMOS (run ``p5_st_ff_hot``).
+
+Sense load on LATCH
+   The 0.42/8 load put 10 fF of gate on LATCH and its channel on SN. It is
+   now a 0.42/0.5 switch on LATCH next to SN, under a 0.42/7.5 device whose
+   gate is on VSS and which sits at VDD, so the long channel switches with
+   neither node.
+
+Switch behind the faster reset
+   The lighter cell and the NOR flag brought DONE to RG from 1.04 ns (drawn
+   first cut) down to 0.69 ns at tt, and the reset gate reached 1 V only
+   0.03 ns after the switch conducted (scratch run on the extracted cell).
+   The RG_N stack is now 0.42/0.65 and the RG pull-up 1.2 um, which gives
+   DONE to RG 1.01 ns and a switch lead of 0.29 ns at tt and 0.23 ns at
+   ff_cold (runs ``p3_px_*``). The smaller pull-up also lifts RG less while
+   the rails ramp.
+
+Anode lifted by the late sense recovery
+   With the recovery pull-up also gated by RG, so that it waits for the
+   release and no longer fights the sense nMOS, the pixel bench read an
+   anode residue of 40 mV at tt (run ``p1_px_tt``, 11.5 mV before). SN then
+   recovers after the release, and SENSE_MID, lifted with it through the
+   cascode, couples into the free anode through the sense nMOS. The pull-up
+   is back on TIME3 alone, so SN recovers while the reset still holds the
+   anode.
+
+Reset released before the cathode recovered
+   The residue was still 32 mV at tt (run ``p2_px_tt``) with the reset
+   1.11 ns wide at 1 V: the lighter cell starts and ends the reset about
+   0.4 ns earlier, and the cathode was 100 mV short of VK at the release.
+   TIME3's starving nMOS went from 0.42/1.3 to 0.42/1.6, which gives 1.18 ns
+   (1.20 ns in the first cut) and 12.8 mV at tt, 10.3 mV at ff_hot and
+   27.8 mV at ff_cold (runs ``p3_px_*``).
+
+Compact layout
+   The cell is now drawn by hand in two mirrored rows that share the VDD
+   well and its tap row, with the sequencer's stacks on shared diffusion
+   and gates of one net shared between the n and p sides. The anode
+   devices sit in a strip of their own at the left, inside a VSS p+ ring:
+   the quench pMOS as two 5 um fingers around one anode contact with the
+   QG driver beside it in the VQ well, and the reset, keeper and sense nMOS
+   below them. Signal straps run on metal2 over the rows and change rows on
+   metal3. The cell is 706 um^2 with 100 fF of wiring, 4.4 fF of it on the
+   anode (1970 um^2, 175 fF and 16.4 fF before). With the sequencer above,
+   the AQC draws 8.2 pJ from VDD and 1.5 pJ from VQ at tt (12.9 and 1.9 pJ
+   before), and the pixel reads 24.8 pJ at code 3 and 25.6 pJ at code 7
+   (runs ``p5_px_tt`` and ``p5_px7_tt``). Most of what is left charges
+   nodes: LATCH_N, LATCH, FLAG and FLAG_N carry 16 to 27 fF each, and OUT,
+   START and LSP drive their loads outside the cell.
+
 Hold-off timer
 --------------
 
