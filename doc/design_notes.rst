@@ -367,7 +367,11 @@ Gate pairs of 6.06 V from floating TIME2 and CLEAR
    same run showed LSP_STACK at 5.92 V: DONE falls before TIME2 rises, so
    with TIME2 on top the stack node floated at VDD when TIME2 cut it off.
    DONE_N is now the device at VDD. The worst gate pair is then 5.71 V at
-   ff_hot, on the CLEAR pMOS (run ``p5_st_ff_hot``).
+   ff_hot, on the CLEAR pMOS (run ``p5_st_ff_hot``). The hold made TIME2
+   rise about 0.17 ns later, so TIME3's starving nMOS went back to 0.42/1.2.
+   The reset is 1.26 ns wide at 1 V, and the anode residue reads 16 mV at
+   tt, 20 mV at ss_hot, 13 mV at ff_cold and 22 mV at ff_hot, with a switch
+   lead of 0.27, 0.33, 0.22 and 0.27 ns (runs ``p5_px_*``).
 
 Sense load on LATCH
    The 0.42/8 load put 10 fF of gate on LATCH and its channel on SN. It is
