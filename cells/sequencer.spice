@@ -49,9 +49,9 @@ XMP_OUT OUT LATCH_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as
 * FLAG sets the reset (with QG back near VQ, see the RG_N stack below), TIME3
 * falling ends it and CLEAR rising clears the flag. TIME1 falls slowly and
 * ends LSP through TIME2, and TIME2 starts the starved fall of TIME3, which
-* sets the reset width. A stage that follows a starved edge has its pull-down
-* on FLAG_N, which is already off when the edge runs, so it draws no crowbar
-* current. When the flag clears the chain empties at full speed in the same
+* sets the reset width. A stage that follows a starved edge pulls down from
+* FLAG_N, which is already low when the edge runs, and keeps only a weak hold
+* on its slow input, so it draws little crowbar current. When the flag clears the chain empties at full speed in the same
 * order, so RG cannot pulse again.
 * TIME1_STARVE sits below the switch: next to TIME1, its channel formed at
 * each turn-on and drew enough charge to lift TIME1 0.9 V above VDD.
@@ -79,7 +79,8 @@ XMN_CLEAR CLEAR FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 * ff_hot without it); the starved pull-up limits the overlap current
 XMN_CLEAR_HOLD CLEAR TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* level-shifter pulse, from DONE until TIME2 rises, about 0.8 ns at tt
+* level-shifter pulse, from DONE rising until DONE falls or TIME2 rises,
+* about 0.9 ns at tt
 * The monostable holds the switch by itself 0.54 ns after LSP rises, and the
 * sink draws VK for as long as LSP is high.
 * DONE_N is a light local copy of DONE, so the switch path starts one fast
@@ -104,7 +105,8 @@ XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * while RG_N already stands high after DONE.
 * TIME3 sits at the bottom: when the flag clears under a low TIME3, the node
 * below FLAG was lifted with RG_N, so the falling FLAG only pulls it down a
-* little and no clamp is needed.
+* little and no clamp is needed. The stack is weak and long so that RG stays
+* 0.2 ns or more behind the shorting switch now that the flag sets fast.
 XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,10 +115,11 @@ XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=
 * against the gate capacitor below, which would otherwise stretch the reset.
 XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate capacitor to ground, about 2.5 fF: during a fast supply ramp, with
-* every node near half of VDD, the 3 um pull-up and the wiring couple RG up
-* to 0.71 V at ss_cold; this holds it near 0.61 V, under the reset nMOS's
-* threshold. No clamp conducts enough at that VDD to do it.
+* every node near half of VDD, the pull-up (then 3 um) and the wiring coupled
+* RG up to 0.71 V at ss_cold; this held it near 0.61 V, under the reset
+* nMOS's threshold. No clamp conducts enough at that VDD to do it.
 XMN_RG_HOLD VSS RG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.2 um brings RG up in about 0.15 ns, behind the switch path
 XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * sense recovery, from the reset's end until the chain empties
