@@ -55,7 +55,7 @@ set straps {
     OUT 7.0 {outputs 18.1}              START 7.85 {14.0 outputs}
     VDD 9.1 {anode.g outputs.p}         VQ 11.7 {2.2 3.8}
     QG 13.4 {12.3 rg_n}                 TIME2 13.4 {time3 37.3}
-    DONE_N 13.87 {time3 40.7}            RG 13.87 {13.0 reset}
+    DONE_N 13.87 {time3 40.7}           RG 13.87 {13.0 reset}
     FLAG_N 13.87 {32.2 clear}           LATCH 12.93 {16.5 reset}
     RG_N 12.3 {rg_n reset}              SN 12.3 {20.1 reset}
     CLEAR 12.3 {34.0 clear}             LSP 12.3 {time3}
