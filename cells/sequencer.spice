@@ -65,7 +65,7 @@ XMN_TIME2 TIME2 FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 * low, and its gate overlap pushed TIME2 to -0.3 V at ff_hot.
 XMN_TIME2_HOLD TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 * TIME3 must be high again before the next DONE at code 0, or RG only
 * reaches about 1.5 V and the anode is never reset.
@@ -105,11 +105,11 @@ XMP_RG_SET_END RG_N TIME3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * while RG_N already stands high after DONE.
 * TIME3 sits at the bottom: when the flag clears under a low TIME3, the node
 * below FLAG was lifted with RG_N, so the falling FLAG only pulls it down a
-* little and no clamp is needed. The stack is weak and long so that RG stays
+* little and no clamp is needed. The stack is narrow so that RG stays
 * 0.2 ns or more behind the shorting switch now that the flag sets fast.
-XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_QUENCH RG_N QG RG_SET_QUENCH VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_START RG_SET_QUENCH FLAG RG_SET_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_RG_SET_END RG_SET_STACK TIME3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The weak pull-down gives a release edge of about 0.3 ns, which keeps
 * more of the reset channel charge out of the anode; it is 0.6 um long
 * against the gate capacitor below, which would otherwise stretch the reset.
@@ -119,8 +119,8 @@ XMN_RG RG RG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.1218 as=0.
 * RG up to 0.71 V at ss_cold; this held it near 0.61 V, under the reset
 * nMOS's threshold. No clamp conducts enough at that VDD to do it.
 XMN_RG_HOLD VSS RG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 1.2 um brings RG up in about 0.15 ns, behind the switch path
-XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 1.5 um brings RG up in about 0.1 ns, behind the switch path
+XMP_RG RG RG_N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * sense recovery, from the reset's end until the chain empties
 * The weak sense load alone takes several ns to bring SN back. A photon after

@@ -25,13 +25,13 @@ set strips {
     {DONE_N {DONE 0.84 0.5} VDD {DONE 0.84 0.5} . {FLAG 0.84 0.5} FLAG_N}
     time1 +0.4 a {TIME1 {FLAG 1 0.5} : {VQ 0.42 3} VSS {FLAG_N 0.42 0.5} TIME2 {TIME1 0.42 4} VSS}
     {TIME1 {FLAG 0.42 0.5} VDD - - - VDD {TIME1 1.5 0.5} TIME2}
-    rg_n 14.2 b {RG_N {QG 0.42 0.65} . {FLAG 0.42 0.65} . {TIME3 0.42 0.65} VSS}
+    rg_n 14.2 b {RG_N {QG 0.42 0.5} . {FLAG 0.42 0.5} . {TIME3 0.42 0.5} VSS}
     {- - RG_N {FLAG 1 0.5} VDD {TIME3 1 0.5} RG_N}
     reset +0.4 b {RG {RG_N 0.42 0.6} VSS - VSS {RG 0.84 1} VSS - -}
-    {RG {RG_N 1.2 0.5} VDD {TIME3 0.5 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
+    {RG {RG_N 1.5 0.5} VDD {TIME3 0.5 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
     clear +0.4 b {VSS {TIME3 0.42 0.5} CLEAR {FLAG_N 0.42 0.5} VSS}
     {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
-    time3 +0.4 b {TIME3 {VQ 0.42 1.2} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
+    time3 +0.4 b {TIME3 {VQ 0.42 0.85} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
     {TIME3 {VSS 0.42 1} : {TIME2 0.84 0.5} VDD {DONE_N 2 0.5} . {TIME2 2 0.5} LSP}
 }
 
