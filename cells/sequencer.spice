@@ -65,7 +65,7 @@ XMN_TIME2 TIME2 FLAG_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 * low, and its gate overlap pushed TIME2 to -0.3 V at ff_hot.
 XMN_TIME2_HOLD TIME2 TIME1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_TIME3 TIME3_STARVE TIME2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_TIME3_STARVE TIME3 VQ TIME3_STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slow rise, so the recovery pull-up lets go of SN without kicking it
 * TIME3 must be high again before the next DONE at code 0, or RG only
 * reaches about 1.5 V and the anode is never reset.

@@ -369,9 +369,9 @@ Gate pairs of 6.06 V from floating TIME2 and CLEAR
    DONE_N is now the device at VDD. The worst gate pair is then 5.71 V at
    ff_hot, on the CLEAR pMOS (run ``p5_st_ff_hot``). The hold made TIME2
    rise about 0.17 ns later, so TIME3's starving nMOS went back to 0.42/1.2.
-   The reset is 1.26 ns wide at 1 V, and the anode residue reads 16 mV at
-   tt, 20 mV at ss_hot, 13 mV at ff_cold and 22 mV at ff_hot, with a switch
-   lead of 0.27, 0.33, 0.22 and 0.27 ns (runs ``p5_px_*``).
+   The reset was then 1.26 ns wide at 1 V, and the anode residue read 16 mV
+   at tt, 20 mV at ss_hot, 13 mV at ff_cold and 22 mV at ff_hot, with a
+   switch lead of 0.27, 0.33, 0.22 and 0.27 ns (runs ``p5_px_*``).
 
 Sense load on LATCH
    The 0.42/8 load put 10 fF of gate on LATCH and its channel on SN. It is
@@ -383,10 +383,21 @@ Switch behind the faster reset
    The lighter cell and the NOR flag brought DONE to RG from 1.04 ns (drawn
    first cut) down to 0.69 ns at tt, and the reset gate reached 1 V only
    0.03 ns after the switch conducted (scratch run on the extracted cell).
-   The RG_N stack is now 0.42/0.65 and the RG pull-up 1.2 um, which gives
+   The RG_N stack went to 0.42/0.65 and the RG pull-up to 1.2 um, which gave
    DONE to RG 1.01 ns and a switch lead of 0.29 ns at tt and 0.23 ns at
-   ff_cold (runs ``p3_px_*``). The smaller pull-up also lifts RG less while
-   the rails ramp.
+   ff_cold (runs ``p3_px_*``).
+
+Code 0 longer at ss_hot
+   With that stack the hold-off bench gave code 0 as 2.44 ns at ss_hot
+   (22.1%, run ``p5_ho_ss_hot``) against 2.36 ns before, because the weak
+   long stack slows most where the gates are slowest. The stack went to
+   0.42/0.5 and the RG pull-up to 1.5 um. Code 0 now reads 2.32 ns at
+   ss_hot (16.0%, run ``p6_ho_ss_hot``) and the switch lead 0.16 ns at
+   ff_cold (run ``p6_px_ff_cold``). The reset then starts earlier, and a
+   photon 0.1 ns into it gave 1047 fC at ss_cold with TIME3's starving nMOS
+   at 0.42/0.85 (run ``p6_rp_ss_cold``, 1033 fC in the first cut). At
+   0.42/0.75 it gives 1022 fC (run ``p7_rp_ss_cold``), and the anode
+   residue reads 17.7 mV at tt (run ``p7_px_tt``).
 
 Anode lifted by the late sense recovery
    With the recovery pull-up also gated by RG, so that it waits for the

@@ -31,7 +31,7 @@ set strips {
     {RG {RG_N 1.5 0.5} VDD {TIME3 0.5 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
     clear +0.4 b {VSS {TIME3 0.42 0.5} CLEAR {FLAG_N 0.42 0.5} VSS}
     {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
-    time3 +0.4 b {TIME3 {VQ 0.42 0.85} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
+    time3 +0.4 b {TIME3 {VQ 0.42 0.75} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
     {TIME3 {VSS 0.42 1} : {TIME2 0.84 0.5} VDD {DONE_N 2 0.5} . {TIME2 2 0.5} LSP}
 }
 
