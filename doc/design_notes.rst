@@ -427,8 +427,8 @@ Compact layout
    metal3. The cell is 706 um^2 with 100 fF of wiring, 4.4 fF of it on the
    anode (1970 um^2, 175 fF and 16.4 fF before). With the sequencer above,
    the AQC draws 8.2 pJ from VDD and 1.5 pJ from VQ at tt (12.9 and 1.9 pJ
-   before), and the pixel reads 24.8 pJ at code 3 and 25.6 pJ at code 7
-   (runs ``p5_px_tt`` and ``p5_px7_tt``). Most of what is left charges
+   before), and the pixel reads 24.7 pJ at code 3 and 25.6 pJ at code 7
+   (runs ``p7_px_tt`` and ``p7_px7_tt``). Most of what is left charges
    nodes: LATCH_N, LATCH, FLAG and FLAG_N carry 16 to 27 fF each, and OUT,
    START and LSP drive their loads outside the cell.
 
