@@ -37,7 +37,7 @@ let bias_i = v.xrails.vbias_feed#branch
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
 let swg = v(xpixel.swg)
-let flag = v(xpixel.xaqc.xsequencer_flag)
+let flag = v(xpixel.xaqc.flag)
 let aqc_vdd_i = v.xpixel.vaqc_vdd#branch
 let aqc_vq_i = v.xpixel.vaqc_vq#branch
 let holdoff_vdd_i = v.xpixel.vholdoff_vdd#branch

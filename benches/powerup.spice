@@ -20,7 +20,7 @@ xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 
-.ic v(xpixel.xaqc.xsequencer_flag)={vdd} v(xpixel.xaqc.xsequencer_flag_n)=0
+.ic v(xpixel.xaqc.flag)={vdd} v(xpixel.xaqc.xsequencer_flag_n)=0
 .ic v(xpixel.xaqc.xsequencer_latch_n)={vdd} v(xpixel.xaqc.latch)=0
 .ic v(xpixel.xaqc.xsequencer_time1)=0 v(xpixel.xaqc.xsequencer_time2)={vdd}
 .ic v(xpixel.xaqc.xsequencer_time3)=0 v(xpixel.xaqc.xsequencer_clear)=0
@@ -35,7 +35,7 @@ run
 let avalanche = v.xspad.vaval#branch
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
-let flag = v(xpixel.xaqc.xsequencer_flag)
+let flag = v(xpixel.xaqc.flag)
 write powerup.raw ph anode out qg rg flag avalanche vdd vq
 .endc
 .end

@@ -25,7 +25,7 @@ let avalanche = v.xspad.vaval#branch
 let qg = v(xpixel.xaqc.qg)
 let rg = v(xpixel.xaqc.rg)
 let swg = v(xpixel.swg)
-let flag = v(xpixel.xaqc.xsequencer_flag)
+let flag = v(xpixel.xaqc.flag)
 write pixel.raw ph out anode cathode qg rg swg flag avalanche vdd vq vk vkl
 .endc
 .end
