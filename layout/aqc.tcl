@@ -28,7 +28,7 @@ set strips {
     rg_n 14.2 b {RG_N {QG 0.42 0.5} . {FLAG 0.42 0.5} . {TIME3 0.42 0.5} VSS}
     {- - RG_N {FLAG 1 0.5} VDD {TIME3 1 0.5} RG_N}
     reset +0.4 b {RG {RG_N 0.42 0.6} VSS - VSS {RG 0.84 1} VSS - -}
-    {RG {RG_N 1.5 0.5} VDD {TIME3 0.5 0.5} SN {LATCH 0.42 0.5} . {VSS 0.42 7.5} VDD}
+    {RG {RG_N 1.5 0.5} VDD {TIME3 0.5 0.5} SN {VSS 0.42 7.5} . {LATCH 0.42 0.5} VDD}
     clear +0.4 b {VSS {TIME3 0.42 0.5} CLEAR {FLAG_N 0.42 0.5} VSS}
     {VDD {TIME3 0.42 0.5} . {VSS 0.42 3} CLEAR}
     time3 +0.4 b {TIME3 {VQ 0.42 0.75} . {TIME2 0.42 0.5} VSS {DONE_N 0.42 0.5} LSP {TIME2 1 0.5} VSS}
