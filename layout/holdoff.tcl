@@ -1,249 +1,240 @@
-# Balqua hold-off timer, drawn from the kit's generators into build/layout/holdoff.gds
+# Balqua hold-off timer, drawn as shared-diffusion strips into build/layout/holdoff.gds
 
 drc off
 snap internal
 load holdoff
 source layout/draw.tcl
 
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# Strips: name, left x, bottom edge y, n or p, then node gate node ... where a
+# gate is {net w l} or "-" for a break in the diffusion. Devices rise from the
+# edge and have their gate contact 0.33 below it.
+# The diode and the 14 mirror units are three rows point-symmetric about the
+# middle row, with one dummy at each end of the array. IBIAS_CAP takes the
+# sixth place of the middle row. The code capacitors are one strip (2 1 0 2 2
+# C0 1 2), each group with its centroid in the middle, below their selects.
+set strips {
+    row1 0 1.1 n {VSS {VSS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS - CAS {NB 5 5} SOURCE_B {NB 5 5} CAS - DRAIN_A {NB 5 5} VSS}
+    row2 0 7.0 n {DRAIN_A {NB 5 5} VSS {NB 5 5} DRAIN_A - NB {NB 5 5} VSS {IBIAS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS}
+    row3 0 12.9 n {DRAIN_A {NB 5 5} VSS - CAS {NB 5 5} SOURCE_B {NB 5 5} CAS - VSS {NB 5 5} DRAIN_A {NB 5 5} VSS {VSS 5 5} VSS}
+    nbcap 0 18.85 n {VSS {NB 5 10} VSS {NB 5 10} VSS}
+    mirror 22.0 18.85 n {RAMP {IBIAS 4 0.5} CAS {START 2 0.5} DRAIN_A {START_N 0.42 1} VSS {START 1 0.5} SOURCE_B {START_N 0.42 1} CAS {IBIAS 4 0.5} RAMP}
+    bias 29.2 18.85 n {IBIAS {IBIAS 0.42 0.5} NB}
+    code 0 25.7 n {HO0_N {HO0 2 0.5} VSS {HO0_N 2 1} VSS {HO1_N 2 1} VSS {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VSS {HO2_N 2 1} VSS {START 0.42 0.5} START_N}
+    trip 9.5 25.7 n {TRIP_FOOT {START_N 0.42 0.5} VSS {TRIP_N 0.42 0.5} TRIP_FOOT {RAMP 2 0.5} TRIP - TRIP_N {TRIP 2 0.5} VSS {TRIP_N 1 0.5} DONE}
+    logic 17.5 25.7 p {HO0_N {HO0 2 0.5} VDD {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VDD {TRIP_N 2 0.5} DONE - TRIP_N {TRIP 0.42 0.5} VDD {START 0.84 0.5} START_N}
+    units 0 33.0 n {VSS {UNIT2 2.5 2} VSS {UNIT1 2.5 2} VSS {UNIT0 2.5 2} VSS {UNIT2 2.5 2} VSS {UNIT2 2.5 2} VSS {RAMP 1.2 1} VSS {UNIT1 2.5 2} VSS {UNIT2 2.5 2} VSS}
+    select 19.8 33.0 p {TRIP {RAMP 2 0.5} VQ {HO2 0.42 0.5} UNIT2 {HO2_N 4 0.5} RAMP {START 0.84 0.5} VQ {HO1 0.42 0.5} UNIT1 {HO1_N 2 0.5} RAMP {HO0_N 1 0.5} UNIT0 {HO0 0.42 0.5} VQ}
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Rows, left to right: name w l drain gate source. Every nMOS row has its
-# tops at the given y and its terminals rise to the channel above it; the
-# pMOS row has its bottoms at the given y and its terminals drop to pu.
-# The matched array is two rows of ten 5/5 units, point-symmetric about its
-# centre: each mirror group has its centroid there, the diode sits beside it
-# and a dummy closes each end of each row. NB_CAP is drawn as two halves.
-set array_a {
-    {DUMMY_A1 5 5 VSS VSS VSS} {MIRROR_A1 5 5 DRAIN_A NB VSS} {MIRROR_B1 5 5 CAS NB SOURCE_B}
-    {MIRROR_A2 5 5 DRAIN_A NB VSS} {MIRROR_A3 5 5 DRAIN_A NB VSS} {DIODE 5 5 NB NB VSS}
-    {MIRROR_A4 5 5 DRAIN_A NB VSS} {MIRROR_B2 5 5 CAS NB SOURCE_B} {MIRROR_A5 5 5 DRAIN_A NB VSS}
-    {DUMMY_A2 5 5 VSS VSS VSS} {NB_CAP_1 5 10 VSS NB VSS}
-}
-set array_b {
-    {DUMMY_B1 5 5 VSS VSS VSS} {MIRROR_A6 5 5 DRAIN_A NB VSS} {MIRROR_B3 5 5 CAS NB SOURCE_B}
-    {MIRROR_A7 5 5 DRAIN_A NB VSS} {DUMMY_B2 5 5 VSS VSS VSS} {MIRROR_A8 5 5 DRAIN_A NB VSS}
-    {MIRROR_A9 5 5 DRAIN_A NB VSS} {MIRROR_B4 5 5 CAS NB SOURCE_B} {MIRROR_A10 5 5 DRAIN_A NB VSS}
-    {DUMMY_B3 5 5 VSS VSS VSS} {NB_CAP_2 5 10 VSS NB VSS}
-}
-# The trip stage, C0, the cascode and the mirror switches sit between the
-# code inverters and the capacitors, to keep RAMP, START and TRIP short. The
-# code groups (2 1 2 0 2 1 2) share one centroid.
-set logic_n {
-    {IBIAS_CAP 5 5 VSS IBIAS VSS} {CASCODE_BIAS 0.42 0.5 IBIAS IBIAS NB}
-    {HO0_N_CAP 2 1 VSS HO0_N VSS} {HO0_N 2 0.5 HO0_N HO0 VSS} {HO1_N_CAP 2 1 VSS HO1_N VSS}
-    {HO1_N 2 0.5 HO1_N HO1 VSS} {HO2_N_CAP 2 1 VSS HO2_N VSS} {HO2_N 2 0.5 HO2_N HO2 VSS}
-    {DONE 1 0.5 DONE TRIP_N VSS} {TRIP_N 2 0.5 VSS TRIP TRIP_N} {TRIP_IDLE 0.42 0.5 VSS START_N TRIP_FOOT}
-    {TRIP_FOOT 0.42 0.5 VSS TRIP_N TRIP_FOOT} {TRIP 2 0.5 TRIP RAMP TRIP_FOOT} {C0 1.2 1 VSS RAMP VSS}
-    {CASCODE_1 4 0.5 RAMP IBIAS CAS} {CASCODE_2 4 0.5 CAS IBIAS RAMP} {SWITCH_A 2 0.5 CAS START DRAIN_A} {IDLE_A 0.42 1 DRAIN_A START_N VSS}
-    {START_N 0.42 0.5 START_N START VSS} {SWITCH_B 1 0.5 VSS START SOURCE_B} {IDLE_B 0.42 1 SOURCE_B START_N CAS}
-    {UNIT2_1 2.5 2 VSS UNIT2 VSS} {UNIT1_1 2.5 2 VSS UNIT1 VSS}
-    {UNIT2_2 2.5 2 VSS UNIT2 VSS} {UNIT0_1 2.5 2 VSS UNIT0 VSS} {UNIT2_3 2.5 2 VSS UNIT2 VSS}
-    {UNIT1_2 2.5 2 VSS UNIT1 VSS} {UNIT2_4 2.5 2 VSS UNIT2 VSS}
-}
-# VDD well over the code inverters, then the VQ well with each select over
-# its own units; SELECT2 is drawn as two halves
-set logic_p {
-    {HO0_N_P 2 0.5 HO0_N HO0 VDD} {HO1_N_P 2 0.5 HO1_N HO1 VDD} {HO2_N_P 2 0.5 HO2_N HO2 VDD}
-    {DONE_P 2 0.5 DONE TRIP_N VDD} {TRIP_N_P 0.42 0.5 VDD TRIP TRIP_N} {START_N_P 0.84 0.5 START_N START VDD}
-    WELL
-    {TRIP_P 2 0.5 VQ RAMP TRIP} {PRECHARGE 0.84 0.5 VQ START RAMP} {SELECT2_1 2 0.5 UNIT2 HO2_N RAMP}
-    {HOLD2 0.42 0.5 UNIT2 HO2 VQ} {SELECT1 2 0.5 UNIT1 HO1_N RAMP} {HOLD1 0.42 0.5 UNIT1 HO1 VQ}
-    {SELECT0 1 0.5 RAMP HO0_N UNIT0} {HOLD0 0.42 0.5 VQ HO0 UNIT0} {SELECT2_2 2 0.5 RAMP HO2_N UNIT2}
-}
-
-# Channels: the y of the lowest track and each net's track, by hand
-set pitch 0.6
-set base(a) 7.3
-set base(b) 17.7
-set base(n) 27.9
-set channel(a) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
-set channel(b) {VSS 0 NB 1 DRAIN_A 2 CAS 3 SOURCE_B 4}
-set channel(n) {
-    VSS 0 IBIAS 1 UNIT0 1 NB 2 HO0_N 2 HO2_N 2 TRIP_FOOT 2 CAS 2 UNIT2 2
-    HO0 3 HO1 3 TRIP_N 3 START 3 HO1_N 4 HO2 4 TRIP 4 DRAIN_A 4 UNIT1 4
-    DONE 5 RAMP 5 SOURCE_B 5 START_N 6
-}
-set base(p) 32.7
-set channel(p) {
-    VDD 0 VQ 0 DONE 1 START_N 1 RAMP 1 TRIP_N 2 UNIT2 2 TRIP 3 UNIT1 3 START 4 UNIT0 4
-    HO2_N 5 HO2 6 HO1_N 7 HO1 8 HO0_N 9 HO0 10
-}
-set pmos_bottom 39.3
-
-# Straps: metal3 across the channels at the x given, one net each
+# Straps on metal2: net, height and what it joins, that is strips (all their
+# terminals of the net), strip.n or strip.g (nodes or gates only), an x it
+# must reach, or @x for a via onto a metal1 rail there. Terminals off the
+# strap's height get a metal1 column to it.
 set straps {
-    VSS -0.4 NB 6.6 VDD 7.6 HO0_N 8.8 HO0 10.0 HO1_N 11.2 HO1 12.4 HO2_N 13.6 DONE 14.8
-    HO2 16.0 VDD 17.2 START_N 18.4 TRIP_N 19.6 TRIP 22.0 RAMP 29.0 VQ 30.2 START 31.4
-    CAS 32.6 DRAIN_A 33.8 SOURCE_B 38.6 UNIT1 39.8 UNIT0 42.0 UNIT2 43.2 VQ 45.6 VSS 68.0
+    NB 0.77 {row1 15.0}             VSS 1.6 {@-0.675 row1 @34.725}
+    DRAIN_A 2.5 {row1 21.5}         CAS 3.4 {row1 20.7}
+    SOURCE_B 4.3 {row1 19.9}
+    NB 6.67 {row2 15.0}             VSS 7.5 {@-0.675 row2 @34.725}
+    DRAIN_A 8.4 {row2 21.5}         IBIAS 9.3 {row2 19.1}
+    NB 12.57 {row3 15.0}            VSS 13.4 {@-0.675 row3 @34.725}
+    DRAIN_A 14.3 {row3 21.5}        CAS 15.2 {row3 20.7}
+    SOURCE_B 16.1 {row3 19.9}
+    NB 18.52 {nbcap bias 15.0}      START 19.35 {mirror 23.1}
+    START_N 19.81 {mirror 23.9}     DRAIN_A 20.27 {mirror 21.5}
+    SOURCE_B 20.73 {19.9 mirror}    CAS 21.19 {20.7 mirror}
+    IBIAS 21.65 {19.1 mirror bias}  RAMP 22.11 {22.3 mirror}
+    TRIP_N 26.25 {trip logic}       TRIP_FOOT 26.7 {trip}
+    VDD 26.7 {@16.9 logic @25.16}   DONE 27.15 {trip logic}
+    HO2_N 28.0 {code logic select}  START_N 28.46 {code trip logic 23.9}
+    TRIP 28.92 {trip logic select}  HO1_N 29.38 {code logic select}
+    START 29.84 {code logic select 23.1}
+    RAMP 30.3 {trip 22.3}           HO1 30.76 {code logic select}
+    HO0 31.22 {code logic select}   HO2 31.68 {code logic select}
+    HO0_N 32.14 {code logic select}
+    UNIT2 33.5 {units select}       UNIT1 33.96 {units select}
+    UNIT0 34.42 {units select}      RAMP 34.88 {units select 22.3}
 }
 
-# Devices and their terminals
+# Metal1 drops of supply nodes onto their tap rails
+set drops {
+    VSS 24.6 {nbcap mirror code trip}   VSS 38.925 {units}   VQ 37.575 {select}
+}
+
+# Jumps on metal3: net, x and the strap heights it joins
+set jumps {
+    NB 15.0 {0.77 6.67 12.57 18.52}     IBIAS 19.1 {9.3 21.65}
+    SOURCE_B 19.9 {4.3 16.1 20.73}      CAS 20.7 {3.4 15.2 21.19}
+    DRAIN_A 21.5 {2.5 8.4 14.3 20.27}   RAMP 22.3 {22.11 30.3 34.88}
+    START 23.1 {19.35 29.84}            START_N 23.9 {19.81 28.46}
+}
+
+# Ports in the schematic's order, on the left end of a strap (net and height)
+# or on a rail (x y)
+set ports {
+    START 29.84  DONE 27.15  HO2 31.68  HO1 30.76  HO0 31.22  IBIAS 21.65  NB 18.52
+    VQ {26.0 37.575}  VDD 26.7  VSS {-0.675 12.0}
+}
+
+proc around {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc column {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# Strips, token by token
 set terms {}
-proc place_n {row top channel} {
-    global terms
-    set x 0.0
-    foreach device $row {
-        lassign $device name w l drain gate source
-        set hx [expr {$l / 2.0 + 0.29}]
-        set cx [expr {$x + $hx}]
-        set cy [expr {$top - $w / 2.0 - 0.285}]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc 1 botc 0]
-        box [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um [expr {$cx - $hx}]um [expr {$cy - $w / 2.0 - 0.285}]um
-        getcell $cell
-        identify MN_$name
-        set ys [expr {$cy - 0.155 + $w / 2.0 - 0.1}]
-        lappend terms [list $source $channel [expr {$cx - $l / 2.0 - 0.19}] $ys 0.14]
-        lappend terms [list $drain $channel [expr {$cx + $l / 2.0 + 0.19}] $ys 0.14]
-        lappend terms [list $gate $channel $cx [expr {$cy + $w / 2.0 + 0.12}] 0.23]
-        set x [expr {$cx + $hx + 0.6}]
+foreach {strip x edge side tokens} $strips {
+    set centres {}
+    foreach token $tokens k [lsearch -all $tokens *] {
+        set w [expr {$k % 2 ? ($token eq "-" ? 0.5 : [lindex $token 2]) : 0.34}]
+        lappend centres [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w}]
     }
-    return $x
-}
-set right [place_n $array_a 6.6 a]
-place_n $array_b 17.0 b
-place_n $logic_n 27.2 n
+    set last [expr {[llength $tokens] - 1}]
+    set box($strip) [list [expr {[lindex $centres 0] - 0.145}] $edge [expr {[lindex $centres end] + 0.145}] $edge]
+    for {set k 0} {$k <= $last} {incr k} {
+        set t [lindex $tokens $k]
+        set xc [lindex $centres $k]
+        if {$k % 2} {
+            if {$t eq "-"} continue
 
-set x 8.0
-set wells {}
-set well_start $x
-set top_p 0.0
-foreach device [concat $logic_p WELL] {
-    if {$device eq "WELL"} {
-        lappend wells [list $well_start [expr {$x - 0.3}]]
-        set x [expr {max($x + 4.0, 30.0)}]
-        set well_start $x
-        continue
-    }
-    lassign $device name w l drain gate source
-    set hx [expr {$l / 2.0 + 0.47}]
-    set cx [expr {$x + $hx}]
-    set cy [expr {$pmos_bottom + $w / 2.0 + 0.32}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-        w $w l $l nf 1 guard 0 topc 0 botc 1]
-    box [expr {$cx - $hx}]um ${pmos_bottom}um [expr {$cx - $hx}]um ${pmos_bottom}um
-    getcell $cell
-    identify MP_$name
-    lappend terms [list $source p [expr {$cx - $l / 2.0 - 0.19}] [expr {$pmos_bottom + 0.6}] 0.14]
-    lappend terms [list $drain p [expr {$cx + $l / 2.0 + 0.19}] [expr {$pmos_bottom + 0.6}] 0.14]
-    lappend terms [list $gate p $cx [expr {$pmos_bottom + 0.18}] 0.23]
-    set top_p [expr {max($top_p, $cy + 0.18 + $w / 2.0)}]
-    set x [expr {$cx + $hx + 0.3}]
-}
-
-# Rails: a VSS p+ ring round the cell, an n-tap strip along the top of each
-# well, contacts every 1 um and the metal2 rail over the bottom and well strips
-set ring_left -2.0
-set ring_right [expr {$right + 1.0}]
-set ytap_p [expr {$top_p + 0.9}]
-set ring_top [expr {$ytap_p + 2.2}]
-proc strip {diff cont x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}]
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.8} {set x [expr {$x + 1.0}]} {
-            set yc [expr {($y1 + $y2) / 2.0}]
-            rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+            # gate: diffusion 0.25 past the poly, contact below the edge
+            lassign $t net w l
+            set x1 [expr {min([lindex $centres $k-1], $xc - $l / 2.0 - 0.25)}]
+            set x2 [expr {max([lindex $centres $k+1], $xc + $l / 2.0 + 0.25)}]
+            if {$k == 1 || [lindex $tokens $k-2] eq "-"} { set x1 [expr {[lindex $centres $k-1] - 0.145}] }
+            if {$k == $last - 1 || [lindex $tokens $k+2] eq "-"} { set x2 [expr {[lindex $centres $k+1] + 0.145}] }
+            rect mv${side}diff $x1 $edge $x2 [expr {$edge + $w}]
+            lset box($strip) 3 [expr {max([lindex $box($strip) 3], $edge + $w)}]
+            set gy [expr {$edge - 0.33}]
+            rect poly [expr {$xc - $l / 2.0}] $gy [expr {$xc + $l / 2.0}] [expr {$edge + $w + 0.13}]
+            around poly $xc $gy [expr {max($l / 2.0, 0.135)}] 0.165
+            around polycont $xc $gy 0.085 0.085
+            around locali $xc $gy 0.085 0.18
+            around viali $xc $gy 0.085 0.085
+            column $xc [expr {$gy - 0.2}] [expr {$gy + 0.2}]
+            lappend terms [list $net $xc $gy $gy $strip g]
+            continue
         }
-    } else {
-        for {set y [expr {$y1 + 1.0}]} {$y < $y2 - 0.8} {set y [expr {$y + 1.0}]} {
-            set xc [expr {($x1 + $x2) / 2.0}]
-            rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+
+        # node: contact over the narrower neighbour
+        set w 100
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j >= 0 && $j <= $last && [lindex $tokens $j] ne "-"} { set w [expr {min($w, [lindex $tokens $j 1])}] }
+        }
+        set y1 [expr {$edge + 0.06}]
+        set y2 [expr {$edge + $w - 0.06}]
+        rect mv${side}diffc [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+        rect locali [expr {$xc - 0.085}] [expr {$y1 - 0.08}] [expr {$xc + 0.085}] [expr {$y2 + 0.08}]
+        rect viali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+        column $xc $edge [expr {$edge + $w}]
+        lappend terms [list $t $xc $edge [expr {$edge + $w}] $strip n]
+    }
+}
+
+# Tap strip under its rail, a contact every 1.5 um or less
+proc tap {kind x1 y1 x2 y2} {
+    rect mv${kind}subdiff $x1 $y1 $x2 $y2
+    set v [expr {$y2 - $y1 > $x2 - $x1}]
+    set length [expr {$v ? $y2 - $y1 : $x2 - $x1}]
+    set count [expr {int(($length - 0.5) / 1.5) + 2}]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {($v ? $y1 : $x1) + 0.25 + $i * ($length - 0.5) / ($count - 1)}]
+        around mv${kind}subdiffcont [expr {$v ? $xm : $t}] [expr {$v ? $t : $ym}] 0.085 0.085
+        around viali [expr {$v ? $xm : $t}] [expr {$v ? $t : $ym}] 0.085 0.085
+    }
+    set h [expr {$length / 2.0 - 0.08}]
+    around locali $xm $ym [expr {$v ? 0.085 : $h}] [expr {$v ? $h : 0.085}]
+    around metal1 $xm $ym [expr {$v ? 0.2 : $h + 0.08}] [expr {$v ? $h + 0.08 : 0.2}]
+}
+
+# VSS ring, with a tap row between the matched devices and the logic, and
+# the two wells with their taps
+set left -0.9
+set right 34.95
+set top 39.15
+tap p $left -0.225 $right 0.225
+tap p $left 24.375 $right 24.825
+tap p $left [expr {$top - 0.45}] $right $top
+tap p $left 0.225 [expr {$left + 0.45}] [expr {$top - 0.45}]
+tap p [expr {$right - 0.45}] 0.225 $right [expr {$top - 0.45}]
+foreach x [list [expr {$left + 0.225}] [expr {$right - 0.225}]] { rect metal1 [expr {$x - 0.2}] -0.2 [expr {$x + 0.2}] [expr {$top - 0.025}] }
+lassign $box(logic) x1 y1 x2 y2
+tap n 16.675 $y1 17.125 $y2
+tap n 24.935 $y1 25.385 $y2
+rect nwell 16.345 [expr {$y1 - 0.33}] 25.715 [expr {$y2 + 0.33}]
+lassign $box(select) x1 y1 x2 y2
+tap n $x1 37.35 $x2 37.8
+rect nwell [expr {$x1 - 0.33}] [expr {$y1 - 0.33}] [expr {$x2 + 0.33}] 38.13
+
+# Drops, straps and jumps
+foreach {net y strips_of} $drops {
+    foreach t $terms {
+        lassign $t tnet tx ylo yhi tstrip kind
+        if {$tnet eq $net && $kind eq "n" && $tstrip in $strips_of} { column $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
+    }
+}
+foreach {net y refs} $straps {
+    set xs {}
+    foreach ref $refs {
+        if {[string is double $ref]} { lappend xs $ref; continue }
+        if {[string index $ref 0] eq "@"} {
+            set x [string range $ref 1 end]
+            lappend xs $x
+            around via1 $x $y 0.13 0.13
+            continue
+        }
+        lassign [split $ref .] name part
+        foreach t $terms {
+            lassign $t tnet tx ylo yhi tstrip kind
+            if {$tnet ne $net || $tstrip ne $name || $part ni [list "" $kind]} continue
+            lappend xs $tx
+            if {$y < $ylo - 0.05 || $y > $yhi + 0.05} { column $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
+            around via1 $tx $y 0.13 0.13
+            around metal1 $tx $y 0.13 0.16
         }
     }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.17}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.17}] [expr {$y + 0.13}]
 }
-strip mvpsubdiff mvpsubdiffcont $ring_left -0.25 $ring_right 0.25
-# two more tap rows across the cell keep every nMOS within the latch-up reach
-strip mvpsubdiff mvpsubdiffcont $ring_left 10.3 $ring_right 10.8
-strip mvpsubdiff mvpsubdiffcont $ring_left 20.7 $ring_right 21.2
-strip mvpsubdiff mvpsubdiffcont $ring_left [expr {$ring_top - 0.25}] $ring_right [expr {$ring_top + 0.25}]
-strip mvpsubdiff mvpsubdiffcont $ring_left -0.25 [expr {$ring_left + 0.5}] [expr {$ring_top + 0.25}]
-strip mvpsubdiff mvpsubdiffcont [expr {$ring_right - 0.5}] -0.25 $ring_right [expr {$ring_top + 0.25}]
-rect metal2 $ring_left -0.15 $ring_right 0.15
-for {set x [expr {$ring_left + 0.5}]} {$x < $ring_right} {set x [expr {$x + 2.0}]} { via1 $x 0 }
-foreach well $wells net {VDD VQ} {
-    lassign $well x1 x2
-    rect nwell [expr {$x1 - 1.0}] [expr {$pmos_bottom - 0.3}] [expr {$x2 + 0.7}] [expr {$ytap_p + 0.75}]
-    strip mvnsubdiff mvnsubdiffcont [expr {$x1 - 0.3}] [expr {$ytap_p - 0.25}] $x2 [expr {$ytap_p + 0.25}]
-    for {set x [expr {$x1 + 0.2}]} {$x < $x2} {set x [expr {$x + 2.0}]} { via1 $x $ytap_p }
-    set tap($net) $ytap_p
-    set tap_span($net) [list [expr {$x1 - 0.3}] $x2]
+foreach {net x ys} $jumps {
+    rect metal3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
+    foreach y $ys { around metal2 $x $y 0.185 0.14; around via2 $x $y 0.14 0.14 }
 }
 
-# Risers from every terminal to its track, then the tracks
-proc track_y {channel net} {
-    global base pitch
-    upvar #0 channel($channel) table
-    return [expr {$base($channel) + [dict get $table $net] * $pitch}]
-}
-foreach t $terms {
-    lassign $t net ch tx ty width
-    set y [track_y $ch $net]
-    set h [expr {$width / 2.0}]
-    rect metal1 [expr {$tx - $h}] [expr {min($ty, $y)}] [expr {$tx + $h}] [expr {max($ty, $y)}]
-    via1 $tx $y
-    lappend span($ch,$net) $tx
-}
-foreach {net xs} $straps {
-    foreach ch {a b n p} {
-        if {[info exists span($ch,$net)]} { lappend span($ch,$net) $xs }
-    }
-}
-foreach key [array names span] {
-    lassign [split $key ,] ch net
-    set y [track_y $ch $net]
-    set xs [lsort -real $span($key)]
-    rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
-}
-foreach {net xs} $straps {
-    set ys {}
-    foreach ch {a b n p} {
-        if {[info exists span($ch,$net)]} { lappend ys [track_y $ch $net] }
-    }
-    if {$net eq "VSS"} { lappend ys 0.0 }
-    if {[info exists tap($net)]} {
-        lappend ys $tap($net)
-        lappend tap_span($net) $xs
-    }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal3 [expr {$xs - 0.15}] [expr {$y1 - 0.2}] [expr {$xs + 0.15}] [expr {$y2 + 0.2}]
-    foreach y $ys { via2 $xs $y }
-}
-
-foreach net [array names tap_span] {
-    set xs [lsort -real $tap_span($net)]
-    rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$tap($net) - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$tap($net) + 0.15}]
-}
-
-# Ports, in the schematic's order, on their metal2 tracks
+# Ports
 set index 1
-foreach {net ch} {START n DONE n HO2 n HO1 n HO0 n IBIAS n NB n VQ p VDD p VSS n} {
-    set xs [lsort -real $span($ch,$net)]
-    set x [lindex $xs 0]
-    set y [track_y $ch $net]
-    box [expr {$x - 0.3}]um [expr {$y - 0.15}]um [expr {$x + 0.3}]um [expr {$y + 0.15}]um
-    label $net FreeSans 0.2um 0 0 0 c metal2
+foreach {net at} $ports {
+    if {[llength $at] == 2} {
+        lassign $at x y
+        set layer metal1
+    } else {
+        set y $at
+        set x 1000
+        foreach {snet sy refs} $straps {
+            if {$snet ne $net || abs($sy - $y) > 0.01} continue
+            foreach t $terms {
+                lassign $t tnet tx
+                if {$tnet eq $net && [lindex $t 4] in [lmap r $refs {lindex [split $r .] 0}]} { set x [expr {min($x, $tx)}] }
+            }
+            foreach r $refs { if {[string is double $r]} { set x [expr {min($x, $r)}] } }
+        }
+        set layer metal2
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net FreeSans 0.2um 0 0 0 c $layer
     port $net make $index
     incr index
 }
 
-# checks and output
+# Checks and output
 select top cell
 drc check
 drc catchup
 puts "holdoff: [drc list count total] DRC errors"
+puts [drc listall why]
 file mkdir build/layout
 gds write build/layout/holdoff.gds
 quit -noprompt
