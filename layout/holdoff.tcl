@@ -22,8 +22,8 @@ set strips {
     code 0 25.7 n {HO0_N {HO0 2 0.5} VSS {HO0_N 2 1} VSS {HO1_N 2 1} VSS {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VSS {HO2_N 2 1} VSS {START 0.42 0.5} START_N}
     trip 9.5 25.7 n {TRIP_FOOT {START_N 0.42 0.5} VSS {TRIP_N 0.42 0.5} TRIP_FOOT {RAMP 2 0.5} TRIP - TRIP_N {TRIP 2 0.5} VSS {TRIP_N 1 0.5} DONE}
     logic 17.5 25.7 p {HO0_N {HO0 2 0.5} VDD {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VDD {TRIP_N 2 0.5} DONE - TRIP_N {TRIP 0.42 0.5} VDD {START 0.84 0.5} START_N}
-    units 0 33.0 n {VSS {UNIT2 2.5 2} VSS {UNIT1 2.5 2} VSS {UNIT0 2.5 2} VSS {UNIT2 2.5 2} VSS {UNIT2 2.5 2} VSS {RAMP 1.2 1} VSS {UNIT1 2.5 2} VSS {UNIT2 2.5 2} VSS}
-    select 19.8 33.0 p {TRIP {RAMP 2 0.5} VQ {HO2 0.42 0.5} UNIT2 {HO2_N 4 0.5} RAMP {START 0.84 0.5} VQ {HO1 0.42 0.5} UNIT1 {HO1_N 2 0.5} RAMP {HO0_N 1 0.5} UNIT0 {HO0 0.42 0.5} VQ}
+    units 0 33.0 n {VSS {UNIT2 2.5 2} VSS {UNIT1 2.5 2} VSS {UNIT0 2.5 2} VSS {UNIT2 2.5 2} VSS {UNIT2 2.5 2} VSS {RAMP 2.4 1} VSS {UNIT1 2.5 2} VSS {UNIT2 2.5 2} VSS}
+    select 20.6 33.0 p {TRIP {RAMP 2 0.5} VQ {HO1 0.42 0.5} UNIT1 {HO1_N 2 0.5} RAMP {HO2_N 2 0.5} UNIT2 {HO2 0.42 0.5} VQ {START 0.84 0.5} RAMP {HO0_N 1 0.5} UNIT0 {HO0 0.42 0.5} VQ - UNIT2 {HO2_N 2 0.5} RAMP}
 }
 
 # Straps on metal2: net, height and what it joins, that is strips (all their
@@ -45,11 +45,11 @@ set straps {
     IBIAS 21.65 {19.1 mirror bias}  RAMP 22.11 {22.3 mirror}
     TRIP_N 26.25 {trip logic}       TRIP_FOOT 26.7 {trip}
     VDD 26.7 {@16.9 logic @25.16}   DONE 27.15 {trip logic}
-    HO2_N 28.0 {code logic select}  START_N 28.46 {code trip logic 23.9}
-    TRIP 28.92 {trip logic select}  HO1_N 29.38 {code logic select}
-    START 29.84 {code logic select 23.1}
-    RAMP 30.3 {trip 22.3}           HO1 30.76 {code logic select}
-    HO0 31.22 {code logic select}   HO2 31.68 {code logic select}
+    START_N 28.0 {code trip logic 23.9}
+    HO2 28.46 {code logic select}   TRIP 28.92 {trip logic select}
+    HO1_N 29.38 {code logic select} START 29.84 {code logic select 23.1}
+    HO2_N 30.3 {code logic select}  RAMP 30.76 {trip 22.3}
+    HO1 31.22 {code logic select}   HO0 31.68 {code logic select}
     HO0_N 32.14 {code logic select}
     UNIT2 33.5 {units select}       UNIT1 33.96 {units select}
     UNIT0 34.42 {units select}      RAMP 34.88 {units select 22.3}
@@ -57,22 +57,22 @@ set straps {
 
 # Metal1 drops of supply nodes onto their tap rails
 set drops {
-    VSS 24.6 {nbcap mirror code trip}   VSS 38.925 {units}   VQ 37.575 {select}
+    VSS 24.6 {nbcap mirror code trip}   VSS 36.925 {units}   VQ 35.575 {select}
 }
 
 # Jumps on metal3: net, x and the strap heights it joins
 set jumps {
     NB 15.0 {0.77 6.67 12.57 18.52}     IBIAS 19.1 {9.3 21.65}
     SOURCE_B 19.9 {4.3 16.1 20.73}      CAS 20.7 {3.4 15.2 21.19}
-    DRAIN_A 21.5 {2.5 8.4 14.3 20.27}   RAMP 22.3 {22.11 30.3 34.88}
-    START 23.1 {19.35 29.84}            START_N 23.9 {19.81 28.46}
+    DRAIN_A 21.5 {2.5 8.4 14.3 20.27}   RAMP 22.3 {22.11 30.76 34.88}
+    START 23.1 {19.35 29.84}            START_N 23.9 {19.81 28.0}
 }
 
 # Ports in the schematic's order, on the left end of a strap (net and height)
 # or on a rail (x y)
 set ports {
-    START 29.84  DONE 27.15  HO2 31.68  HO1 30.76  HO0 31.22  IBIAS 21.65  NB 18.52
-    VQ {26.0 37.575}  VDD 26.7  VSS {-0.675 12.0}
+    START 29.84  DONE 27.15  HO2 28.46  HO1 31.22  HO0 31.68  IBIAS 21.65  NB 18.52
+    VQ {21.0 35.575}  VDD 26.7  VSS {-0.675 12.0}
 }
 
 proc around {layer x y hx hy} {
@@ -155,20 +155,22 @@ proc tap {kind x1 y1 x2 y2} {
 # the two wells with their taps
 set left -0.9
 set right 34.95
-set top 39.15
+set top 37.15
 tap p $left -0.225 $right 0.225
 tap p $left 24.375 $right 24.825
 tap p $left [expr {$top - 0.45}] $right $top
-tap p $left 0.225 [expr {$left + 0.45}] [expr {$top - 0.45}]
-tap p [expr {$right - 0.45}] 0.225 $right [expr {$top - 0.45}]
+foreach {y1 y2} [list 0.225 24.375 24.825 [expr {$top - 0.45}]] {
+    tap p $left $y1 [expr {$left + 0.45}] $y2
+    tap p [expr {$right - 0.45}] $y1 $right $y2
+}
 foreach x [list [expr {$left + 0.225}] [expr {$right - 0.225}]] { rect metal1 [expr {$x - 0.2}] -0.2 [expr {$x + 0.2}] [expr {$top - 0.025}] }
 lassign $box(logic) x1 y1 x2 y2
 tap n 16.675 $y1 17.125 $y2
 tap n 24.935 $y1 25.385 $y2
 rect nwell 16.345 [expr {$y1 - 0.33}] 25.715 [expr {$y2 + 0.33}]
 lassign $box(select) x1 y1 x2 y2
-tap n $x1 37.35 $x2 37.8
-rect nwell [expr {$x1 - 0.33}] [expr {$y1 - 0.33}] [expr {$x2 + 0.33}] 38.13
+tap n $x1 35.35 $x2 35.8
+rect nwell [expr {$x1 - 0.33}] [expr {$y1 - 0.33}] [expr {$x2 + 0.33}] 36.13
 
 # Drops, straps and jumps
 foreach {net y strips_of} $drops {
