@@ -50,9 +50,9 @@ XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0
 XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V until the trip)
-* C0 is the one knob for code 0, at about 0.05 ns per fF. Drawn, the ramp's
-* own wiring, the select junctions and the trip gates already come to about
-* 35 fF, so C0 is small.
+* C0 is the one knob for code 0, at about 0.05 ns per fF. It is sized on the
+* drawn cell so that code 0 is as far under 2 ns at ff_cold as over it at
+* ss_hot.
 XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * one unit, with its select junction and wiring, is about 1.14 ns at 28 uA
 XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58

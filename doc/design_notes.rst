@@ -455,27 +455,36 @@ switches and the precharge itself, so the ramp starts one gate after the
 sequencer's latch. The idle holds follow START_N and are long (0.42/1), so
 the one gate of overlap at the start draws little from the cascode node.
 
-The cell is drawn in layout/holdoff.tcl. The bias diode and the 14 mirror
-units sit in two rows of ten 5/5 devices, point-symmetric about the array's
-centre with a dummy at each end of each row, and NB_CAP is split into two
-halves at the rows' ends. The code groups (2 1 2 0 2 1 2) share one centroid
-beside C0, the trip stage and the cascode, and each select sits over its own
-units. A VSS p+ ring and two tap rows across the cell keep every nMOS within
-the latch-up reach, and the well taps carry a contact every micron.
+The cell is drawn in layout/holdoff.tcl as strips of shared diffusion. The
+bias diode and the 14 mirror units sit in three rows of six 5/5 devices,
+point-symmetric about the middle row, with a dummy at each end of the array
+and IBIAS_CAP in the sixth place of the middle row. NB_CAP (two 5/10 halves),
+the cascode and its bias transistor form a fourth row, and a tap row above it
+closes the VSS p+ ring round the matched devices. The code inverters and the
+trip stage share the next row with the VDD well. The code capacitors (2 1 0 2
+2 C0 1 2, so each group has its centroid in the middle) share the top row with
+the selects in the VQ well. The gate contacts of the two logic rows face one
+channel of metal2 tracks between them, and metal3 jumps take DRAIN_A, CAS,
+SOURCE_B, NB and IBIAS down into the array. The cell is 36.2 x 37.7 um
+(1368 um^2) and carries 162 fF of wiring, of which NB has 51 fF, DRAIN_A
+21 fF, CAS 15 fF and RAMP 14 fF.
 
-The hold-off bench gave these figures with the first-cut sequencer and
-C0 = 2.55 um (runs ``ho_v22_*``, no mismatch samples). The rebuilt sequencer
-moved code 0, and C0 was changed to suit it (see below):
+The hold-off bench in the pixel's configuration gives these figures with the
+drawn cell and C0 = 2.4/1:
 
 ========  ===========  ===========  =========
 Corner    Code 0 (ns)  Code 7 (ns)  Error (%)
 ========  ===========  ===========  =========
-tt        1.94         10.03        3.8
-ss_cold   1.80         9.86         9.8
-ss_hot    2.21         10.11        10.5
-ff_cold   1.88         10.02        6.9
-ff_hot    2.16         10.22        8.2
+tt        1.90         9.73         6.9
+ss_cold   1.79         9.60         12.1
+ss_hot    2.33         9.96         16.5
+ff_cold   1.67         9.60         16.4
+ff_hot    2.15         9.93         7.6
 ========  ===========  ===========  =========
+
+With 20 mismatch samples the worst error is 19.3% at ss_hot and 9.0% at tt.
+The pixel bench at tt gives 27.67 pJ at code 3 and 28.95 pJ at code 7, of
+which the timer draws 4.53 and 5.77 pJ.
 
 Mirror kick without the cancel dummies
    Taking the cancel dummies out of the first cut gave code steps of 0.50 to
@@ -619,6 +628,18 @@ Drawn timer over the energy row
    ss_hot and code 1 -24.3% at ff_cold. The weaker 1.5/1 inverter drew
    143 fC and gave 34.5% at ss_hot. Neither was kept, and the energy row is
    not met with the timer drawn.
+
+Compact layout moved code 0 down
+   Redrawn as shared-diffusion strips, the cell went from 3494 to 1368 um^2
+   and its wiring from 269 to 162 fF. With less wiring on DRAIN_A and RAMP,
+   code 0 came down by 0.15 to 0.21 ns in the pixel's hold-off bench, to
+   1.49 ns at ff_cold (25.5% against the 25% row) and 2.18 ns at ss_hot.
+   C0 went from 1.2/1 to 2.4/1, which moved code 0 up again by 0.15 to
+   0.18 ns, and the worst error is now 16.5% at ss_hot and 16.4% at ff_cold.
+   The cell is still larger than the roughly 1200 um^2 that would fit the
+   pixel in 3000 um^2 beside the other blocks. The array's rows fix its width
+   at 36 um, and the four rows of other devices with their channel take
+   19 um of height above the array.
 
 Cathode side
 ------------
