@@ -457,8 +457,8 @@ the one gate of overlap at the start draws little from the cascode node.
 
 The cell is drawn in layout/holdoff.tcl as strips of shared diffusion. The
 bias diode and the 14 mirror units sit in three rows of six 5/5 devices,
-point-symmetric about the middle row, with a dummy at each end of the array
-and IBIAS_CAP in the sixth place of the middle row. NB_CAP (two 5/10 halves),
+with both mirror groups centred on the middle of the array, a dummy at each
+end of the array and IBIAS_CAP beside the diode in the middle row. NB_CAP (two 5/10 halves),
 the cascode and its bias transistor form a fourth row, and a tap row above it
 closes the VSS p+ ring round the matched devices. The code inverters and the
 trip stage share the next row with the VDD well. The code capacitors (2 1 0 2
@@ -466,8 +466,8 @@ trip stage share the next row with the VDD well. The code capacitors (2 1 0 2
 the selects in the VQ well. The gate contacts of the two logic rows face one
 channel of metal2 tracks between them, and metal3 jumps take DRAIN_A, CAS,
 SOURCE_B, NB and IBIAS down into the array. The cell is 36.2 x 37.7 um
-(1368 um^2) and carries 162 fF of wiring, of which NB has 51 fF, DRAIN_A
-21 fF, CAS 15 fF and RAMP 14 fF.
+(1368 um^2) and carries 165 fF of wiring, of which NB has 51 fF, DRAIN_A
+21 fF, CAS 15 fF and RAMP 16 fF.
 
 The hold-off bench in the pixel's configuration gives these figures with the
 drawn cell and C0 = 2.4/1:
@@ -631,7 +631,7 @@ Drawn timer over the energy row
 
 Compact layout moved code 0 down
    Redrawn as shared-diffusion strips, the cell went from 3494 to 1368 um^2
-   and its wiring from 269 to 162 fF. With less wiring on DRAIN_A and RAMP,
+   and its wiring from 269 to 165 fF. With less wiring on DRAIN_A and RAMP,
    code 0 came down by 0.15 to 0.21 ns in the pixel's hold-off bench, to
    1.49 ns at ff_cold (25.5% against the 25% row) and 2.18 ns at ss_hot.
    C0 went from 1.2/1 to 2.4/1, which moved code 0 up again by 0.15 to

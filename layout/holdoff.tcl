@@ -9,9 +9,9 @@ source layout/draw.tcl
 # gate is {net w l} or "-" for a break in the diffusion. Devices rise from the
 # edge and have their gate contact 0.33 below it.
 # The diode and the 14 mirror units are three rows point-symmetric about the
-# middle row, with one dummy at each end of the array. IBIAS_CAP takes the
-# sixth place of the middle row. The code capacitors are one strip (2 1 0 2 2
-# C0 1 2), each group with its centroid in the middle, below their selects.
+# middle row, with one dummy at each end of the array and IBIAS_CAP beside
+# the diode. The code capacitors are one strip (2 1 0 2 2 C0 1 2), each group
+# with its centroid in the middle, beside their selects.
 set strips {
     row1 0 1.1 n {VSS {VSS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS - CAS {NB 5 5} SOURCE_B {NB 5 5} CAS - DRAIN_A {NB 5 5} VSS}
     row2 0 7.0 n {DRAIN_A {NB 5 5} VSS {NB 5 5} DRAIN_A - NB {NB 5 5} VSS {IBIAS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS}
@@ -27,9 +27,11 @@ set strips {
 }
 
 # Straps on metal2: net, height and what it joins, that is strips (all their
-# terminals of the net), strip.n or strip.g (nodes or gates only), an x it
-# must reach, or @x for a via onto a metal1 rail there. Terminals off the
-# strap's height get a metal1 column to it.
+# terminals of the net), an x it must reach, or @x for a via onto a metal1
+# rail there. Terminals off the strap's height get a metal1 column to it.
+# Between the logic rows, columns rise from below and drop from above on the
+# same tracks, so the track order keeps each column clear of a different
+# net's column at the same x.
 set straps {
     NB 0.77 {row1 15.0}             VSS 1.6 {@-0.675 row1 @34.725}
     DRAIN_A 2.5 {row1 21.5}         CAS 3.4 {row1 20.7}
@@ -189,10 +191,9 @@ foreach {net y refs} $straps {
             around via1 $x $y 0.13 0.13
             continue
         }
-        lassign [split $ref .] name part
         foreach t $terms {
-            lassign $t tnet tx ylo yhi tstrip kind
-            if {$tnet ne $net || $tstrip ne $name || $part ni [list "" $kind]} continue
+            lassign $t tnet tx ylo yhi tstrip
+            if {$tnet ne $net || $tstrip ne $ref} continue
             lappend xs $tx
             if {$y < $ylo - 0.05 || $y > $yhi + 0.05} { column $tx $y [expr {$y < $ylo ? $ylo : $yhi}] }
             around via1 $tx $y 0.13 0.13
@@ -219,7 +220,7 @@ foreach {net at} $ports {
             if {$snet ne $net || abs($sy - $y) > 0.01} continue
             foreach t $terms {
                 lassign $t tnet tx
-                if {$tnet eq $net && [lindex $t 4] in [lmap r $refs {lindex [split $r .] 0}]} { set x [expr {min($x, $tx)}] }
+                if {$tnet eq $net && [lindex $t 4] in $refs} { set x [expr {min($x, $tx)}] }
             }
             foreach r $refs { if {[string is double $r]} { set x [expr {min($x, $r)}] } }
         }
