@@ -23,14 +23,15 @@ VMONO_VK VK MONO_VK 0
 VMONO_VKL VKL MONO_VKL 0
 VKSWITCH_VK VK KSWITCH_VK 0
 
-* wire estimates between blocks
-CW_ANODE ANODE VSS 10f
-CW_CATHODE CATHODE VSS 10f
-CW_START START VSS 3f
-CW_DONE DONE VSS 3f
-CW_NB NB VSS 5f
-CW_LSP LSP VSS 8f
-CW_LSK LSK VK 2f
-CW_SWG SWG VK 3f
-CW_SWD SWD VK 3f
+* wire estimates between blocks, from the drawn blocks' pin positions in a
+* 60 um floorplan at 0.12 fF/um plus 0.5 fF of vias (design notes, whole pixel)
+CW_ANODE ANODE VSS 2f
+CW_CATHODE CATHODE VSS 2f
+CW_START START VSS 3.5f
+CW_DONE DONE VSS 5f
+CW_NB NB VSS 4.5f
+CW_LSP LSP VSS 1.5f
+CW_LSK LSK VK 2.5f
+CW_SWG SWG VK 2.5f
+CW_SWD SWD VK 2.5f
 .ends pixel

@@ -27,8 +27,8 @@ VPH PH 0 pwl(0 0 20n 0 20.05n 1 20.15n 1 20.2n 0)
 xloop LOOP_A DONE LOOP_START LOOP_LSP LOOP_OUT NB VQ VDD 0 aqc
 xloop_spad LOOP_K LOOP_A PH spad
 xloop_switch LOOP_K VK VKL VK kswitch
-CW_LOOP_A LOOP_A 0 10f
-CW_LOOP_K LOOP_K 0 10f
+CW_LOOP_A LOOP_A 0 2f
+CW_LOOP_K LOOP_K 0 2f
 
 * cathode capacitance, idle switch, K stepped 1 V down at 20 ns
 VSWITCH_CAP SWITCH_CAP_K 0 pwl(0 {vk} 20n {vk} 20.02n {vk - 1})
