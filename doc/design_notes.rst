@@ -432,6 +432,18 @@ Compact layout
    nodes: LATCH_N, LATCH, FLAG and FLAG_N carry 16 to 27 fF each, and OUT,
    START and LSP drive their loads outside the cell.
 
+Sense load's stack node at -5.2 V during the supply ramp
+   The switched sense load first had its long device (0.42/7.5, gate on VSS)
+   at VDD and the short LATCH switch below it. While VDD ramped up in 3 ns,
+   the long device's channel formed and drew its charge partly from the small
+   node between the two, which fell to -5.2 V at ss_hot and put 5.6 V across
+   the switch's gate (stress bench, ss_hot, with VDD at only 4.5 V). A scratch
+   run of the sense cell alone showed the same, less with shorter devices
+   (-0.9 V at l = 5, -0.05 V at l = 4, and -2.1 V again at l = 4 with a
+   0.5 ns ramp). The switch now sits at VDD and the long device hangs from
+   SN, which is held by the cascode and the recovery pull-up, and the stress
+   bench reads 5.17 V at ss_hot. The threshold is unchanged (1.146 V at tt).
+
 Hold-off timer
 --------------
 
@@ -913,6 +925,65 @@ Shorter benches by breakpoints
    1%. The benches keep the step limit. The photon-in-reset rows got a short
    bench of their own that starts from the operating point with the bias
    settled, 8 s a run instead of 2 minutes.
+
+
+Energy held at code 3 only
+   The locked energy row reads the pixel bench at code 3, but the hold-off
+   timer draws more from VQ the longer its ramp runs, and code 7 read 30.62 pJ
+   at tt against 30 pJ (``signoff sim`` of the pixel bench at code 7, before
+   this release's repairs). The pixel bench now takes the code as the parameter
+   holdoff_code, and a project row reads the energy at code 7 at tt. The
+   repairs that brought it back are in the AQC and hold-off sections: the flag
+   latch and timing stages without ratioed fights or crowbar, the compact AQC,
+   and the timer's trip foot and compact layout.
+
+Photon after re-arm inside the dead time
+   The function bench placed its last photon a fixed 5.0 ns after the one
+   before. At code 0 that lands in blanking at ss_hot, where re-arm comes
+   about 6.6 ns after the photon. The photon is now timed from the measured
+   re-arm (the reset gate back under 10% of VDD, the switch gate past 90% of
+   its swing toward off, the flag clear and the anode within 50 mV) plus
+   0.1 ns, at every corner.
+
+Wire estimates between blocks
+   With every block drawn, the wires inside the blocks come from extraction
+   and only the wires between blocks are estimates, in ``cells/pixel.spice``.
+   They follow the drawn blocks' pin positions in a 60 um floorplan: the AQC
+   at the SPAD edge with ANODE near its lower left corner, the timer above it
+   turned so that its pins face the AQC, the level shifter beside the AQC's
+   LSP pin, and the monostable beside the switch in the cathode corner. Each
+   estimate is the Manhattan length at 0.12 fF/um (a minimum metal2 line
+   gives 0.08 fF/um alone in the kit's extraction rules, more with
+   neighbours) plus 0.5 fF for the pin's vias. The pixel cell's own
+   extraction replaces them once it is drawn.
+
+   ========  ===========  ===========
+   Net       Length (um)  Estimate
+   ========  ===========  ===========
+   ANODE     10           2 fF
+   CATHODE   10           2 fF
+   START     24           3.5 fF
+   DONE      37           5 fF
+   NB        33           4.5 fF
+   LSP       9            1.5 fF
+   LSK       15           2.5 fF
+   SWG       15           2.5 fF
+   SWD       15           2.5 fF
+   ========  ===========  ===========
+
+   The first estimates, 10 fF on each of ANODE and CATHODE, had stood for the
+   anode's wiring inside an undrawn AQC; the drawn AQC carries 4.4 fF on its
+   anode net by itself.
+
+Hold-off judged on the schematic AQC
+   The timer's own configuration first simulated every other block from its
+   schematic. The AQC's schematic carries none of its drawn wiring, so DONE to
+   RG ran faster than in the pixel and code 0 read 1.53 ns at tt against
+   1.85 ns with the AQC extracted (23.3% against 11.0%, with the first drawn
+   timer); an earlier AQC cut on
+   its schematic ended the reset after 0.4 ns and the pixel fired again. The
+   configuration now takes every drawn block from its extraction, so the timer
+   is judged in the pixel that is built.
 
 
 Model fit
