@@ -443,6 +443,10 @@ Sense load's stack node at -5.2 V during the supply ramp
    0.5 ns ramp). The switch now sits at VDD and the long device hangs from
    SN, which is held by the cascode and the recovery pull-up, and the stress
    bench reads 5.17 V at ss_hot. The threshold is unchanged (1.146 V at tt).
+   At ff the switch is now the pixel's worst gate pair, 5.75 V at ff_hot
+   against 5.71 V on the flag latch before, because the node below it sits a
+   little under ground while the switch is off through the hold-off. That row
+   stays open.
 
 Hold-off timer
 --------------
