@@ -11,7 +11,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 640
+WIDTH = 900
+
+# Wells, implants and marker layers, hidden so that devices and straps show
+HIDDEN = {(64, 20), (64, 18), (64, 44), (93, 44), (94, 20), (75, 20), (125, 20), (125, 44), (95, 20), (81, 4),
+          (81, 23), (81, 53), (81, 63), (81, 79), (81, 81), (86, 20)}
 
 
 def picture(gds, folder):
@@ -29,6 +33,15 @@ def picture(gds, folder):
     properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if properties.is_file():
         view.load_layer_props(str(properties), index, False)
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        if (properties.source_layer, properties.source_datatype) in HIDDEN:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
+    view.set_config("default-text-size", "0.8")
+    view.set_config("text-color", "#000000")
     view.max_hier()
     view.zoom_fit()
     target = Path(folder) / f"layout_{top.name}.png"
