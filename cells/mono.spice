@@ -27,27 +27,33 @@ XMGN3 GN CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 XMLP1 LATCH SWG VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP2 SWD TRIP LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLN2 SWD TRIP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLN2 SWD TRIP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * width timer. RAMP idles at VK. While SWD is high the long nMOS, its gate
 * on VK, discharges RAMP and its gate capacitor, and the pulse ends when
-* RAMP is a pMOS threshold below VK. The capacitor (about 12 fF) is twice
-* the drawn wiring on RAMP, and RAMP swings less than 2 V.
-* precharge, back within 0.1 V of VK about 0.5 ns after the release
-XMRP RAMP SWD VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* RAMP is a pMOS threshold below VK. The capacitor (about 10 fF) is less
+* than twice the drawn wiring on RAMP, and RAMP swings about 3 V.
+* The precharge is gated by LATCH and drawn from HOLD. LATCH is at VK and
+* HOLD follows SWG whenever SWG is low after LSK, so nothing can hold RAMP
+* up against the source during a pulse. With SWD on this gate and VK as its
+* supply, a partly risen TRIP could balance the precharge against the
+* source and hold SWG low at DC, so a power-up could leave the switch on
+* until the first detection.
+XMRP RAMP LATCH HOLD VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The current source sits next to RAMP and the switch below it. The other
 * way round, STARVE's charge jumped onto RAMP at each start and set most of
 * the width, so the source length hardly moved it.
 XMRS RAMP VK STARVE VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRC STARVE SWD VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * width capacitor
-XMRG VKL RAMP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRG VKL RAMP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trip stage. TRIP's only pull-down is off while SWG is low, so the slow
-* ramp on the trip pMOS draws no crowbar current. TRIP falls again only
-* once SWG is back at VK and RAMP has been precharged, so the monostable
-* recovers after the release.
-XMTP TRIP RAMP VK VK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp on the trip pMOS draws no crowbar current. The trip pMOS draws from
+* LATCH, which XMLP1 cuts off as SWG returns to VK, so TRIP falls at once
+* instead of fighting the pull-down until RAMP is precharged. LATCH then
+* follows TRIP and SWD down and turns the precharge on.
+XMTP TRIP RAMP LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN TRIP SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CLRB, strong toward the release and weak on the way back

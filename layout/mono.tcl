@@ -67,11 +67,11 @@ device GN3 n 9.765 0.42 0.5
 device GN2 n 12.665 0.42 0.5
 device LN1 n 15.565 0.42 0.5
 device TN n 18.465 0.42 0.5
-device LN2 n 21.365 1.5 0.5
+device LN2 n 21.365 1 0.5
 device CN n 24.265 1 0.5
 
 device RS m 10.405 0.42 6
-device RG m 16.805 2 2
+device RG m 16.805 2 0.8
 
 device GP3 p 3.815 0.42 0.5
 device GP2 p 6.715 0.42 0.5
@@ -90,10 +90,12 @@ box -0.7um -8.83um 26.03um 1.4um
 erase nwell
 
 # Nets between neighbours: metal1 bars across the gap between two rings,
-# and STARVE straight down from RC to the long nMOS
+# at the narrower device's middle, and STARVE straight down from RC to the
+# long nMOS
 foreach {from to} {{GN1 R} {GN4 L} {GN3 R} {GN2 L} {GP3 R} {GP2 L} {LP1 R} {LP2 L}} {
-    lassign [at {*}$from] x1 y
-    lassign [at {*}$to] x2
+    lassign [at {*}$from] x1 y1
+    lassign [at {*}$to] x2 y2
+    set y [expr {min($y1, $y2)}]
     rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 lassign [at RC R] x y1
@@ -108,7 +110,7 @@ rect metal1 2.75 3.785 25.68 4.015
 foreach {net y terminals} {
     VKL 0 {{GN4 R} {RC L} {GN3 L} {LN1 L} {TN L} {LN2 L} {CN L}}
     VKL -4.2 {{RG L} {RG R}}
-    VK 3.9 {{GP2 R} {GP1 L} {RP L} {LP1 L} {TP R} {CP R}}
+    VK 3.9 {{GP2 R} {GP1 L} {LP1 L} {CP R}}
 } {
     foreach terminal $terminals {
         lassign [at {*}$terminal] x ty
@@ -135,7 +137,7 @@ set tracks {
     LSK  1.35 {{GN1 G} {GP3 G}}
     SWG  1.85 {{GN1 L} {GN2 R} {LN1 G} {TN G} {GP3 L} {GP1 R} {LP1 G}}
     TRIP 2.35 {{TN R} {LN2 G} {CN G} {LP2 G} {TP L} {CP G}}
-    SWD  2.85 {{RC G} {GN2 G} {LN1 R} {LN2 R} {GP2 G} {RP G} {LP2 R}}
+    SWD  2.85 {{RC G} {GN2 G} {LN1 R} {LN2 R} {GP2 G} {LP2 R}}
     RAMP 3.35 {{17.015 -3.6} {TP G} {RP R}}
 }
 foreach {net y terminals} $tracks {
@@ -165,6 +167,24 @@ foreach {net y terminals} $tracks {
     rect metal1 [lindex $xs 0] [expr {$y - 0.1}] [lindex $xs end] [expr {$y + 0.1}]
     set start($net) [list [lindex $xs 0] $y]
 }
+
+# HOLD and LATCH on metal2 above the pMOS row, to the precharge's source
+# and upper gate contact, and to the trip pMOS. HOLD runs higher to clear
+# the vias in the middle of GP1's stripes.
+lassign [at GP2 L] x1 y1
+lassign [at RP L] x2 y2
+riser $x1 $y1 7.2 {1 0}
+riser $x2 $y2 7.2 {1 0}
+rect metal2 [expr {$x1 - 0.07}] 7.13 [expr {$x2 + 0.07}] 7.27
+
+lassign [at RP G] x0 y0
+set y0 [expr {2 * [lindex $place(RP) 2] - $y0}]
+lassign [at LP2 L] x1 y1
+lassign [at TP R] x2 y2
+riser $x0 $y0 6.6 {1 0}
+riser $x1 $y1 6.6 {1 0}
+riser $x2 $y2 6.6 {1 0}
+rect metal2 [expr {$x0 - 0.07}] 6.53 [expr {$x2 + 0.07}] 6.67
 
 # ports in the schematic's order, on metal1
 set start(VK) [list 3.0 3.9]
