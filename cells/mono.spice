@@ -21,9 +21,11 @@ XMGN3 GN CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 
 * latch, SWD = NOR(SWG, TRIP), which is also the dummy's gate. It falls
 * one stage after TRIP, as CLRB does, so the dummy's channel forms as the
-* switch's goes. The 1.5 um pull-down brings SWD down ahead of SWG, so the
-* latch branch has let go before the release pull-up comes on; at 0.5 um
-* the two fought and the drawn cell drew 0.46 pJ more.
+* switch's goes. The pull-down brings SWD down about 0.2 ns ahead of SWG,
+* so the latch branch has let go before the release pull-up comes on; at
+* 0.5 um the two fought and the drawn cell drew 0.46 pJ more. TRIP draws
+* from LATCH, so LATCH sags as TRIP rises and SWD starts down early. 1 um
+* keeps the lead near 0.2 ns where 1.5 um gave 0.27 ns.
 XMLP1 LATCH SWG VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP2 SWD TRIP LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,14 +33,17 @@ XMLN2 SWD TRIP VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 
 * width timer. RAMP idles at VK. While SWD is high the long nMOS, its gate
 * on VK, discharges RAMP and its gate capacitor, and the pulse ends when
-* RAMP is a pMOS threshold below VK. The capacitor (about 10 fF) is less
-* than twice the drawn wiring on RAMP, and RAMP swings about 3 V.
+* RAMP is a pMOS threshold below VK. The capacitor is a little smaller
+* than RAMP's drawn wiring (about 6 fF). The slower trip lets RAMP run on
+* to about VKL + 1.2 V, where the capacitor fades, so W_mono stays where
+* the 2/2 capacitor and the faster trip had it.
 * The precharge is gated by LATCH and drawn from HOLD. LATCH is at VK and
 * HOLD follows SWG whenever SWG is low after LSK, so nothing can hold RAMP
 * up against the source during a pulse. With SWD on this gate and VK as its
-* supply, a partly risen TRIP could balance the precharge against the
-* source and hold SWG low at DC, so a power-up could leave the switch on
-* until the first detection.
+* supply, a partly risen TRIP balanced the precharge against the source
+* and held SWG low at DC, so a power-up could leave the switch on until the
+* first detection. The precharge now takes about 2 ns, and while it draws
+* through HOLD SWG sags about 0.15 V below VK.
 XMRP RAMP LATCH HOLD VK sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The current source sits next to RAMP and the switch below it. The other
 * way round, STARVE's charge jumped onto RAMP at each start and set most of

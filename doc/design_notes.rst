@@ -829,6 +829,59 @@ Release-edge sweep
    29.3 mV (schematic monostable, run ``switch_edge_tt``). Edges faster
    than the drawn driver's are no longer swept.
 
+Monostable stuck with the switch on
+   The model bench stopped at tt with no switch-gate fall after the photon.
+   Its pixel deck starts from the operating point, which left SWG at
+   5.66 V, the switch fully on, until the first LSK pulse 36 ns later. SWD
+   gated both the precharge and the discharge switch, so a partly risen
+   TRIP pulled SWD part way down, the precharge balanced the 0.42/6 source,
+   and RAMP, TRIP, SWD and CLRB sat mid-swing while the latch branch held
+   SWG low. With SWG forced and swept from VKL to VK and LSK low, the cell
+   alone (extracted) has that equilibrium at every corner, between 5.58 and
+   5.82 V, so a chip could power up with its switch on.
+
+   The precharge is now gated by LATCH and drawn from HOLD, and the trip
+   pMOS draws from LATCH. Once LSK has gone and SWG is low, LATCH sits at
+   VK and HOLD follows SWG, so the precharge can never hold RAMP up. RAMP
+   runs down, TRIP rises fully and the release completes. The same sweep
+   finds no equilibrium below VK at any corner, and the cell pulls SWG up
+   by at least 29 uA (ss_hot). Started from the old stuck voltages, the
+   cell reaches idle in 1.2 ns at tt, 1.8 ns at ss_hot and 1.0 ns at
+   ff_cold, and from SWG at VKL with SWD at VK it does so in 0.2 ns.
+
+   LATCH also cuts the trip pMOS off at the release, so TRIP no longer
+   fights its pull-down until RAMP has been precharged. That saving pays
+   for the rest. The trip through LATCH is slower, so the capacitor went
+   from 2/2 to 2/0.8, and W_mono stays within 0.11 ns of its old value at
+   every corner (2.47 against 2.51 ns at tt, cell alone on a scratch
+   bench). The trip through LATCH also starts SWD down earlier, so its
+   pull-down went from 1.5 to 1 um to keep the dummy's lead near 0.2 ns.
+   The precharge now takes about 2 ns, and SWG sags about 0.15 V below VK
+   while it draws through HOLD. The pixel bench gives:
+
+   ========================  ========  ========
+   Pixel bench               Before    After
+   ========================  ========  ========
+   Energy, tt, code 3 (pJ)   28.27     28.26
+   Energy, tt, code 7 (pJ)   29.65     29.63
+   Monostable VK, tt (pJ)    4.97      4.98
+   Cathode error, tt (mV)    29.3      25.3
+   Cathode error, ss_cold    28.9      24.9
+   Cathode error, ff_cold    29.3      26.5
+   Switch lag, tt (ns)       1.28      1.24
+   Switch lag, ss_cold       1.26      1.24
+   Switch lag, ff_cold       1.02      0.98
+   Switch lag, ss_hot        1.63      1.57
+   Switch lead, tt (ns)      0.108     0.109
+   ========================  ========  ========
+
+   Three other fixes were tried and dropped. An inverter on SWG driving
+   the precharge and the discharge switch drew 1.47 pJ more in the pixel
+   at tt, from the inverter's own charge and a longer fight on TRIP at the
+   release. LATCH on the precharge gate with VK as its supply still had an
+   equilibrium at 6.48 V at ff_hot. That version with a 0.84 um LATCH
+   pull-up had none but drew 0.24 pJ more.
+
 Whole pixel
 -----------
 
