@@ -59,7 +59,7 @@ proc riser {x y1 y2 {vias {1 1}}} {
 
 # Devices, left to right. The timer's long nMOS and its capacitor sit in a
 # row of their own under the logic, with the long nMOS's STARVE end under
-# RC's, so only RAMP, which the capacitor dominates, travels.
+# RC's, so only RAMP travels.
 device GN1 n 1.065 3 0.5
 device GN4 n 3.965 3 0.5
 device RC n 6.865 0.42 0.5
@@ -90,12 +90,10 @@ box -0.7um -8.83um 26.03um 1.4um
 erase nwell
 
 # Nets between neighbours: metal1 bars across the gap between two rings,
-# at the narrower device's middle, and STARVE straight down from RC to the
-# long nMOS
+# and STARVE straight down from RC to the long nMOS
 foreach {from to} {{GN1 R} {GN4 L} {GN3 R} {GN2 L} {GP3 R} {GP2 L} {LP1 R} {LP2 L}} {
-    lassign [at {*}$from] x1 y1
-    lassign [at {*}$to] x2 y2
-    set y [expr {min($y1, $y2)}]
+    lassign [at {*}$from] x1 y
+    lassign [at {*}$to] x2
     rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 lassign [at RC R] x y1
