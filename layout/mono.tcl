@@ -59,7 +59,7 @@ proc riser {x y1 y2 {vias {1 1}}} {
 
 # Devices, left to right. The timer's long nMOS and its capacitor sit in a
 # row of their own under the logic, with the long nMOS's STARVE end under
-# RC's, so only RAMP, which the capacitor dominates, travels.
+# RC's, so only RAMP travels.
 device GN1 n 1.065 3 0.5
 device GN4 n 3.965 3 0.5
 device RC n 6.865 0.42 0.5
@@ -67,11 +67,11 @@ device GN3 n 9.765 0.42 0.5
 device GN2 n 12.665 0.42 0.5
 device LN1 n 15.565 0.42 0.5
 device TN n 18.465 0.42 0.5
-device LN2 n 21.365 1.5 0.5
+device LN2 n 21.365 1 0.5
 device CN n 24.265 1 0.5
 
 device RS m 10.405 0.42 6
-device RG m 16.805 2 2
+device RG m 16.805 2 0.8
 
 device GP3 p 3.815 0.42 0.5
 device GP2 p 6.715 0.42 0.5
@@ -108,7 +108,7 @@ rect metal1 2.75 3.785 25.68 4.015
 foreach {net y terminals} {
     VKL 0 {{GN4 R} {RC L} {GN3 L} {LN1 L} {TN L} {LN2 L} {CN L}}
     VKL -4.2 {{RG L} {RG R}}
-    VK 3.9 {{GP2 R} {GP1 L} {RP L} {LP1 L} {TP R} {CP R}}
+    VK 3.9 {{GP2 R} {GP1 L} {LP1 L} {CP R}}
 } {
     foreach terminal $terminals {
         lassign [at {*}$terminal] x ty
@@ -135,7 +135,7 @@ set tracks {
     LSK  1.35 {{GN1 G} {GP3 G}}
     SWG  1.85 {{GN1 L} {GN2 R} {LN1 G} {TN G} {GP3 L} {GP1 R} {LP1 G}}
     TRIP 2.35 {{TN R} {LN2 G} {CN G} {LP2 G} {TP L} {CP G}}
-    SWD  2.85 {{RC G} {GN2 G} {LN1 R} {LN2 R} {GP2 G} {RP G} {LP2 R}}
+    SWD  2.85 {{RC G} {GN2 G} {LN1 R} {LN2 R} {GP2 G} {LP2 R}}
     RAMP 3.35 {{17.015 -3.6} {TP G} {RP R}}
 }
 foreach {net y terminals} $tracks {
@@ -165,6 +165,24 @@ foreach {net y terminals} $tracks {
     rect metal1 [lindex $xs 0] [expr {$y - 0.1}] [lindex $xs end] [expr {$y + 0.1}]
     set start($net) [list [lindex $xs 0] $y]
 }
+
+# HOLD and LATCH on metal2 above the pMOS row, to the precharge's source
+# and upper gate contact, and to the trip pMOS. HOLD runs higher to clear
+# the vias in the middle of GP1's stripes.
+lassign [at GP2 L] x1 y1
+lassign [at RP L] x2 y2
+riser $x1 $y1 7.2 {1 0}
+riser $x2 $y2 7.2 {1 0}
+rect metal2 [expr {$x1 - 0.07}] 7.13 [expr {$x2 + 0.07}] 7.27
+
+lassign [at RP G] x0 y0
+set y0 [expr {2 * [lindex $place(RP) 2] - $y0}]
+lassign [at LP2 L] x1 y1
+lassign [at TP R] x2 y2
+riser $x0 $y0 6.6 {1 0}
+riser $x1 $y1 6.6 {1 0}
+riser $x2 $y2 6.6 {1 0}
+rect metal2 [expr {$x0 - 0.07}] 6.53 [expr {$x2 + 0.07}] 6.67
 
 # ports in the schematic's order, on metal1
 set start(VK) [list 3.0 3.9]
