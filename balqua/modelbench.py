@@ -32,8 +32,8 @@ FIXED = {
     "C_AS": 40e-15,
     "C_KS": 150e-15,
     "I_TH": 100e-6,
-    "C_WA": 10e-15,
-    "C_WK": 10e-15,
+    "C_WA": 2e-15,
+    "C_WK": 2e-15,
 }
 
 # printed name and scale of each fitted parameter
@@ -100,7 +100,8 @@ def simulate(folder, name):
 
 
 def simulate_all(folder, header, netlist):
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # the kit's compatibility mode, as in sign-off's own runs, and one thread a run
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     for name in DECKS:
         write_deck(folder, name, header, netlist)
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:

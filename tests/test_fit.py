@@ -273,8 +273,8 @@ def test_fixed_parameters_match_the_spad_model_and_the_wiring():
     assert (modelbench.FIXED["V_BD"], modelbench.FIXED["R_SP"], modelbench.FIXED["I_TH"]) == (7.0, 1e3, 100e-6)
     assert (modelbench.FIXED["C_SP"], modelbench.FIXED["C_AS"], modelbench.FIXED["C_KS"]) == (80e-15, 40e-15, 150e-15)
     pixel = (ROOT / "cells" / "pixel.spice").read_text()
-    assert "CW_ANODE ANODE VSS 10f" in pixel and "CW_CATHODE CATHODE VSS 10f" in pixel
-    assert modelbench.FIXED["C_WA"] == modelbench.FIXED["C_WK"] == 10e-15
+    assert "CW_ANODE ANODE VSS 2f" in pixel and "CW_CATHODE CATHODE VSS 2f" in pixel
+    assert modelbench.FIXED["C_WA"] == modelbench.FIXED["C_WK"] == 2e-15
 
 
 def test_wrapper_names_every_parameter():
