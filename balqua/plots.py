@@ -15,7 +15,7 @@ from balqua.post import CODE_STEP, HOLDOFF_FIXED, PHOTON_LEVEL, holdoff  # noqa:
 from balqua.raw import read_raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-DRAWN = "aqc, lshift and kswitch extracted, holdoff and mono schematic"
+DRAWN = "every block extracted"
 
 
 def _save(figure, path):
