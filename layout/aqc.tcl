@@ -79,10 +79,6 @@ set labels {
     FLAG 11.85 0  QG 13.4 0  RG 3.4 0  SN 3.85 0
 }
 
-proc around {layer x y hx hy} {
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
 # metal1 column of a terminal
 proc column {net x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]

@@ -5,6 +5,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a rectangle given by its centre and half sizes
+proc around {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 # metal1 to metal2 via with its landing pads
 proc via {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

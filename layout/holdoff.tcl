@@ -77,9 +77,6 @@ set ports {
     VQ {21.0 35.575}  VDD 26.7  VSS {-0.675 12.0}
 }
 
-proc around {layer x y hx hy} {
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
 proc column {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
