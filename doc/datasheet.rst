@@ -9,12 +9,12 @@ capacitances in series and less charge flows than with the cathode tied to VK.
 During reset a pMOS shorts R_KQ, so the cathode is held at VK while the anode is
 pulled back to 0 V, instead of recovering with R_KQ's time constant.
 
-Three blocks are drawn in this release: the anode AQC, the level shifter and
-the cathode switch. Each passes DRC and LVS, and each meets its own row on its
-extracted netlist at every corner. The pixel benches simulate the three drawn
-blocks extracted, and the hold-off timer and monostable as schematics with
-junction areas and estimated wire loads. Every figure below names the run that
-made it.
+Every block is drawn in this release: the anode AQC, the hold-off timer, the
+level shifter, the monostable and the cathode switch. Each passes DRC and LVS,
+and each meets its own row on its extracted netlist at every corner. The pixel
+benches simulate all five blocks extracted, with estimated wires between the
+blocks until the pixel is drawn as one cell. Every figure below names the run
+that made it.
 
 Pins
 ----
@@ -72,7 +72,7 @@ Supply order
 
 VDD, VQ and IBIAS must be up before VK, VK must be removed first, and VKL must
 follow VK so that VK - VKL never exceeds 5.5 V. Whatever holds VKL must sink
-about 504 fC per detection (tt), the charge that the cathode logic draws
+about 614 fC per detection (tt), the charge that the cathode logic draws
 from VK. With VK up and VQ absent, the
 quench pMOS's drain junction clamps the anode near 0.6 V, and R_KQ then feeds
 the avalanche more than its 100 uA hold current, so one photon latches it until
@@ -81,7 +81,8 @@ VQ arrives. Every sign-off bench that ramps its supplies follows the order.
 ``make supply-order`` runs the wrong order: VDD and the bias first, VK and VKL
 at 4 to 10 ns, VQ held at 0 V until 300 ns, and one photon at 100 ns. The
 latched avalanche lasts until VQ comes up, at every corner (``make
-supply-order`` at commit 3b17afd, runs ``build/signoff/supply_order_*``):
+supply-order`` on the circuits of commit d35d0c9, every block extracted, runs
+``build/signoff/supply_order_*``):
 
 .. list-table::
    :header-rows: 1
@@ -91,25 +92,25 @@ supply-order`` at commit 3b17afd, runs ``build/signoff/supply_order_*``):
      - Duration
      - Charge
    * - tt
-     - 181 uA
-     - 200.7 ns
-     - 36.7 pC
+     - 177 uA
+     - 200.2 ns
+     - 35.9 pC
    * - ss_cold
-     - 163 uA
-     - 200.2 ns
-     - 33.1 pC
+     - 161 uA
+     - 200.1 ns
+     - 32.6 pC
    * - ss_hot
-     - 168 uA
+     - 165 uA
      - 200.2 ns
-     - 34.2 pC
+     - 33.6 pC
    * - ff_cold
-     - 199 uA
-     - 200.9 ns
-     - 40.4 pC
+     - 196 uA
+     - 200.2 ns
+     - 39.5 pC
    * - ff_hot
-     - 205 uA
-     - 200.8 ns
-     - 41.6 pC
+     - 201 uA
+     - 200.2 ns
+     - 40.7 pC
 
 Operation
 ---------
@@ -128,19 +129,24 @@ HO0 to HO2 switch 1, 2 and 4 thick-oxide nMOS capacitor units onto the ramp;
 a deselected unit is held at VQ, so a code change during a hold-off gives a
 hold-off between the two settings. The mirror is split into a group that idles
 in triode and one that idles cut off, whose turn-on charges cancel on the bias
-node. A trip inverter on VQ ends the hold-off. The hold-off runs from the
-quench gate falling to the reset gate rising, and its nominal value is 2 ns +
-code x 8/7 ns.
+node. START drives the mirror's switches and the precharge directly, so
+that little gate delay stands in code 0. A trip inverter on VQ ends the
+hold-off; its foot opens once it has tripped, so it draws current only
+through part of the ramp. The hold-off runs from the quench gate falling
+through VQ/2 to the reset gate rising through VDD/2, and its nominal value is
+2 ns + code x 8/7 ns.
 
 When the timer ends, the sequencer sets a blanking flag, clears its latch so
 that the quench turns off, and one gate after the timer's output fires a
 current pulse into the cathode domain. A cascoded sink and a pMOS diode load
 carry it across, and the monostable pulls the shorting switch's gate down in one
-stage. The blanking flag sets the reset gate once the quench gate is back near
+stage. The monostable then holds the switch by itself for its width (about
+2.5 ns at tt), which a thick-oxide gate capacitor discharged by a long nMOS
+sets. The blanking flag sets the reset gate once the quench gate is back near
 VQ, so quench and reset never conduct together (nor while the supplies ramp,
 when a gate capacitor on RG keeps it below the reset nMOS's threshold), and the switch conducts before
 the reset gate reaches 1 V at every corner. The reset nMOS then pulls the anode
-to 0 V for about 1 ns. The switch releases at least 0.61 ns after the reset,
+to 0 V for about 1 ns. The switch releases at least 0.9 ns after the reset,
 with a half-size dummy whose gate moves on the complementary edge to absorb its
 channel charge. The blanking flag clears after the reset, and from then on the
 sense level alone can start a new detection. The pixel is armed again once the
@@ -150,57 +156,70 @@ Performance
 -----------
 
 The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone of this release at commit 3b17afd (``signoff
+.ci/run`` made on a clean clone of this release at commit d35d0c9 (``signoff
 run`` of each configuration in ``signoff/``, corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot). Its last column says which netlist made each figure:
-"extracted" for a drawn block in its own configuration, "pixel, drawn blocks
-extracted" for the pixel benches, in which the AQC, level shifter and switch
-are extracted and the hold-off timer and monostable are schematics, and
-"model" for the real-number model.
+"extracted" for a drawn block in its own configuration, "pixel, every block
+extracted" for the pixel benches, in which all five blocks are extracted and
+only the wires between them are estimates, and "model" for the real-number
+model.
 
 .. include:: results.rst
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt the 29.76 pJ split as below (the pixel bench's figures in
-the same CI run at commit 3b17afd). VKL takes in 504 fC per detection from the
-cathode logic, which whatever holds VKL must sink.
+that energy. At tt the 27.56 pJ of code 3 and the 28.83 pJ of code 7 split
+as below (the pixel bench's figures in the same CI run at commit d35d0c9). VKL
+takes in 614 fC per detection from the cathode logic, which whatever holds VKL
+must sink.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Rail
-     - Energy
+     - Code 3
+     - Code 7
    * - AQC (sense, quench, reset, sequencer)
      - VDD
-     - 12.88 pJ
+     - 8.38 pJ
+     - 8.37 pJ
    * - AQC (quench lift)
      - VQ
-     - 1.86 pJ
+     - 1.45 pJ
+     - 1.47 pJ
    * - hold-off timer
      - VDD
-     - 1.60 pJ
+     - 1.72 pJ
+     - 1.80 pJ
    * - hold-off timer
      - VQ
-     - 1.78 pJ
+     - 2.87 pJ
+     - 4.02 pJ
    * - level shifter
      - VK
-     - 3.57 pJ
+     - 4.50 pJ
+     - 4.49 pJ
    * - monostable
      - VK
-     - 4.00 pJ
+     - 4.92 pJ
+     - 4.91 pJ
    * - cathode switch (the avalanche from VK)
      - VK
-     - 4.43 pJ
+     - 4.14 pJ
+     - 4.14 pJ
 
-By rail the figure is VDD 14.44, VQ 3.57 and VK 11.69 pJ, and VKL delivers
-0.07 pJ. The avalanche and the quench lift are about 5.5 pJ of it. The AQC's
-VDD share doubled when its drawn cell replaced the schematic: its signal nets
-carry about 150 fF of wiring, and its starved edges and ratioed overrides draw
-crowbar current (see the design notes). Over the corners the energy runs from
-25.95 pJ (ss_cold) to 34.27 pJ (ff_hot). The specification gives the energy row
-at tt only.
+By rail the figure is VDD 10.01, VQ 4.25 and VK 13.22 pJ at code 3, and VKL
+delivers 0.07 pJ. The avalanche and the quench lift are about 5.6 pJ of it.
+Code 7 costs 1.3 pJ more, nearly all of it the timer's VQ charge: the ramp's
+own charge and the precharge that refills it grow with the selected
+capacitance. The AQC's VDD share fell from 12.9 pJ in the previous release to
+8.4 pJ with the compact layout (101 fF of wiring against 175 fF) and a
+sequencer whose flag latch and timing stages no longer fight or draw crowbar
+current. The cathode logic is the largest share now, because every
+femtofarad it swings is drawn from VK at 10 V. Over the corners the energy
+runs from 24.45 pJ (ss_cold) to 31.18 pJ (ff_hot); the specification gives the
+energy row at tt only.
 
 The hold-off codes, in ns, from the same CI run (the runs without mismatch):
 
@@ -228,68 +247,69 @@ The hold-off codes, in ns, from the same CI run (the runs without mismatch):
      - 10.00
      -
    * - tt
-     - 1.97
-     - 2.97
-     - 4.07
-     - 5.19
-     - 6.30
-     - 7.49
-     - 8.67
-     - 9.91
-     - 5.4%
+     - 1.93
+     - 2.94
+     - 4.16
+     - 5.13
+     - 6.37
+     - 7.56
+     - 8.72
+     - 9.76
+     - 6.6%
    * - ss_cold
-     - 1.91
-     - 2.82
-     - 3.90
-     - 5.01
-     - 6.12
-     - 7.30
-     - 8.49
-     - 9.74
-     - 10.2%
-   * - ss_hot
-     - 2.42
-     - 3.24
-     - 4.36
-     - 5.48
-     - 6.58
-     - 7.74
-     - 8.90
-     - 10.11
-     - 21.2%
-   * - ff_cold
-     - 1.75
-     - 2.84
-     - 3.92
-     - 5.05
+     - 1.81
+     - 2.77
+     - 3.97
+     - 4.94
      - 6.17
      - 7.37
-     - 8.58
-     - 9.85
-     - 12.7%
+     - 8.55
+     - 9.61
+     - 11.9%
+   * - ss_hot
+     - 2.36
+     - 3.25
+     - 4.50
+     - 5.47
+     - 6.69
+     - 7.86
+     - 9.00
+     - 9.99
+     - 17.8%
+   * - ff_cold
+     - 1.69
+     - 2.74
+     - 3.96
+     - 4.93
+     - 6.17
+     - 7.37
+     - 8.55
+     - 9.62
+     - 15.5%
    * - ff_hot
-     - 2.17
-     - 3.22
-     - 4.32
-     - 5.46
-     - 6.58
-     - 7.75
-     - 8.93
-     - 10.16
-     - 8.4%
+     - 2.18
+     - 3.19
+     - 4.42
+     - 5.40
+     - 6.63
+     - 7.79
+     - 8.94
+     - 9.95
+     - 8.8%
 
-Most of the spread is code 0, which carries the sequencer's path from the
-timer's output through the latch clear and the quench interlock to the reset
-gate. That path is a chain of gate delays, which slows by half from cold to
-hot, so code 0 runs from 1.75 ns (ff_cold) to 2.42 ns (ss_hot).
+Most of the spread is still code 0, which carries the sequencer's path from
+the timer's output through the flag and the quench interlock to the reset
+gate, and the charge that the ramp gives to the mirror's drawn drain wiring at
+the start. Code 0 runs from 1.69 ns (ff_cold) to 2.36 ns (ss_hot), against
+1.75 to 2.42 ns in the previous release. The 20 mismatch samples give 3.8 to
+8.3% at tt and 15.3 to 20.6% at ss_hot.
 
 .. figure:: pixel_tt.png
 
    One detection at code 3, tt: anode, cathode and gates (top), and the
    avalanche current of the 2T pixel and of the 1T reference from the same
-   photon (bottom). Generated by ``make plots`` from the pixel bench, with the
-   AQC, the level shifter and the switch extracted and the hold-off timer and
-   monostable as schematics.
+   photon (bottom). Generated by ``make plots`` from the pixel bench, with
+   every block extracted.
 
 .. figure:: holdoff_tt.png
 
@@ -321,50 +341,52 @@ The model bench (``python3 -m balqua.modelbench``, a command bench of
 block runs on the same netlists that sign-off simulates, the drawn blocks
 extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
-comes from the CI run at commit 3b17afd.
+comes from the CI run at commit d35d0c9.
 
 ===========================  ======  =======  ======  =======  ======
 Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========================  ======  =======  ======  =======  ======
-Model charge, fC             408.2   409.3    407.1   409.8    406.8
-Transistor charge, fC        406.9   403.6    409.1   404.7    404.2
-Charge error, %              0.31    1.39     0.50    1.26     0.65
-Model quench delay, ns       1.297   1.323    1.559   1.072    1.254
-Transistor quench delay, ns  1.388   1.417    1.686   1.176    1.383
-Model dead time, ns          8.28    8.02     9.49    7.47     8.75
-Transistor dead time, ns     8.47    8.15     9.77    7.63     8.94
-C_AQC, fF                    37.9    37.4     36.9    38.3     38.2
-C_KSW, fF                    19.7    20.0     20.2    19.0     19.2
+Model charge, fC             371.6   370.7    371.4   371.4    372.2
+Transistor charge, fC        372.2   369.9    375.0   372.5    371.6
+Charge error, %              0.17    0.20     0.95    0.29     0.17
+Model quench delay, ns       0.878   0.895    1.081   0.734    0.858
+Transistor quench delay, ns  0.957   0.981    1.169   0.816    0.956
+Model dead time, ns          8.12    7.99     9.32    7.31     8.36
+Transistor dead time, ns     8.54    8.35     9.78    7.67     8.76
+C_AQC, fF                    22.7    21.9     22.2    23.0     22.9
+C_KSW, fF                    19.5    19.8     20.1    18.8     19.1
 R_KQ, kOhm                   10.00   10.79    11.35   8.65     9.10
-R_Q, Ohm                     599     546      721     500      659
-I_RS, mA                     1.84    1.65     1.39    2.33     1.96
-R_RS, Ohm                    599     564      775     491      650
-R_SW, Ohm                    906     843      1068    774      969
-V_TH, V                      1.141   1.222    1.163   1.116    1.051
-T_LOOP, ns                   1.058   1.081    1.291   0.857    1.016
-T_HO0, ns                    2.01    1.94     2.45    1.79     2.19
-T_HO1, ns                    2.99    2.84     3.24    2.86     3.23
-T_HO2, ns                    4.09    3.92     4.38    3.94     4.34
-T_HO3, ns                    5.21    5.03     5.50    5.07     5.47
-T_HO4, ns                    6.32    6.14     6.60    6.19     6.59
-T_HO5, ns                    7.51    7.32     7.76    7.38     7.76
-T_HO6, ns                    8.69    8.51     8.92    8.58     8.94
-T_HO7, ns                    9.93    9.76     10.12   9.84     10.17
-T_RS, ns                     0.906   1.002    1.211   0.731    0.848
-T_LS, ns                     -0.425  -0.377   -0.473  -0.366   -0.452
-W_MONO, ns                   2.32    2.11     3.06    1.80     2.61
-T_CLR, ns                    0.678   0.781    1.037   0.465    0.654
+R_Q, Ohm                     611     561      735     511      667
+I_RS, mA                     1.84    1.65     1.38    2.33     1.96
+R_RS, Ohm                    599     565      775     490      650
+R_SW, Ohm                    906     845      1069    773      969
+V_TH, V                      1.086   1.171    1.098   1.063    0.988
+T_LOOP, ns                   0.687   0.704    0.868   0.563    0.669
+T_HO0, ns                    2.06    1.90     2.46    1.82     2.26
+T_HO1, ns                    2.98    2.80     3.28    2.79     3.22
+T_HO2, ns                    4.21    4.02     4.55    4.00     4.46
+T_HO3, ns                    5.19    4.98     5.51    4.98     5.43
+T_HO4, ns                    6.41    6.21     6.74    6.20     6.66
+T_HO5, ns                    7.60    7.40     7.91    7.41     7.83
+T_HO6, ns                    8.76    8.58     9.04    8.58     8.97
+T_HO7, ns                    9.79    9.63     10.02   9.64     9.98
+T_RS, ns                     0.958   0.996    1.304   0.736    0.975
+T_LS, ns                     -0.380  -0.364   -0.463  -0.320   -0.393
+W_MONO, ns                   2.55    2.57     3.32    2.01     2.58
+T_CLR, ns                    0.659   0.787    1.024   0.469    0.593
 ===========================  ======  =======  ======  =======  ======
 
 The transistor figures in this table come from the model bench's own short
 pixel deck, which starts from the operating point, so they differ by up to
-1.7% from the pixel bench's. The model's quench delay is 0.09 to 0.13 ns
-short of the transistors'. The
-fitted R_Q is the quench pMOS's slope near VQ with its gate at 0 V, while in the
-pixel the lift begins with the gate only halfway down. The model's own
-self-checking bench (``make model-tb``, row model_bench) checks 78 cases:
-photons in every phase, codes 0 to 7, and a code change from 3 to 7 and from 7
-to 0 during a hold-off. It reports no failure, and its power-on test (row
+1.5% from the pixel bench's. The model's quench delay is 0.08 to 0.10 ns
+short of the transistors'. The fitted R_Q is the quench pMOS's slope near VQ
+with its gate at 0 V, while in the pixel the lift begins with the gate only
+halfway down. The model bench writes the same compatibility setting for the
+kit (ngbehavior=hsa) as sign-off's own runs; without it, its pixel deck
+settled into a different operating point than the pixel benches do. The
+model's own self-checking bench (``make model-tb``, row model_bench) checks
+78 cases: photons in every phase, codes 0 to 7, and a code change from 3 to 7
+and from 7 to 0 during a hold-off. It reports no failure, and its power-on test (row
 model_reset) finds no unknown output.
 
 Records
@@ -418,7 +440,8 @@ The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
 Each cell gives the second photon's avalanche charge (the CI run at commit
-3b17afd, rows reset_photon_charge and reset_photon_count).
+d35d0c9, rows reset_photon_charge and reset_photon_count, every block
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -430,94 +453,89 @@ Each cell gives the second photon's avalanche charge (the CI run at commit
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 997 fC
-     - 1033 fC
-     - 1029 fC
-     - 976 fC
-     - 948 fC
+     - 1032 fC
+     - 1036 fC
+     - 1137 fC
+     - 955 fC
+     - 1059 fC
    * - 0.3 ns
-     - 968 fC
-     - 1011 fC
-     - 1009 fC
-     - 903 fC
-     - 913 fC
+     - 1006 fC
+     - 1019 fC
+     - 1124 fC
+     - 883 fC
+     - 1007 fC
    * - 0.6 ns
-     - 826 fC
-     - 844 fC
-     - 909 fC
-     - 657 fC
-     - 743 fC
+     - 809 fC
+     - 854 fC
+     - 1012 fC
+     - 569 fC
+     - 841 fC
    * - 1.0 ns
-     - 467 fC
-     - 463 fC
-     - 571 fC
-     - 443 fC
-     - 458 fC
+     - 442 fC
+     - 451 fC
+     - 679 fC
+     - 404 fC
+     - 440 fC
 
 Every second photon avalanched and was counted exactly once. The charge of an
 early one stays nearly twice the 550 fC row, because the reset lasts about 1 ns
-(T_RS fitted by the model bench from 0.73 ns at ff_cold to 1.21 ns at ss_hot):
+(T_RS fitted by the model bench from 0.74 ns at ff_cold to 1.30 ns at ss_hot):
 a shorter reset left the anode 55 to 88 mV high as the cathode recovered. This row is open (see Limits of this
 release).
 
 Release edge of the shorting switch
 -----------------------------------
 
-``make switch-edge`` varies the width of the switch gate's release pull-up (and
-of its driver) in the pixel bench, at code 3. The cathode figure is the worst
-distance from VK from the middle of the release edge to re-arm. The dummy's
-edge stays where it is, so a faster switch edge leaves part of its kick
-uncancelled. The design's 0.145 ns edge (tt) sits near the minimum, which
-lies at about 0.19 ns.
+``make switch-edge`` slows the switch's release edge by loading SWG with 0 to
+40 fF more in the switch's own bench (``signoff/kswitch.toml``), where the
+drawn switch is driven by the level shifter and the monostable from the
+sequencer's LSP stage after an avalanche dip. The cathode figure is the worst
+distance from VK from the middle of the release edge to re-arm. The drawn
+monostable has fixed sizes, so the sweep can only slow the edge; the faster
+edges that the previous release swept through the driver's width need a
+redrawn driver.
 
-The table comes from ``make switch-edge`` at commit 3b17afd (runs
+The table comes from ``make switch-edge`` on the circuits of commit d35d0c9 (runs
 ``build/signoff/switch_edge_tt`` and ``build/signoff/switch_edge_ss_hot``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge (10-90%), tt
+   * - Extra load on SWG
+     - Edge (10-90%), tt
      - Cathode, tt
-     - Dead time, tt
      - Edge, ss_hot
      - Cathode, ss_hot
-     - Dead time, ss_hot
-   * - 0.060 ns
-     - 66.6 mV
-     - 8.30 ns
-     - 0.078 ns
-     - 67.3 mV
-     - 9.59 ns
-   * - 0.095 ns
-     - 34.2 mV
-     - 8.28 ns
-     - 0.120 ns
-     - 34.3 mV
-     - 9.56 ns
-   * - 0.145 ns (design)
-     - 9.5 mV
-     - 8.37 ns
-     - 0.197 ns
-     - 9.6 mV
-     - 9.66 ns
-   * - 0.186 ns
-     - 6.3 mV
-     - 8.40 ns
-     - 0.224 ns
-     - 5.9 mV
-     - 9.72 ns
-   * - 0.247 ns
-     - 13.1 mV
-     - 8.48 ns
-     - 0.302 ns
-     - 11.5 mV
-     - 9.82 ns
-   * - 0.327 ns
-     - 20.6 mV
-     - 8.58 ns
-     - 0.399 ns
+   * - none (design)
+     - 0.147 ns
+     - 17.6 mV
+     - 0.183 ns
      - 19.1 mV
-     - 9.93 ns
+   * - 5 fF
+     - 0.169 ns
+     - 19.8 mV
+     - 0.208 ns
+     - 20.8 mV
+   * - 10 fF
+     - 0.192 ns
+     - 21.6 mV
+     - 0.235 ns
+     - 22.2 mV
+   * - 20 fF
+     - 0.240 ns
+     - 24.4 mV
+     - 0.290 ns
+     - 24.4 mV
+   * - 40 fF
+     - 0.340 ns
+     - 27.8 mV
+     - 0.407 ns
+     - 27.2 mV
+
+A slower edge leaves more of the switch's kick on the cathode, because the
+dummy's edge stays where it is. In the pixel bench the edge is 0.30 ns at tt
+with the wire estimate on SWG, and the cathode reads 25.8 to 28.6 mV over the
+corners.
 
 Crossings
 ---------
@@ -570,34 +588,61 @@ Layout
 ------
 
 Each drawn block is a short Magic Tcl script in ``layout/`` that places the
-kit's generated devices and draws their straps; ``make layout`` writes the GDS
-into ``build/layout/``. Each has a configuration of its own in ``signoff/``,
-whose run checks DRC (the kit's KLayout deck and Magic), LVS (Magic and Netgen)
-and one row on the extracted netlist at the five corners. The figures below
-come from the same clean-clone CI run.
+kit's generated devices or its own strips of shared diffusion, and draws their
+straps by hand; ``make layout`` writes the GDS into ``build/layout/``. Each has
+a configuration of its own in ``signoff/``, whose run checks DRC (the kit's
+KLayout deck and Magic), LVS (Magic and Netgen) and one row on the extracted
+netlist at the five corners. The figures below come from the same clean-clone
+CI run. Wiring is signoff's wiring_fF, the extracted capacitance of the
+block's wires, rails included.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Size
+     - Wiring
      - Content
      - Row, extracted
    * - aqc
-     - 64.3 x 30.6 um (1970 um2)
-     - an nMOS row in the substrate, pMOS rows in a VQ well (quench) and a VDD
-       well, metal2 track bands between the rows
-     - quench delay 1.04 to 1.53 ns
+     - 42.4 x 16.6 um (706 um2)
+     - 101 fF, 4.4 fF of it on the anode
+     - two mirrored rows of shared-diffusion strips sharing the VDD well, the
+       quench pMOS as two 5 um fingers around one anode contact in its VQ
+       well, the reset, keeper and sense nMOS inside a VSS p+ ring
+     - quench delay 0.74 to 1.07 ns
+   * - holdoff
+     - 36.2 x 37.7 um (1368 um2)
+     - 165 fF
+     - the bias diode and 14 mirror units in three rows of six 5/5 devices,
+       both mirror groups centred on the array, a dummy at each end; the code
+       capacitors interleaved 2 1 0 2 2 C0 1 2 beside their selects; one VSS
+       p+ ring
+     - worst hold-off error 6.6 to 17.8%, the other blocks extracted too
    * - lshift
      - 24.6 x 8.7 um (213 um2)
+     - 31 fF
      - sink and cascode in the substrate; load, pull-up and receiver in a deep
        n-well at VK, the receiver's nMOS in its own p-well at VKL
      - 0 pulses missed over the train, every corner
+   * - mono
+     - 29.7 x 20.3 um (604 um2)
+     - 145 fF
+     - the nMOS in a VKL p-well inside a deep n-well at VK, the width timer in
+       a row of its own, the pMOS in the VK n-well
+     - 0 switch-gate pulses missed over the train, every corner
    * - kswitch
      - 10.3 x 16.4 um (168 um2)
-     - R_KQ over the n-well at VK; the switch's two fingers and the dummy's one
-       side by side with matched gate contacts
-     - cathode error 8.7 to 12.2 mV
+     - 26 fF
+     - R_KQ over a plain n-well at VK; the switch's two fingers and the
+       dummy's one side by side with matched gate contacts
+     - cathode error 17.4 to 19.1 mV
+
+The five blocks take 3059 um2 before any spacing between them, which is more
+than the pixel's 3000 um2 footprint. The monostable and the timer have room
+left inside them, and the pixel cell that places the blocks is the next step.
+Magic writes a shorted dummy's whole diffusion as its source, so the switch's
+K net extracts about 3.4 fF high, which is pessimistic for the cathode.
 
 Four planted faults, each a patch that sign-off applies to a copy of the
 project, check that CI sees a designer's slip. Each was caught in the CI run.
@@ -627,16 +672,26 @@ project, check that CI sees a designer's slip. Each was caught in the CI run.
 
 .. figure:: layout_aqc.png
 
-   The AQC. Generated by ``make layout-png`` from the built layout.
+   The AQC, 42.4 x 16.6 um, wells and implants hidden. Generated by ``make
+   layout-png`` from the built layout.
+
+.. figure:: layout_holdoff.png
+
+   The hold-off timer, 36.2 x 37.7 um: the mirror array below, the code
+   capacitors and logic above. Generated by ``make layout-png``.
 
 .. figure:: layout_lshift.png
 
-   The level shifter. Generated by ``make layout-png``.
+   The level shifter, 24.6 x 8.7 um. Generated by ``make layout-png``.
+
+.. figure:: layout_mono.png
+
+   The monostable, 29.7 x 20.3 um. Generated by ``make layout-png``.
 
 .. figure:: layout_kswitch.png
 
-   The cathode resistor, the shorting switch and its dummy. Generated by
-   ``make layout-png``.
+   The cathode resistor, the shorting switch and its dummy, 10.3 x 16.4 um.
+   Generated by ``make layout-png``.
 
 Power-up and bias
 -----------------
@@ -691,15 +746,16 @@ Limits of this release
 Two rows of the project's own are open, each listed in ``signoff/pending``
 with its analysis and attempts and recorded in the design notes:
 
-- A photon early in the reset gives up to 1033 fC (ss_cold, 0.1 ns after the
+- A photon early in the reset gives up to 1137 fC (ss_hot, 0.1 ns after the
   reset gate rises) against the 550 fC of a normal detection's row, because
   the reset lasts about 1 ns and the photon avalanches until it releases.
-- Gate pairs reach 5.74 V at VDD = 5.5 V (ff_cold and ff_hot): the SENSED node
-  overshoots VDD by about 0.18 V while the sense node it is gated by is kicked
-  below ground through its drawn wiring, and the hold-off and level shifter
-  reach 5.57 and 5.53 V.
+- Gate pairs reach 5.75 V at VDD = 5.5 V (ff_hot, 5.72 V at ff_cold): the
+  sense load's switch, gated by LATCH at VDD, sees the stack node below it a
+  little under ground through the hold-off, and the hold-off timer and level
+  shifter reach 5.61 and 5.57 V.
 
-Besides these, the energy per detection (29.76 pJ at tt) meets the 30 pJ row
-with little margin and misses the 12 pJ stretch, the 2T charge is 0.87 of the
-1T reference's against the 0.85 stretch, and the hold-off timer and the
-monostable are not drawn.
+The pixel is not yet drawn as one cell. Its blocks are drawn and extracted one
+by one, the wires between them are estimates, and the spacings between the
+anode and cathode domains' wells are not checked yet. The five blocks take
+3059 um2 before spacing, more than the 3000 um2 footprint the pixel cell must
+meet.

@@ -6,8 +6,11 @@ by working concrete cases through it by reading and arithmetic, with nothing
 simulated. A second reading of the plan raised two more cases, S1 and S2.
 Findings R14 to R22 come from a review of the first transistor cut, made by
 reading its netlists, benches and post scripts and by short runs on a clean
-clone. The table keeps each finding with its failing case, its severity, the
-fix that went in and the run that covers it. Figures name their run; unless a
+clone. Findings R23 to R31 come from a review of the release with three drawn
+blocks, made by reading the circuits, benches, model and layout scripts, by
+short pixel and hold-off runs and by each drawn block's sign-off. The table
+keeps each finding with its failing case, its severity, the fix that went in
+and the run that covers it. Figures name their run; unless a
 row says extracted, they are schematic.
 
 .. list-table::
@@ -226,3 +229,99 @@ row says extracted, they are schematic.
        within it.
      - pixel bench: anode_residue_mv, every corner
      - Closed on the schematic
+
+   * - R23
+     - The energy row held at code 3 only: the pixel read 30.63 pJ at code 7,
+       tt, because the hold-off timer's trip inverter drew crowbar current
+       through the slow middle of the ramp, under 12.9 pJ from the AQC's VDD.
+     - Serious
+     - A project row on the energy at code 7, tt. The trip inverter gets a
+       foot that opens after the trip. The flag latch became two NOR gates and
+       the timing stages pull down from FLAG_N with weak holds, so no edge is a
+       ratioed fight or a starved crowbar. The AQC was redrawn compactly.
+     - pixel bench at codes 3 and 7, tt, every block extracted (rows energy
+       and energy_code7)
+     - Closed: 27.56 pJ at code 3 and 28.83 pJ at code 7 (CI run at commit d35d0c9)
+   * - R24
+     - The timer and the monostable carried wire estimates of about 1 fF a
+       net; with 5 fF a net the energy, the dead time at ss_hot and the
+       hold-off at ss_hot missed.
+     - Serious
+     - Both blocks drawn and extracted. START drives the timer's mirror
+       switches and precharge directly, with the idle holds on START_N, so
+       the ramp carries more of code 0. The monostable's width comes from a
+       gate capacitor on RAMP discharged by a long nMOS, with a trip stage
+       that draws no crowbar.
+     - holdoff and mono configurations; pixel rows with every block extracted
+     - Closed: hold-off 17.8% worst over the corners, 8.3% and
+       20.6% in the mismatch sets at tt and ss_hot, dead time
+       9.56 ns at ss_hot (CI run at commit d35d0c9). Short of the aim: the
+       monostable's width capacitor (2/0.8, about 5 fF) no longer dominates
+       RAMP's 5.5 fF of wiring since the fix of its stuck state, and it draws
+       4.9 pJ from VK, against 4.0 pJ as a schematic
+   * - R25
+     - The AQC was a one-row strip of 1970 um^2 laid out by a small router,
+       with 175 fF of signal wiring and 16.4 fF on the anode.
+     - Serious
+     - Redrawn by hand as two mirrored rows of shared-diffusion strips around
+       a short anode strap, straps on metal2 at chosen heights, no routing
+       search.
+     - aqc configuration: area_um2 and the anode net's extracted capacitance
+     - Closed: 706 um^2, 100 fF of wiring, 4.4 fF on the anode (CI run at commit d35d0c9)
+   * - R26
+     - The AQC's substrate and well ties were single points at the ends of
+       long tap strips.
+     - Serious
+     - Tap rows with a contact every 1.5 um or less, tied to their rails, and
+       a VSS p+ ring around the anode devices; the timer and the monostable
+       are drawn the same way.
+     - DRC and LVS of each block's configuration. Latch-up is checked by no
+       deck, so this is by construction only.
+     - Closed by construction
+   * - R27
+     - The cathode domain is drawn in pieces and the spacings between domains
+       are never checked.
+     - Serious
+     - The monostable now sits in its own deep n-well with a VKL p-well. One
+       shared deep n-well and the checked spacings need the pixel cell.
+     - pixel cell's DRC, not built yet
+     - Open: the pixel cell is pending
+   * - R28
+     - The layout implied a pitch near 70 um and did not tile.
+     - Serious
+     - The timer came down from 3494 to 1368 um^2 and the AQC from 1970 to
+       706 um^2. Pins on the edges, the supply grid and the footprint need the
+       pixel cell.
+     - pixel configuration, not built yet
+     - Open: the five blocks take 3059 um^2 before spacing, against a
+       3000 um^2 footprint
+   * - R29
+     - The two pending rows were not shown out of reach.
+     - Serious
+     - No new kinds of attempt yet. Their figures with every block extracted
+       are in the pending list.
+     - reset_photon and stress benches
+     - Open: 1137 fC and 5.75 V (CI run at commit d35d0c9)
+   * - R30
+     - Bench slips: a fixed photon after re-arm, the hold-off start at VDD/2,
+       ideal drivers in the block benches, flat probe names and no pixel run
+       at the crossings.
+     - Minor
+     - The function bench's last photon is timed from the measured re-arm;
+       the hold-off starts at half of QG's idle level (VQ); the lshift,
+       kswitch and mono benches drive LSP from a copy of the sequencer's
+       output stage, and the aqc bench drives DONE from an inverter and NB
+       from a bias with finite output resistance; FLAG is a net of the AQC, so
+       the pixel bench's probes exist in the schematic and the extraction;
+       ``make crossings`` runs the pixel bench.
+     - function, holdoff, lshift, kswitch, mono and aqc benches;
+       ``make crossings``
+     - Closed (crossings: @CROSSINGS@)
+   * - R31
+     - The layout pictures showed textures without pin names or scale, and
+       the README placed the switch in a deep n-well.
+     - Minor
+     - Pictures with wells, implants and markers hidden and pin names drawn,
+       with the size in each caption; the README wording mended.
+     - ``make layout-png``
+     - Closed for the blocks; the pixel cell's picture comes with it
