@@ -1043,6 +1043,18 @@ Hold-off judged on the schematic AQC
    is judged in the pixel that is built.
 
 
+The pixel on its schematics
+   With every block drawn, the schematics carry no wire estimates inside the
+   blocks, so ``signoff sim ... --schematic`` shows what the layout costs. At
+   tt the pixel bench reads 19.3 pJ there against 27.6 pJ extracted (the AQC's
+   VDD share 5.5 pJ against 8.4 pJ), and the function bench counts no error.
+   The reset, though, is timed by starved stages whose delay the drawn wiring
+   lengthens: on the schematics it ends sooner, the anode is left 190 mV high
+   and the dead time reads 35 ns. The rows are judged extracted, where the
+   anode residue is 18.8 to 27.8 mV, but the reset width leans on the wiring
+   of the drawn sequencer, and a redrawn sequencer must be checked for it.
+
+
 Model fit
 ---------
 
