@@ -540,11 +540,13 @@ corners.
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at corners that the
-specification's ranges allow outside the five locked ones: ss at 5.5 V and
--20 C with passives high, ff at 4.5 V and 85 C with passives low, and ff at
-5.5 V and -20 C with passives high, plus sf at 4.5 V and -20 C and fs at 5.5 V
-and 85 C for the sense threshold. No mismatch samples were run there.
+``make crossings`` runs each block's shortest bench, and the pixel bench, once
+at corners that the specification's ranges allow outside the five locked ones:
+ss at 5.5 V and -20 C with passives high, ff at 4.5 V and 85 C with passives
+low, and ff at 5.5 V and -20 C with passives high, plus sf at 4.5 V and -20 C
+and fs at 5.5 V and 85 C for the sense threshold. No mismatch samples were run
+there. Every block is simulated extracted (``make crossings`` on the circuits
+of commit d35d0c9, runs ``build/signoff/crossings_*``).
 
 .. list-table::
    :header-rows: 1
@@ -554,35 +556,51 @@ and 85 C for the sense threshold. No mismatch samples were run there.
      - ff, 4.5 V, 85 C, low
      - ff, 5.5 V, -20 C, high
    * - sense: threshold
-     - 1.267 V
-     - 1.056 V
-     - 1.203 V
+     - 1.245 V
+     - 1.037 V
+     - 1.181 V
    * - holdoff: worst error, codes 0 to 7
-     - 10.2%
-     - 8.2%
-     - 12.7%
+     - 13.2%
+     - 7.7%
+     - 15.7%
    * - function: count errors, quench and reset overlap
      - 0, 0 ns
      - 0, 0 ns
      - 0, 0 ns
-   * - aqc (extracted): quench delay
-     - 1.17 ns
-     - 1.33 ns
-     - 1.04 ns
-   * - lshift (extracted): count errors, delay
-     - 0, 0.19 ns
-     - 0, 0.25 ns
-     - 0, 0.18 ns
-   * - kswitch (extracted): cathode error
-     - 12.1 mV
-     - 8.8 mV
-     - 8.5 mV
+   * - pixel: charge, quench delay
+     - 373.9 fC, 0.92 ns
+     - 372.3 fC, 1.02 ns
+     - 375.1 fC, 0.82 ns
+   * - pixel: dead time, cathode, anode residue
+     - 8.03 ns, 27.2 mV, 36.5 mV
+     - 8.60 ns, 26.5 mV, 17.5 mV
+     - 7.44 ns, 27.8 mV, 17.0 mV
+   * - pixel: switch lag, switch lead
+     - 1.18 ns, 0.20 ns
+     - 1.17 ns, 0.16 ns
+     - 0.90 ns, 0.15 ns
+   * - aqc: quench delay
+     - 0.83 ns
+     - 0.93 ns
+     - 0.74 ns
+   * - lshift: count errors, delay
+     - 0, 0.22 ns
+     - 0, 0.30 ns
+     - 0, 0.20 ns
+   * - mono: count errors, width
+     - 0, 2.49 ns
+     - 0, 2.46 ns
+     - 0, 1.95 ns
+   * - kswitch: cathode error
+     - 17.5 mV
+     - 18.6 mV
+     - 19.9 mV
 
-The sense threshold reads 1.027 V at sf (4.5 V, -20 C) and 1.310 V at fs
+The sense threshold reads 1.015 V at sf (4.5 V, -20 C) and 1.279 V at fs
 (5.5 V, 85 C), inside 0.5 to 1.4 V. Every block works at every crossing, and
-every row that a block has at the locked corners is met there. The pixel
-benches there simulate the AQC, level shifter and cathode switch extracted
-(``make crossings`` at commit 3b17afd, runs ``build/signoff/crossings_*``).
+every row that a block or the pixel has at the locked corners is met there.
+The pixel's energy reads 29.6 pJ at ss, 5.5 V, -20 C and 30.3 pJ at ff, 5.5 V,
+-20 C, where the specification gives no energy row.
 
 Layout
 ------

@@ -316,7 +316,8 @@ row says extracted, they are schematic.
        ``make crossings`` runs the pixel bench.
      - function, holdoff, lshift, kswitch, mono and aqc benches;
        ``make crossings``
-     - Closed (crossings: @CROSSINGS@)
+     - Closed; ``make crossings`` met every pixel row at the three
+       crossings (dead time 7.44 to 8.60 ns, anode residue up to 36.5 mV)
    * - R31
      - The layout pictures showed textures without pin names or scale, and
        the README placed the switch in a deep n-well.
