@@ -25,7 +25,7 @@ XMGN3 GN CLRB VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 * so the latch branch has let go before the release pull-up comes on; at
 * 0.5 um the two fought and the drawn cell drew 0.46 pJ more. TRIP draws
 * from LATCH, so LATCH sags as TRIP rises and SWD starts down early. 1 um
-* keeps the lead near 0.2 ns where 1.5 um gave 0.27 ns.
+* keeps SWD near 0.2 ns ahead, where 1.5 um gave 0.27 ns.
 XMLP1 LATCH SWG VK VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP2 SWD TRIP LATCH VK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLN1 SWD SWG VKL VKL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

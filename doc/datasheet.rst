@@ -395,9 +395,9 @@ Records
 The records run the pixel model in Icarus (``make count-rate`` and ``make
 reset-window``, outside CI) with 2000 Poisson photons a point from fixed
 seeds, at 12 rates from 1 kcps to 500 Mcps, with the parameters that the model
-bench fitted at tt in the CI run at commit 3b17afd (its params.json). Idle gaps
+bench fitted at tt in the CI run at commit d35d0c9 (its params.json). Idle gaps
 are cut 5 ns after re-arm to keep the runs short, and the skipped time counts
-in the rates. The anode is then at most 45 mV from 0 V, inside the 50 mV that
+in the rates. The anode is then at most 31 mV from 0 V, inside the 50 mV that
 re-arm allows.
 
 .. figure:: count_rate.png
@@ -415,9 +415,9 @@ pixel is dead for less than tau after such a detection.
 ====  ========  ================  ==============  ===========================
 Code  tau (ns)  Output, 479 Mcps  Formula         Largest deviation
 ====  ========  ================  ==============  ===========================
-0     5.073     174 Mcps          140 Mcps        +24.5% at 479 Mcps
-3     8.279     111 Mcps          96.5 Mcps       +15.0% at 479 Mcps
-7     13.00     72.3 Mcps         66.3 Mcps       +10.9% at 151 Mcps
+0     4.996     185 Mcps          141 Mcps        +31.0% at 479 Mcps
+3     8.123     117 Mcps          97.9 Mcps       +19.1% at 479 Mcps
+7     12.73     75.7 Mcps         67.5 Mcps       +12.6% at 151 Mcps
 ====  ========  ================  ==============  ===========================
 
 At code 3 the share of detections that start in reset grows from 0.7% at
