@@ -420,14 +420,14 @@ Code  tau (ns)  Output, 479 Mcps  Formula         Largest deviation
 7     12.73     75.7 Mcps         67.5 Mcps       +12.6% at 151 Mcps
 ====  ========  ================  ==============  ===========================
 
-At code 3 the share of detections that start in reset grows from 0.7% at
-4.2 Mcps to 3.0% at 14 Mcps, 24% at 151 Mcps and 59% at 479 Mcps (``make
+At code 3 the share of detections that start in reset grows from 1.0% at
+4.2 Mcps to 3.7% at 14 Mcps, 26% at 151 Mcps and 62% at 479 Mcps (``make
 reset-window`` with the model at commit 61a5558 and the same fitted
-parameters, the same seeds). From 1.3 Mcps up such a detection carries 450 to
-680 fC on average and up to 1.16 pC (the one at 113 kcps carried 1043 fC),
-against 409 to 411 fC for one that finds the pixel armed. The transistor runs
-below give up to 1033 fC, at four photon times only; the model's reset lasts
-the fitted 0.91 ns at tt.
+parameters, the same seeds). From 1.3 Mcps up such a detection carries 600 to
+670 fC on average and up to 1.21 pC (the two at 113 kcps carried 809 fC on
+average), against 372 fC for one that finds the pixel armed. The transistor
+runs below give up to 1137 fC, at four photon times only; the model's reset
+lasts the fitted 0.96 ns at tt.
 
 Photon during reset
 -------------------
