@@ -1055,6 +1055,16 @@ The pixel on its schematics
    of the drawn sequencer, and a redrawn sequencer must be checked for it.
 
 
+Block benches loaded by a bare schematic
+   The level shifter's and the switch's own benches include the monostable,
+   and their configurations listed only their own block, so the monostable
+   came from its schematic, which carries no wiring now that it is drawn. Both
+   configurations now list the monostable too, and simulate it extracted. The
+   switch's cathode error went from 17.4 to 19.1 mV to 23.1 to 26.5 mV over
+   the corners, close to the pixel bench's 25.8 to 28.6 mV; the level shifter
+   still passes every pulse.
+
+
 Model fit
 ---------
 
