@@ -81,7 +81,7 @@ VQ arrives. Every sign-off bench that ramps its supplies follows the order.
 ``make supply-order`` runs the wrong order: VDD and the bias first, VK and VKL
 at 4 to 10 ns, VQ held at 0 V until 300 ns, and one photon at 100 ns. The
 latched avalanche lasts until VQ comes up, at every corner (``make
-supply-order`` on the circuits of commit d35d0c9, every block extracted, runs
+supply-order`` on the circuits of commit d37037e, every block extracted, runs
 ``build/signoff/supply_order_*``):
 
 .. list-table::
@@ -156,7 +156,7 @@ Performance
 -----------
 
 The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone of this release at commit d35d0c9 (``signoff
+.ci/run`` made on a clean clone of this release at commit d37037e (``signoff
 run`` of each configuration in ``signoff/``, corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot). Its last column says which netlist made each figure:
 "extracted" for a drawn block in its own configuration, "pixel, every block
@@ -169,7 +169,7 @@ model.
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
 that energy. At tt the 27.56 pJ of code 3 and the 28.83 pJ of code 7 split
-as below (the pixel bench's figures in the same CI run at commit d35d0c9). VKL
+as below (the pixel bench's figures in the same CI run at commit d37037e). VKL
 takes in 614 fC per detection from the cathode logic, which whatever holds VKL
 must sink.
 
@@ -341,7 +341,7 @@ The model bench (``python3 -m balqua.modelbench``, a command bench of
 block runs on the same netlists that sign-off simulates, the drawn blocks
 extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
-comes from the CI run at commit d35d0c9.
+comes from the CI run at commit d37037e.
 
 ===========================  ======  =======  ======  =======  ======
 Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
@@ -395,7 +395,7 @@ Records
 The records run the pixel model in Icarus (``make count-rate`` and ``make
 reset-window``, outside CI) with 2000 Poisson photons a point from fixed
 seeds, at 12 rates from 1 kcps to 500 Mcps, with the parameters that the model
-bench fitted at tt in the CI run at commit d35d0c9 (its params.json). Idle gaps
+bench fitted at tt in the CI run at commit d37037e (its params.json). Idle gaps
 are cut 5 ns after re-arm to keep the runs short, and the skipped time counts
 in the rates. The anode is then at most 31 mV from 0 V, inside the 50 mV that
 re-arm allows.
@@ -440,7 +440,7 @@ The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
 Each cell gives the second photon's avalanche charge (the CI run at commit
-d35d0c9, rows reset_photon_charge and reset_photon_count, every block
+d37037e, rows reset_photon_charge and reset_photon_count, every block
 extracted).
 
 .. list-table::
@@ -495,8 +495,9 @@ monostable has fixed sizes, so the sweep can only slow the edge; the faster
 edges that the previous release swept through the driver's width need a
 redrawn driver.
 
-The table comes from ``make switch-edge`` on the circuits of commit d35d0c9 (runs
-``build/signoff/switch_edge_tt`` and ``build/signoff/switch_edge_ss_hot``).
+The table comes from ``make switch-edge`` at commit d37037e, with the
+monostable extracted (runs ``build/signoff/switch_edge_tt`` and
+``build/signoff/switch_edge_ss_hot``).
 
 .. list-table::
    :header-rows: 1
@@ -507,30 +508,30 @@ The table comes from ``make switch-edge`` on the circuits of commit d35d0c9 (run
      - Edge, ss_hot
      - Cathode, ss_hot
    * - none (design)
-     - 0.147 ns
-     - 17.6 mV
-     - 0.183 ns
-     - 19.1 mV
+     - 0.245 ns
+     - 25.1 mV
+     - 0.310 ns
+     - 23.1 mV
    * - 5 fF
-     - 0.169 ns
-     - 19.8 mV
-     - 0.208 ns
-     - 20.8 mV
+     - 0.267 ns
+     - 26.4 mV
+     - 0.335 ns
+     - 24.3 mV
    * - 10 fF
-     - 0.192 ns
-     - 21.6 mV
-     - 0.235 ns
-     - 22.2 mV
-   * - 20 fF
-     - 0.240 ns
-     - 24.4 mV
      - 0.290 ns
-     - 24.4 mV
+     - 27.5 mV
+     - 0.361 ns
+     - 25.4 mV
+   * - 20 fF
+     - 0.335 ns
+     - 29.2 mV
+     - 0.414 ns
+     - 27.1 mV
    * - 40 fF
-     - 0.340 ns
-     - 27.8 mV
-     - 0.407 ns
-     - 27.2 mV
+     - 0.431 ns
+     - 31.2 mV
+     - 0.525 ns
+     - 29.3 mV
 
 A slower edge leaves more of the switch's kick on the cathode, because the
 dummy's edge stays where it is. In the pixel bench the edge is 0.30 ns at tt
@@ -545,8 +546,10 @@ at corners that the specification's ranges allow outside the five locked ones:
 ss at 5.5 V and -20 C with passives high, ff at 4.5 V and 85 C with passives
 low, and ff at 5.5 V and -20 C with passives high, plus sf at 4.5 V and -20 C
 and fs at 5.5 V and 85 C for the sense threshold. No mismatch samples were run
-there. Every block is simulated extracted (``make crossings`` on the circuits
-of commit d35d0c9, runs ``build/signoff/crossings_*``).
+there. Every block is simulated extracted, except the monostable in the level
+shifter's and the switch's own benches, which took it from its schematic at
+the time (``make crossings`` on the circuits of commit d37037e, runs
+``build/signoff/crossings_*``).
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +657,7 @@ block's wires, rails included.
      - 26 fF
      - R_KQ over a plain n-well at VK; the switch's two fingers and the
        dummy's one side by side with matched gate contacts
-     - cathode error 17.4 to 19.1 mV
+     - cathode error 23.1 to 26.5 mV, the monostable extracted too
 
 The five blocks take 3059 um2 before any spacing between them, which is more
 than the pixel's 3000 um2 footprint. The monostable and the timer have room

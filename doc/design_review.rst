@@ -241,7 +241,7 @@ row says extracted, they are schematic.
        ratioed fight or a starved crowbar. The AQC was redrawn compactly.
      - pixel bench at codes 3 and 7, tt, every block extracted (rows energy
        and energy_code7)
-     - Closed: 27.56 pJ at code 3 and 28.83 pJ at code 7 (CI run at commit d35d0c9)
+     - Closed: 27.56 pJ at code 3 and 28.83 pJ at code 7 (CI run at commit d37037e)
    * - R24
      - The timer and the monostable carried wire estimates of about 1 fF a
        net; with 5 fF a net the energy, the dead time at ss_hot and the
@@ -255,7 +255,7 @@ row says extracted, they are schematic.
      - holdoff and mono configurations; pixel rows with every block extracted
      - Closed: hold-off 17.8% worst over the corners, 8.3% and
        20.6% in the mismatch sets at tt and ss_hot, dead time
-       9.56 ns at ss_hot (CI run at commit d35d0c9). Short of the aim: the
+       9.56 ns at ss_hot (CI run at commit d37037e). Short of the aim: the
        monostable's width capacitor (2/0.8, about 5 fF) no longer dominates
        RAMP's 5.5 fF of wiring since the fix of its stuck state, and it draws
        4.9 pJ from VK, against 4.0 pJ as a schematic
@@ -267,7 +267,7 @@ row says extracted, they are schematic.
        a short anode strap, straps on metal2 at chosen heights, no routing
        search.
      - aqc configuration: area_um2 and the anode net's extracted capacitance
-     - Closed: 706 um^2, 100 fF of wiring, 4.4 fF on the anode (CI run at commit d35d0c9)
+     - Closed: 706 um^2, 100 fF of wiring, 4.4 fF on the anode (CI run at commit d37037e)
    * - R26
      - The AQC's substrate and well ties were single points at the ends of
        long tap strips.
@@ -301,7 +301,7 @@ row says extracted, they are schematic.
      - No new kinds of attempt yet. Their figures with every block extracted
        are in the pending list.
      - reset_photon and stress benches
-     - Open: 1137 fC and 5.75 V (CI run at commit d35d0c9)
+     - Open: 1137 fC and 5.75 V (CI run at commit d37037e)
    * - R30
      - Bench slips: a fixed photon after re-arm, the hold-off start at VDD/2,
        ideal drivers in the block benches, flat probe names and no pixel run

@@ -23,7 +23,7 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit d35d0c9, with an empty HOME (10.0 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit d37037e, with an empty HOME (10.0 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Each drawn block has its own configuration (kind analog), and each passes DRC, L
 | Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed, the drawn timer extracted in the pixel's hold-off bench (extracted) | at most 25 | 17.753 | % | ss_hot | 6.5765 | 17.753 | met |
 | Level-shifter pulses missed or spurious over a pulse train, the level shifter alone between its driver and the monostable's input (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Switch-gate pulses missed or spurious over a pulse train on LSK, the monostable alone between the level shifter's receiver and the shorting switch (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 19.074 | mV | ss_hot | 17.398 | 19.074 | met |
+| Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 26.52 | mV | ff_cold | 23.067 | 26.52 | met |
 
 | Block | Size | Area | Wiring |
 |---|---|---|---|
