@@ -36,20 +36,24 @@ def _settled(record, name):
     return float(np.median(_vector(record, name)[-100:]))
 
 
+def _train(time, sent_signal, sent_level, received_signal, received_level, name):
+    """Starts of the sent pulses, and the received pulses (start, stop) from COUNT_LEAD before the first."""
+    sent = [start for start, _ in measure.pulses(time, sent_signal, sent_level)]
+    if not sent:
+        raise MeasureError(f"the record holds no {name} pulse")
+    begin = sent[0] - COUNT_LEAD
+    if begin < time[0]:
+        raise MeasureError(f"the record starts too close to the first {name} pulse")
+    received = [(start, stop) for start, stop in measure.pulses(time, received_signal, received_level)
+                if start >= begin]
+    return sent, received
+
+
 def lshift(record):
     time = record["time"]
     vdd = _settled(record, "vdd")
     middle = (_settled(record, "vk") + _settled(record, "vkl")) / 2
-    lsp = _vector(record, "lsp")
-    lsk = _vector(record, "lsk")
-
-    sent = [start for start, _ in measure.pulses(time, lsp, vdd / 2)]
-    if not sent:
-        raise MeasureError("the record holds no LSP pulse")
-    begin = sent[0] - COUNT_LEAD
-    if begin < time[0]:
-        raise MeasureError("the record starts too close to the first LSP pulse")
-    received = [(start, stop) for start, stop in measure.pulses(time, lsk, middle) if start >= begin]
+    sent, received = _train(time, _vector(record, "lsp"), vdd / 2, _vector(record, "lsk"), middle, "LSP")
 
     # delay and width of each LSK pulse that answers an LSP pulse
     delays, widths = [], []
@@ -74,18 +78,10 @@ def mono(record):
     vk = _settled(record, "vk")
     vkl = _settled(record, "vkl")
     middle = (vk + vkl) / 2
-    lsk = _vector(record, "lsk")
-    swg = _vector(record, "swg")
-
-    sent = [start for start, _ in measure.pulses(time, lsk, middle)]
-    if not sent:
-        raise MeasureError("the record holds no LSK pulse")
-    begin = sent[0] - COUNT_LEAD
-    if begin < time[0]:
-        raise MeasureError("the record starts too close to the first LSK pulse")
 
     # the switch is on while SWG is low, so count the pulses of its mirror image
-    switched = [(start, stop) for start, stop in measure.pulses(time, vk + vkl - swg, middle) if start >= begin]
+    swg = _vector(record, "swg")
+    sent, switched = _train(time, _vector(record, "lsk"), middle, vk + vkl - swg, middle, "LSK")
     figures = {
         "count_errors": measure.count_errors(sent, [start for start, _ in switched], SWG_WINDOW),
         "lsk_pulses": len(sent),
