@@ -1,18 +1,22 @@
 * Balqua bench photon timing
 
-* A photon OFFSET seconds after RG rises, on the first reset after START: a
-* latch arms on the reset gate and a 1 V/ns ramp times the offset, so the
-* photon lands in reset at every corner.
-.subckt photon_in_reset PH RG VDD START=0 OFFSET=0
-BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(RG) > v(VDD) / 2 && time > {START} && time < {START + 15n})) ? 1 : 0
-RARM ARM_SET ARM 5k
-CARM ARM 0 1f
+* A 150 ps photon OFFSET seconds after ARM rises, timed by a 1 V/ns ramp
+.subckt photon_delay PH ARM OFFSET=0
 BRAMP 0 RAMP I = (v(ARM) > 0.5 && v(RAMP) < 5) ? 1m : 0
 CRAMP RAMP 0 1p
 RRAMP RAMP 0 1g
 BPHOTON PH_SET 0 V = (v(RAMP) > {OFFSET * 1e9} && v(RAMP) < {OFFSET * 1e9 + 0.15}) ? 1 : 0
 RPHOTON PH_SET PH 1k
 CPHOTON PH 0 20f
+.ends photon_delay
+
+* A photon OFFSET seconds after RG rises, on the first reset after START: a
+* latch arms on the reset gate, so the photon lands in reset at every corner.
+.subckt photon_in_reset PH RG VDD START=0 OFFSET=0
+BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(RG) > v(VDD) / 2 && time > {START} && time < {START + 15n})) ? 1 : 0
+RARM ARM_SET ARM 5k
+CARM ARM 0 1f
+xdelay PH ARM photon_delay offset={OFFSET}
 .ends photon_in_reset
 
 * A photon OFFSET seconds after re-arm, on the first reset after START: the
@@ -28,10 +32,5 @@ BARM ARM_SET 0 V = (v(ARM) > 0.5 || (v(SEEN) > 0.5 && v(RG) < 0.1 * v(VDD)
 + && v(SWG) > v(VKL) + 0.9 * (v(VK) - v(VKL)) && v(FLAG) < v(VDD) / 2 && abs(v(ANODE)) < 0.05)) ? 1 : 0
 RARM ARM_SET ARM 5k
 CARM ARM 0 1f
-BRAMP 0 RAMP I = (v(ARM) > 0.5 && v(RAMP) < 5) ? 1m : 0
-CRAMP RAMP 0 1p
-RRAMP RAMP 0 1g
-BPHOTON PH_SET 0 V = (v(RAMP) > {OFFSET * 1e9} && v(RAMP) < {OFFSET * 1e9 + 0.15}) ? 1 : 0
-RPHOTON PH_SET PH 1k
-CPHOTON PH 0 20f
+xdelay PH ARM photon_delay offset={OFFSET}
 .ends photon_after_rearm
