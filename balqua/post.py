@@ -16,6 +16,7 @@ AVALANCHE_THRESHOLD = 100e-6
 CODE_STEP = 8e-9 / 7
 HOLDOFF_FIXED = 2e-9
 ANODE_SETTLED = 0.05
+BURST_PHOTONS = 6
 RESET_GATE_ON = 1.0
 RAILS = ("vdd", "vq", "vk", "vkl")
 BLOCK_SUPPLIES = (("aqc", "vdd"), ("aqc", "vq"), ("holdoff", "vdd"), ("holdoff", "vq"), ("lshift", "vk"),
@@ -220,6 +221,38 @@ def holdoff(record):
     return figures
 
 
+def holdoff_burst(record):
+    """Code 0 in a detection after idle and in the back-to-back detections after it."""
+    time = record["time"]
+    photons = _photons(record)
+    if photons.size != BURST_PHOTONS:
+        raise MeasureError(f"expected {BURST_PHOTONS} photons, found {photons.size}")
+    vdd = float(np.median(_vector(record, "vdd")))
+    qg = _vector(record, "qg")
+    idle = (time > photons[0] - 50e-9) & (time < photons[0])
+    if not idle.any():
+        raise MeasureError("the record holds no idle quench gate before the first photon")
+    half = float(np.median(qg[idle])) / 2
+    measured = []
+    for number, photon in enumerate(photons, 1):
+        start = measure.crossing(time, qg, half, "fall", after=photon, what=f"quench gate, photon {number}")
+        if start > photon + 3e-9:
+            raise MeasureError(f"photon {number} started no quench within 3 ns")
+        end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, photon {number}")
+        measured.append(end - start)
+    measured = np.array(measured)
+    errors = np.abs(measured - HOLDOFF_FIXED) / HOLDOFF_FIXED * 100
+    starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
+    return {
+        "error_pct": float(errors.max()),
+        "first_ns": measured[0] * 1e9,
+        "later_min_ns": measured[1:].min() * 1e9,
+        "later_max_ns": measured[1:].max() * 1e9,
+        "spacing_min_ns": float(np.diff(photons).min()) * 1e9,
+        "count_errors": measure.count_errors(starts, outputs, 8e-9),
+    }
+
+
 def quiescent(record):
     time = record["time"]
     window = (time[-1] - 100e-9, time[-1])
@@ -296,6 +329,7 @@ BENCHES = {
     "function": function,
     "powerup": powerup,
     "holdoff": holdoff,
+    "holdoff_burst": holdoff_burst,
     "quiescent": quiescent,
     "sense": sense,
 }

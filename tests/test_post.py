@@ -103,10 +103,11 @@ def test_pixel_missing_event():
         post.pixel(record)
 
 
-def holdoff_record(measured):
+def holdoff_record(measured, photons=None):
     time = np.linspace(0, 200e-9, 200001)
     record = {"time": time, "vdd": np.full_like(time, 5.0)}
-    photons = 40e-9 + 20e-9 * np.arange(8)
+    if photons is None:
+        photons = 40e-9 + 20e-9 * np.arange(8)
     ph = np.zeros_like(time)
     rg = np.zeros_like(time)
     # QG swings 0 to VQ with a 1 ns fall, so it passes VQ/2 at the middle and VDD/2 0.125 ns earlier
@@ -144,6 +145,49 @@ def test_holdoff_quench_gate_never_high():
     record["qg"] = np.zeros_like(record["time"])
     with pytest.raises(MeasureError, match="quench gate"):
         post.holdoff(record)
+
+
+def burst_record(measured):
+    photons = 60e-9 + 6e-9 * np.arange(6)
+    record = holdoff_record(measured, photons)
+    time = record["time"]
+    record["avalanche"] = np.zeros_like(time)
+    record["out"] = np.zeros_like(time)
+    for photon in photons:
+        record["avalanche"][(time >= photon) & (time < photon + 0.5e-9)] = 1e-3
+        record["out"][(time >= photon + 0.6e-9) & (time < photon + 2e-9)] = 5
+    return record
+
+
+def test_holdoff_burst_figures():
+    measured = np.array([2.4, 1.6, 1.65, 1.62, 1.7, 1.66]) * 1e-9
+    figures = post.holdoff_burst(burst_record(measured))
+    assert figures["error_pct"] == pytest.approx(20, abs=0.2)
+    assert figures["first_ns"] == pytest.approx(2.4, abs=0.01)
+    assert figures["later_min_ns"] == pytest.approx(1.6, abs=0.01)
+    assert figures["later_max_ns"] == pytest.approx(1.7, abs=0.01)
+    assert figures["spacing_min_ns"] == pytest.approx(6, abs=0.01)
+    assert figures["count_errors"] == 0
+
+
+def test_holdoff_burst_worst_in_a_later_detection():
+    measured = np.array([2.0, 1.95, 2.0, 1.4, 2.0, 2.0]) * 1e-9
+    assert post.holdoff_burst(burst_record(measured))["error_pct"] == pytest.approx(30, abs=0.2)
+
+
+def test_holdoff_burst_photon_without_quench():
+    record = burst_record(np.full(6, 2e-9))
+    time = record["time"]
+    record["qg"][(time >= 77e-9) & (time < 84e-9)] = 4.0
+    with pytest.raises(MeasureError, match="photon 4"):
+        post.holdoff_burst(record)
+
+
+def test_holdoff_burst_needs_six_photons():
+    record = burst_record(np.full(6, 2e-9))
+    record["ph"][record["time"] > 85e-9] = 0
+    with pytest.raises(MeasureError, match="expected 6 photons"):
+        post.holdoff_burst(record)
 
 
 def test_main_fails_without_record(tmp_path, monkeypatch, capsys):
