@@ -11,13 +11,17 @@ Balqua hold-off bench: one photon at each code 0 to 7
 .include cells/mono.spice
 .include cells/kswitch.spice
 .include benches/spad.spice
-.include benches/rails.spice
 
-* The code steps during idle, 8 ns before each photon.
-.param first = 1.5u
+* Rails and bias start settled from the operating point. The code steps
+* during idle, 8 ns before each photon.
+.param first = 100n
 .param cycle = 20n
-
-xrails VDD VQ VK VKL IBIAS 0 rails
+VDD VDD 0 {vdd}
+VQ VQ 0 {vq}
+VK VK 0 {vk}
+VKL VKL 0 {vkl}
+IBIAS VDD IBIAS 2u
+RBIAS VDD IBIAS 100meg
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
@@ -40,7 +44,8 @@ RHO2 HO2_DRIVE HO2 1k
 * photons, one a cycle
 VPH PH 0 pulse(0 1 {first} 50p 50p 100p {cycle} 8)
 
-.tran 1n {first + 8 * cycle} 0 100p
+* Code 0 reads 4% short at ff_cold with a 100 ps step.
+.tran 10p {first + 8 * cycle} 0 10p
 
 .control
 run
