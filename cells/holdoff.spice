@@ -5,7 +5,6 @@
 * 5/5 units (25 um^2) keep the mirror ratio within about 1% sigma.
 XMN_CASCODE_BIAS IBIAS IBIAS NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_DIODE NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN_NB_CAP VSS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN_IBIAS_CAP VSS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ramp mirror, 14 units of the diode (28 uA)
@@ -42,6 +41,14 @@ XMN_IDLE_A DRAIN_A START_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.
 XMN_IDLE_B SOURCE_B START_N CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_CASCODE RAMP IBIAS CAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* idle bleed, about 0.45 uA through the cascode
+* Without it the cascode node creeps up for microseconds after each cycle,
+* so the first ramp after a long idle starts later than one a few ns after
+* the last. With it the node settles within the dead time at the same level.
+* The two long devices also decouple NB.
+XMN_BLEED_TOP CAS NB BLEED VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN_BLEED_FOOT BLEED NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * start inverter, for the holds and the trip bypass
 XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -52,8 +59,8 @@ XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V until the trip)
 * C0 is the one knob for code 0, at about 0.05 ns per fF. It is sized on the
 * drawn cell so that code 0 is as far under 2 ns at ff_cold as over it at
-* ss_hot.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* ss_hot, with mismatch.
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * one unit, with its select junction and wiring, is about 1.14 ns at 28 uA
 XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58

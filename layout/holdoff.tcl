@@ -16,13 +16,13 @@ set strips {
     row1 0 1.1 n {VSS {VSS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS - CAS {NB 5 5} SOURCE_B {NB 5 5} CAS - DRAIN_A {NB 5 5} VSS}
     row2 0 7.0 n {DRAIN_A {NB 5 5} VSS {NB 5 5} DRAIN_A - NB {NB 5 5} VSS {IBIAS 5 5} VSS {NB 5 5} DRAIN_A {NB 5 5} VSS}
     row3 0 12.9 n {DRAIN_A {NB 5 5} VSS - CAS {NB 5 5} SOURCE_B {NB 5 5} CAS - VSS {NB 5 5} DRAIN_A {NB 5 5} VSS {VSS 5 5} VSS}
-    nbcap 0 18.85 n {VSS {NB 5 10} VSS {NB 5 10} VSS}
+    nbcap 0 18.85 n {VSS {NB 5 10} BLEED {NB 5 10} CAS}
     mirror 22.0 18.85 n {RAMP {IBIAS 4 0.5} CAS {START 2 0.5} DRAIN_A {START_N 0.42 1} VSS {START 1 0.5} SOURCE_B {START_N 0.42 1} CAS {IBIAS 4 0.5} RAMP}
     bias 29.2 18.85 n {IBIAS {IBIAS 0.42 0.5} NB}
     code 0 25.7 n {HO0_N {HO0 2 0.5} VSS {HO0_N 2 1} VSS {HO1_N 2 1} VSS {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VSS {HO2_N 2 1} VSS {START 0.42 0.5} START_N}
     trip 9.5 25.7 n {TRIP_FOOT {START_N 0.42 0.5} VSS {TRIP_N 0.42 0.5} TRIP_FOOT {RAMP 2 0.5} TRIP - TRIP_N {TRIP 2 0.5} VSS {TRIP_N 1 0.5} DONE}
     logic 17.5 25.7 p {HO0_N {HO0 2 0.5} VDD {HO1 2 0.5} HO1_N - HO2_N {HO2 2 0.5} VDD {TRIP_N 2 0.5} DONE - TRIP_N {TRIP 0.42 0.5} VDD {START 0.84 0.5} START_N}
-    units 0 33.0 n {VSS {UNIT2 2.5 2} VSS {UNIT1 2.5 2} VSS {UNIT0 2.5 2} VSS {UNIT2 2.5 2} VSS {UNIT2 2.5 2} VSS {RAMP 2.4 1} VSS {UNIT1 2.5 2} VSS {UNIT2 2.5 2} VSS}
+    units 0 33.0 n {VSS {UNIT2 2.5 2} VSS {UNIT1 2.5 2} VSS {UNIT0 2.5 2} VSS {UNIT2 2.5 2} VSS {UNIT2 2.5 2} VSS {RAMP 2.4 1.35} VSS {UNIT1 2.5 2} VSS {UNIT2 2.5 2} VSS}
     select 20.6 33.0 p {TRIP {RAMP 2 0.5} VQ {HO1 0.42 0.5} UNIT1 {HO1_N 2 0.5} RAMP {HO2_N 2 0.5} UNIT2 {HO2 0.42 0.5} VQ {START 0.84 0.5} RAMP {HO0_N 1 0.5} UNIT0 {HO0 0.42 0.5} VQ - UNIT2 {HO2_N 2 0.5} RAMP}
 }
 
@@ -43,7 +43,7 @@ set straps {
     SOURCE_B 16.1 {row3 19.9}
     NB 18.52 {nbcap bias 15.0}      START 19.35 {mirror 23.1}
     START_N 19.81 {mirror 23.9}     DRAIN_A 20.27 {mirror 21.5}
-    SOURCE_B 20.73 {19.9 mirror}    CAS 21.19 {20.7 mirror}
+    SOURCE_B 20.73 {19.9 mirror}    CAS 21.19 {20.7 nbcap mirror}
     IBIAS 21.65 {19.1 mirror bias}  RAMP 22.11 {22.3 mirror}
     TRIP_N 26.25 {trip logic}       TRIP_FOOT 26.7 {trip}
     VDD 26.7 {@16.9 logic @25.16}   DONE 27.15 {trip logic}
