@@ -129,8 +129,11 @@ HO0 to HO2 switch 1, 2 and 4 thick-oxide nMOS capacitor units onto the ramp;
 a deselected unit is held at VQ, so a code change during a hold-off gives a
 hold-off between the two settings. The mirror is split into a group that idles
 in triode and one that idles cut off, whose turn-on charges cancel on the bias
-node. START drives the mirror's switches and the precharge directly, so
-that little gate delay stands in code 0. A trip inverter on VQ ends the
+node. A bleed of about 0.45 uA from VQ through the cascode holds the cascode
+node in idle at the level it reaches a few ns after each hold-off, so the first
+detection after a long idle is timed like one that follows another. START
+drives the mirror's switches and the precharge directly, so that little gate
+delay stands in code 0. A trip inverter on VQ ends the
 hold-off; its foot opens once it has tripped, so it draws current only
 through part of the ramp. The hold-off runs from the quench gate falling
 through VQ/2 to the reset gate rising through VDD/2, and its nominal value is
@@ -155,11 +158,10 @@ switch has released, the flag has cleared and the anode is within 50 mV of 0 V.
 Performance
 -----------
 
-The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone of this release at commit d37037e (``signoff
-run`` of each configuration in ``signoff/``, corners tt, ss_cold, ss_hot,
-ff_cold and ff_hot). Its last column says which netlist made each figure:
-"extracted" for a drawn block in its own configuration, "pixel, every block
+The table below is generated from the values of the sign-off runs at commit
+1b87ba7 (``signoff run`` of each configuration in ``signoff/``, corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot). Its last column says which netlist made
+each figure: "extracted" for a drawn block in its own configuration, "pixel, every block
 extracted" for the pixel benches, in which all five blocks are extracted and
 only the wires between them are estimates, and "model" for the real-number
 model.
@@ -168,8 +170,8 @@ model.
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt the 27.56 pJ of code 3 and the 28.83 pJ of code 7 split
-as below (the pixel bench's figures in the same CI run at commit d37037e). VKL
+that energy. At tt the 27.55 pJ of code 3 and the 28.78 pJ of code 7 split
+as below (the pixel bench's figures in the same run at commit 1b87ba7). VKL
 takes in 614 fC per detection from the cathode logic, which whatever holds VKL
 must sink.
 
@@ -182,8 +184,8 @@ must sink.
      - Code 7
    * - AQC (sense, quench, reset, sequencer)
      - VDD
-     - 8.38 pJ
      - 8.37 pJ
+     - 8.36 pJ
    * - AQC (quench lift)
      - VQ
      - 1.45 pJ
@@ -191,11 +193,11 @@ must sink.
    * - hold-off timer
      - VDD
      - 1.72 pJ
-     - 1.80 pJ
+     - 1.81 pJ
    * - hold-off timer
      - VQ
-     - 2.87 pJ
-     - 4.02 pJ
+     - 2.86 pJ
+     - 3.98 pJ
    * - level shifter
      - VK
      - 4.50 pJ
@@ -209,25 +211,31 @@ must sink.
      - 4.14 pJ
      - 4.14 pJ
 
-By rail the figure is VDD 10.01, VQ 4.25 and VK 13.22 pJ at code 3, and VKL
+By rail the figure is VDD 10.00, VQ 4.24 and VK 13.23 pJ at code 3, and VKL
 delivers 0.07 pJ. The avalanche and the quench lift are about 5.6 pJ of it.
-Code 7 costs 1.3 pJ more, nearly all of it the timer's VQ charge: the ramp's
+Code 7 costs 1.2 pJ more, nearly all of it the timer's VQ charge: the ramp's
 own charge and the precharge that refills it grow with the selected
 capacitance. The AQC's VDD share fell from 12.9 pJ in the previous release to
 8.4 pJ with the compact layout (101 fF of wiring against 175 fF) and a
 sequencer whose flag latch and timing stages no longer fight or draw crowbar
 current. The cathode logic is the largest share now, because every
 femtofarad it swings is drawn from VK at 10 V. Over the corners the energy
-runs from 24.45 pJ (ss_cold) to 31.18 pJ (ff_hot); the specification gives the
+runs from 24.46 pJ (ss_cold) to 31.14 pJ (ff_hot); the specification gives the
 energy row at tt only.
 
-The hold-off codes, in ns, from the same CI run (the runs without mismatch):
+The hold-off codes, in ns, from the pixel's hold-off bench in the same run
+(without mismatch). Each code is read on a detection after idle. Code 0 takes
+the first photon, 100 ns after the bench starts from its operating point, and
+each later code a photon 20 ns after the one before. The column beside code 0
+gives code 0 in the five back-to-back detections of the burst bench, each
+photon 0.1 ns after the re-arm that the one before it leads to.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 0
+     - 0, back-to-back
      - 1
      - 2
      - 3
@@ -237,6 +245,7 @@ The hold-off codes, in ns, from the same CI run (the runs without mismatch):
      - 7
      - Error
    * - nominal
+     - 2.00
      - 2.00
      - 3.14
      - 4.29
@@ -248,61 +257,69 @@ The hold-off codes, in ns, from the same CI run (the runs without mismatch):
      -
    * - tt
      - 1.93
-     - 2.94
-     - 4.16
-     - 5.13
-     - 6.37
-     - 7.56
-     - 8.72
-     - 9.76
-     - 6.6%
+     - 1.90 to 1.93
+     - 2.98
+     - 4.15
+     - 5.09
+     - 6.29
+     - 7.46
+     - 8.61
+     - 9.64
+     - 6.2%
    * - ss_cold
-     - 1.81
-     - 2.77
+     - 1.83
+     - 1.81 to 1.83
+     - 2.82
      - 3.97
-     - 4.94
-     - 6.17
-     - 7.37
-     - 8.55
-     - 9.61
-     - 11.9%
+     - 4.90
+     - 6.10
+     - 7.28
+     - 8.44
+     - 9.49
+     - 10.2%
    * - ss_hot
-     - 2.36
-     - 3.25
-     - 4.50
-     - 5.47
-     - 6.69
-     - 7.86
-     - 9.00
-     - 9.99
-     - 17.8%
+     - 2.33
+     - 2.28 to 2.30
+     - 3.29
+     - 4.48
+     - 5.42
+     - 6.61
+     - 7.76
+     - 8.88
+     - 9.86
+     - 16.3%
    * - ff_cold
-     - 1.69
-     - 2.74
-     - 3.96
-     - 4.93
-     - 6.17
-     - 7.37
-     - 8.55
-     - 9.62
-     - 15.5%
+     - 1.72
+     - 1.69 to 1.73
+     - 2.78
+     - 3.94
+     - 4.88
+     - 6.09
+     - 7.27
+     - 8.43
+     - 9.49
+     - 14.0%
    * - ff_hot
-     - 2.18
-     - 3.19
-     - 4.42
-     - 5.40
-     - 6.63
-     - 7.79
-     - 8.94
-     - 9.95
-     - 8.8%
+     - 2.15
+     - 2.11 to 2.14
+     - 3.22
+     - 4.40
+     - 5.35
+     - 6.54
+     - 7.69
+     - 8.82
+     - 9.82
+     - 7.6%
 
 Most of the spread is still code 0, which carries the sequencer's path from
 the timer's output through the flag and the quench interlock to the reset
 gate, and the charge that the ramp gives to the mirror's drawn drain wiring at
-the start. Code 0 runs from 1.69 ns (ff_cold) to 2.36 ns (ss_hot), against
-1.75 to 2.42 ns in the previous release. The 20 mismatch samples give 3.8 to
-8.3% at tt and 15.3 to 20.6% at ss_hot.
+the start. Code 0 runs from 1.72 ns (ff_cold) to 2.33 ns (ss_hot) after idle,
+and back-to-back detections read up to 0.04 ns shorter. The 20 mismatch
+samples of the hold-off bench give 4.3 to 7.6% at tt and 15.2 to 18.0% at
+ss_hot. The 25 mismatch samples of the burst bench give 10.7 to 16.7% at
+ff_cold and 15.2 to 19.7% at ss_hot, so over corners, mismatch and count rate
+code 0 stays within 1.67 to 2.39 ns.
 
 .. figure:: pixel_tt.png
 
@@ -341,18 +358,18 @@ The model bench (``python3 -m balqua.modelbench``, a command bench of
 block runs on the same netlists that sign-off simulates, the drawn blocks
 extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
-comes from the CI run at commit d37037e.
+comes from the run at commit 1b87ba7.
 
 ===========================  ======  =======  ======  =======  ======
 Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========================  ======  =======  ======  =======  ======
-Model charge, fC             371.6   370.7    371.4   371.4    372.2
-Transistor charge, fC        372.2   369.9    375.0   372.5    371.6
-Charge error, %              0.17    0.20     0.95    0.29     0.17
+Model charge, fC             371.6   370.6    371.5   371.4    372.2
+Transistor charge, fC        370.5   369.9    375.0   372.7    371.6
+Charge error, %              0.28    0.18     0.93    0.36     0.17
 Model quench delay, ns       0.878   0.895    1.081   0.734    0.858
-Transistor quench delay, ns  0.957   0.981    1.169   0.816    0.956
-Model dead time, ns          8.12    7.99     9.32    7.31     8.36
-Transistor dead time, ns     8.54    8.35     9.78    7.67     8.76
+Transistor quench delay, ns  0.957   0.981    1.166   0.815    0.956
+Model dead time, ns          7.98    7.87     9.21    7.17     8.24
+Transistor dead time, ns     8.03    7.88     9.28    7.19     8.33
 C_AQC, fF                    22.7    21.9     22.2    23.0     22.9
 C_KSW, fF                    19.5    19.8     20.1    18.8     19.1
 R_KQ, kOhm                   10.00   10.79    11.35   8.65     9.10
@@ -362,18 +379,18 @@ R_RS, Ohm                    599     565      775     490      650
 R_SW, Ohm                    906     845      1069    773      969
 V_TH, V                      1.086   1.171    1.098   1.063    0.988
 T_LOOP, ns                   0.687   0.704    0.868   0.563    0.669
-T_HO0, ns                    2.06    1.90     2.46    1.82     2.26
-T_HO1, ns                    2.98    2.80     3.28    2.79     3.22
-T_HO2, ns                    4.21    4.02     4.55    4.00     4.46
-T_HO3, ns                    5.19    4.98     5.51    4.98     5.43
-T_HO4, ns                    6.41    6.21     6.74    6.20     6.66
-T_HO5, ns                    7.60    7.40     7.91    7.41     7.83
-T_HO6, ns                    8.76    8.58     9.04    8.58     8.97
-T_HO7, ns                    9.79    9.63     10.02   9.64     9.98
-T_RS, ns                     0.958   0.996    1.304   0.736    0.975
-T_LS, ns                     -0.380  -0.364   -0.463  -0.320   -0.393
-W_MONO, ns                   2.55    2.57     3.32    2.01     2.58
-T_CLR, ns                    0.659   0.787    1.024   0.469    0.593
+T_HO0, ns                    1.90    1.80     2.32    1.67     2.12
+T_HO1, ns                    2.95    2.78     3.28    2.74     3.20
+T_HO2, ns                    4.11    3.93     4.47    3.89     4.37
+T_HO3, ns                    5.05    4.86     5.40    4.83     5.32
+T_HO4, ns                    6.24    6.05     6.59    6.03     6.50
+T_HO5, ns                    7.41    7.22     7.73    7.21     7.66
+T_HO6, ns                    8.56    8.37     8.86    8.37     8.78
+T_HO7, ns                    9.58    9.42     9.83    9.43     9.78
+T_RS, ns                     0.959   0.991    1.307   0.736    0.975
+T_LS, ns                     -0.379  -0.361   -0.466  -0.318   -0.395
+W_MONO, ns                   2.55    2.58     3.32    2.01     2.58
+T_CLR, ns                    0.663   0.796    1.024   0.482    0.600
 ===========================  ======  =======  ======  =======  ======
 
 The transistor figures in this table come from the model bench's own short
@@ -426,7 +443,7 @@ reset-window`` with the model at commit 61a5558 and the same fitted
 parameters, the same seeds). From 1.3 Mcps up such a detection carries 600 to
 670 fC on average and up to 1.21 pC (the two at 113 kcps carried 809 fC on
 average), against 372 fC for one that finds the pixel armed. The transistor
-runs below give up to 1137 fC, at four photon times only; the model's reset
+runs below give up to 1139 fC, at four photon times only; the model's reset
 lasts the fitted 0.96 ns at tt.
 
 Photon during reset
@@ -439,8 +456,8 @@ and a held cathode, like the 1T reference, and is counted once blanking clears.
 The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
-Each cell gives the second photon's avalanche charge (the CI run at commit
-d37037e, rows reset_photon_charge and reset_photon_count, every block
+Each cell gives the second photon's avalanche charge (the run at commit
+1b87ba7, rows reset_photon_charge and reset_photon_count, every block
 extracted).
 
 .. list-table::
@@ -453,33 +470,33 @@ extracted).
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 1032 fC
-     - 1036 fC
-     - 1137 fC
-     - 955 fC
-     - 1059 fC
+     - 1041 fC
+     - 1042 fC
+     - 1139 fC
+     - 957 fC
+     - 1058 fC
    * - 0.3 ns
-     - 1006 fC
-     - 1019 fC
-     - 1124 fC
-     - 883 fC
-     - 1007 fC
+     - 1016 fC
+     - 1015 fC
+     - 1120 fC
+     - 895 fC
+     - 1016 fC
    * - 0.6 ns
-     - 809 fC
-     - 854 fC
-     - 1012 fC
-     - 569 fC
-     - 841 fC
+     - 822 fC
+     - 829 fC
+     - 997 fC
+     - 547 fC
+     - 823 fC
    * - 1.0 ns
-     - 442 fC
-     - 451 fC
-     - 679 fC
-     - 404 fC
-     - 440 fC
+     - 464 fC
+     - 461 fC
+     - 658 fC
+     - 394 fC
+     - 439 fC
 
 Every second photon avalanched and was counted exactly once. The charge of an
 early one stays nearly twice the 550 fC row, because the reset lasts about 1 ns
-(T_RS fitted by the model bench from 0.74 ns at ff_cold to 1.30 ns at ss_hot):
+(T_RS fitted by the model bench from 0.74 ns at ff_cold to 1.31 ns at ss_hot):
 a shorter reset left the anode 55 to 88 mV high as the cathode recovered. This row is open (see Limits of this
 release).
 
@@ -613,8 +630,8 @@ kit's generated devices or its own strips of shared diffusion, and draws their
 straps by hand; ``make layout`` writes the GDS into ``build/layout/``. Each has
 a configuration of its own in ``signoff/``, whose run checks DRC (the kit's
 KLayout deck and Magic), LVS (Magic and Netgen) and one row on the extracted
-netlist at the five corners. The figures below come from the same clean-clone
-CI run. Wiring is signoff's wiring_fF, the extracted capacitance of the
+netlist at the five corners. The figures below come from the same runs at
+commit 1b87ba7. Wiring is signoff's wiring_fF, the extracted capacitance of the
 block's wires, rails included.
 
 .. list-table::
@@ -636,10 +653,10 @@ block's wires, rails included.
      - 36.2 x 37.7 um (1368 um2)
      - 165 fF
      - the bias diode and 14 mirror units in three rows of six 5/5 devices,
-       both mirror groups centred on the array, a dummy at each end; the code
-       capacitors interleaved 2 1 0 2 2 C0 1 2 beside their selects; one VSS
-       p+ ring
-     - worst hold-off error 6.6 to 17.8%, the other blocks extracted too
+       both mirror groups centred on the array, a dummy at each end; the
+       bleed's two 5/10 devices beside the cascode; the code capacitors
+       interleaved 2 1 0 2 2 C0 1 2 beside their selects; one VSS p+ ring
+     - worst hold-off error 6.2 to 16.3%, the other blocks extracted too
    * - lshift
      - 24.6 x 8.7 um (213 um2)
      - 31 fF
@@ -666,7 +683,8 @@ Magic writes a shorted dummy's whole diffusion as its source, so the switch's
 K net extracts about 3.4 fF high, which is pessimistic for the cathode.
 
 Four planted faults, each a patch that sign-off applies to a copy of the
-project, check that CI sees a designer's slip. Each was caught in the CI run.
+project, check that CI sees a designer's slip. Each was caught in the runs at
+commit 1b87ba7.
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +785,7 @@ Limits of this release
 Two rows of the project's own are open, each listed in ``signoff/pending``
 with its analysis and attempts and recorded in the design notes:
 
-- A photon early in the reset gives up to 1137 fC (ss_hot, 0.1 ns after the
+- A photon early in the reset gives up to 1139 fC (ss_hot, 0.1 ns after the
   reset gate rises) against the 550 fC of a normal detection's row, because
   the reset lasts about 1 ns and the photon avalanches until it releases.
 - Gate pairs reach 5.75 V at VDD = 5.5 V (ff_hot, 5.72 V at ff_cold): the

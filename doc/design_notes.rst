@@ -471,11 +471,18 @@ switches and the precharge itself, so the ramp starts one gate after the
 sequencer's latch. The idle holds follow START_N and are long (0.42/1), so
 the one gate of overlap at the start draws little from the cascode node.
 
+A bleed of about 0.45 uA, two 5/10 devices in series on NB, runs from the
+cascode node to VSS. In idle it keeps the cascode conducting, so the node
+settles within the dead time at the level that it also holds after a long
+idle, and the first ramp after idle starts like one that follows another
+detection. The two devices are also NB's decoupling, and the bleed is most
+of the pixel's quiescent current beyond IBIAS.
+
 The cell is drawn in layout/holdoff.tcl as strips of shared diffusion. The
 bias diode and the 14 mirror units sit in three rows of six 5/5 devices,
 with both mirror groups centred on the middle of the array, a dummy at each
-end of the array and IBIAS_CAP beside the diode in the middle row. NB_CAP (two 5/10 halves),
-the cascode and its bias transistor form a fourth row, and a tap row above it
+end of the array and IBIAS_CAP beside the diode in the middle row. The
+bleed, the cascode and its bias transistor form a fourth row, and a tap row above it
 closes the VSS p+ ring round the matched devices. The code inverters and the
 trip stage share the next row with the VDD well. The code capacitors (2 1 0 2
 2 C0 1 2, so each group has its centroid in the middle) share the top row with
@@ -483,24 +490,27 @@ the selects in the VQ well. The gate contacts of the two logic rows face one
 channel of metal2 tracks between them, and metal3 jumps take DRAIN_A, CAS,
 SOURCE_B, NB and IBIAS down into the array. The cell is 36.2 x 37.7 um
 (1368 um^2) and carries 165 fF of wiring, of which NB has 51 fF, DRAIN_A
-21 fF, CAS 15 fF and RAMP 16 fF.
+21 fF, CAS 16 fF and RAMP 16 fF.
 
-The hold-off bench in the pixel's configuration gives these figures with the
-drawn cell and C0 = 2.4/1:
+The hold-off bench in the pixel's configuration (run at commit 1b87ba7) gives
+these figures with the drawn cell and C0 = 2.4/1.35:
 
 ========  ===========  ===========  =========
 Corner    Code 0 (ns)  Code 7 (ns)  Error (%)
 ========  ===========  ===========  =========
-tt        1.90         9.73         6.9
-ss_cold   1.79         9.60         12.1
-ss_hot    2.33         9.96         16.5
-ff_cold   1.67         9.60         16.4
-ff_hot    2.15         9.93         7.6
+tt        1.93         9.64         6.2
+ss_cold   1.83         9.49         10.2
+ss_hot    2.33         9.86         16.3
+ff_cold   1.72         9.49         14.0
+ff_hot    2.15         9.82         7.6
 ========  ===========  ===========  =========
 
-With 20 mismatch samples the worst error is 19.3% at ss_hot and 9.0% at tt.
-The pixel bench at tt gives 27.67 pJ at code 3 and 28.95 pJ at code 7, of
-which the timer draws 4.53 and 5.77 pJ.
+With 20 mismatch samples the worst error is 18.0% at ss_hot and 7.6% at tt.
+In the burst bench code 0 reads at most 0.04 ns shorter in back-to-back
+detections than after idle, and the worst error over its 25 mismatch samples
+is 16.7% at ff_cold and 19.7% at ss_hot. The pixel bench at tt gives
+27.55 pJ at code 3 and 28.78 pJ at code 7, of which the timer draws 4.58 and
+5.79 pJ.
 
 Mirror kick without the cancel dummies
    Taking the cancel dummies out of the first cut gave code steps of 0.50 to
@@ -523,9 +533,9 @@ Code 0 set by the start transient
    The drains settle higher at the cold corners (0.96 V at ss_cold against
    0.80 V at ff_hot in a block run), so code 0 came out 0.65 ns shorter at
    ss_cold than at ff_hot. Holding the cascode node at VQ in idle overshot the
-   other way and added about 2 ns to every code. The spread is now
-   0.4 ns at code 0 and is the largest error left (about 10% at ss_hot and
-   ss_cold); the other codes stay within about 5%.
+   other way and added about 2 ns to every code. The spread was then
+   0.4 ns at code 0 and the largest error left (about 10% at ss_hot and
+   ss_cold), with the other codes within about 5%.
 
 Crowbar current in the trip inverter
    A 1/3 um trip inverter at L = 0.5 um conducted from both rails while the
@@ -656,6 +666,25 @@ Compact layout moved code 0 down
    pixel in 3000 um^2 beside the other blocks. The array's rows fix its width
    at 36 um, and the four rows of other devices with their channel take
    19 um of height above the array.
+
+Code 0 shorter in back-to-back detections
+   The hold-off bench read code 0 once, as the first photon after idle, and
+   at a 100 ps step, which read code 0 4% short at ff_cold (1.683 against
+   1.743 ns at 10 ps). The burst bench times five photons each 0.1 ns after
+   the re-arm that the one before it leads to. In it code 0 read 1.879 ns
+   after idle and 1.60 to 1.61 ns in the later detections at ff_cold, and
+   2.467 ns after idle at ss_hot, where 4 of 25 mismatch samples passed 25%
+   (26.7% worst). In idle only leakage loaded the cascode node, so the
+   cascode's subthreshold current lifted it for microseconds after each
+   cycle, to 1.54 V after a long idle against 1.13 to 1.17 V a few ns after
+   a cycle (ff_cold). At START this node merges with group A's drains, and
+   the higher it stands, the less charge the ramp gives up and the later the
+   ramp starts. NB_CAP's two 5/10 halves became the bleed described above,
+   and C0 went from 2.4/1 to 2.4/1.35 to centre code 0 again. A single
+   5/10 bleed (about 1 uA) matched the first ramp as well but raised the
+   quiescent current at tt from 2.03 to 3.04 uA, against 2.48 uA with the
+   stack. Both hold-off benches now start from the operating point and run
+   at a 10 ps step.
 
 Cathode side
 ------------

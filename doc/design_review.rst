@@ -326,3 +326,10 @@ row says extracted, they are schematic.
        with the size in each caption; the README wording mended.
      - ``make layout-png``
      - Closed for the blocks; the pixel cell's picture comes with it
+   * - R32
+     - Code 0, read once after idle, ran 0.27 ns shorter in back-to-back
+       detections and reached 26.7% after long idle (ss_hot, mismatch).
+     - Minor
+     - A 0.45 uA cascode bleed; C0 recentred.
+     - holdoff_burst bench
+     - Closed: 19.7% worst (run at 1b87ba7)

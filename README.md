@@ -23,48 +23,50 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit d37037e, with an empty HOME (10.0 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` of every configuration at commit 1b87ba7. The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, and 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 377.09 | fC | ff_hot | 373.74 | 377.09 | met |
-| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.1666 | ns | ss_hot | 0.81452 | 1.1666 | met |
-| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.5567 | ns | ss_hot | 7.4501 | 9.5567 | met |
-| Cathode distance from VK when reset ends, code 3 | at most 50 | 28.636 | mV | ff_cold | 25.803 | 28.636 | met |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 17.753 | % | ss_hot | 6.5765 | 17.753 | met |
+| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 377.02 | fC | ff_hot | 374.79 | 377.02 | met |
+| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.1666 | ns | ss_hot | 0.81447 | 1.1666 | met |
+| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.2663 | ns | ss_hot | 7.18 | 9.2663 | met |
+| Cathode distance from VK when reset ends, code 3 | at most 50 | 28.39 | mV | ff_cold | 25.94 | 28.39 | met |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 16.296 | % | ss_hot | 6.2448 | 16.296 | met |
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Quiescent current, all rails and the bias, no photons | at most 4 | 2.0322 | uA | tt | 2.0322 | 2.0322 | met |
-| Energy per detection, all rails, code 3 | at most 30 | 27.558 | pJ | tt | 27.558 | 27.558 | met |
-| Model charge per detection against the transistors | at most 15 | 0.94943 | % | ss_hot | 0.16997 | 0.94943 | met |
+| Quiescent current, all rails and the bias, no photons | at most 4 | 2.4801 | uA | tt | 2.4801 | 2.4801 | met |
+| Energy per detection, all rails, code 3 | at most 30 | 27.547 | pJ | tt | 27.547 | 27.547 | met |
+| Model charge per detection against the transistors | at most 15 | 0.93322 | % | ss_hot | 0.17253 | 0.93322 | met |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.1596 | V | tt sample 14 | 1.1294 | 1.1596 | met |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 8.2622 | % | tt sample 8 | 3.774 | 8.2622 | met |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 7.5518 | % | tt sample 6 | 4.2539 | 7.5518 | met |
 | Self-checks failed by the model's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-on | at most 0 | 0 |  | tt | 0 | 0 | met |
-| 2T charge over the 1T reference's | at most 0.85 | 0.9081 |  | ff_cold | 0.90467 | 0.9081 | missed (stretch) |
-| Energy per detection, stretch | at most 12 | 27.558 | pJ | tt | 27.558 | 27.558 | missed (stretch) |
+| 2T charge over the 1T reference's | at most 0.85 | 0.9081 |  | ff_cold | 0.90468 | 0.9081 | missed (stretch) |
+| Energy per detection, stretch | at most 12 | 27.547 | pJ | tt | 27.547 | 27.547 | missed (stretch) |
 | Time with quench and reset both conducting, over the photon sequence | at most 0 | 0 | ns | tt | 0 | 0 | met |
 | Detections missed or spurious after a power-up with the blanking flag set | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 27.822 | mV | ss_hot | 18.784 | 27.822 | met |
-| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.90672 | ns | ff_cold | 0.90672 | 1.4518 | met |
-| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7476 | V | ff_hot | 5.3919 | 5.7476 | missed |
-| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.6371 | V | ss_cold | 6.5494 | 6.6371 | met |
-| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | ff_cold | 10 | 10.001 | met |
-| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.14945 | ns | ff_cold | 0.14945 | 0.22106 | met |
-| Energy per detection, all rails, code 7 | at most 30 | 28.831 | pJ | tt holdoff_code=7 | 28.831 | 28.831 | met |
-| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1136.7 | fC | ss_hot reset_photon=0.1n | 404.13 | 1136.7 | missed |
+| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 28.845 | mV | ss_hot | 19.281 | 28.845 | met |
+| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.90932 | ns | ff_cold | 0.90932 | 1.4554 | met |
+| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7477 | V | ff_hot | 5.392 | 5.7477 | missed |
+| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.5869 | V | ss_cold | 6.5423 | 6.5869 | met |
+| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | ss_cold | 10 | 10.001 | met |
+| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.14922 | ns | ff_cold | 0.14922 | 0.22107 | met |
+| Energy per detection, all rails, code 7 | at most 30 | 28.782 | pJ | tt holdoff_code=7 | 28.782 | 28.782 | met |
+| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1139 | fC | ss_hot reset_photon=0.1n | 393.56 | 1139 | missed |
 | Detections missed or spurious with a second photon in reset, code 3 | at most 0 | 0 |  | tt reset_photon=0.1n | 0 | 0 | met |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 20.628 | % | ss_hot sample 13 | 15.3 | 20.628 | met |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 18.012 | % | ss_hot sample 20 | 15.171 | 18.012 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections | at most 25 | 16.296 | % | ss_hot | 5.0093 | 16.296 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections, 25 mismatch samples, untrimmed | at most 25 | 19.686 | % | ss_hot sample 21 | 10.712 | 19.686 | met |
 | Hold-off with the code changed from 3 to 7 halfway through it, distance outside the range from code 3 to code 7 | at most 0 | 0 | ns | tt | 0 | 0 | met |
-| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.0811 | ns | ss_hot | 0.73372 | 1.0811 | met |
+| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.0811 | ns | ss_hot | 0.73369 | 1.0811 | met |
 
 Each drawn block has its own configuration (kind analog), and each passes DRC, LVS and its one row on the extracted netlist at every corner (SIGNOFF PASS). The planted layout fault in `signoff/kswitch.toml` is caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Photon to anode at 90% of Vov + Vho, the anode quenching circuit alone with the SPAD model, cathode at VK (extracted) | at most 2 | 1.0741 | ns | ss_hot | 0.74007 | 1.0741 | met |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed, the drawn timer extracted in the pixel's hold-off bench (extracted) | at most 25 | 17.753 | % | ss_hot | 6.5765 | 17.753 | met |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed, the drawn timer extracted in the pixel's hold-off bench (extracted) | at most 25 | 16.296 | % | ss_hot | 6.2448 | 16.296 | met |
 | Level-shifter pulses missed or spurious over a pulse train, the level shifter alone between its driver and the monostable's input (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Switch-gate pulses missed or spurious over a pulse train on LSK, the monostable alone between the level shifter's receiver and the shorting switch (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 26.52 | mV | ff_cold | 23.067 | 26.52 | met |
@@ -77,7 +79,7 @@ Each drawn block has its own configuration (kind analog), and each passes DRC, L
 | mono | 29.7 x 20.3 um | 604 um2 | 145 fF |
 | kswitch | 10.3 x 16.4 um | 168 um2 | 26 fF |
 
-The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds two rows of the project's own, each with its analysis and attempts, the gate-pair stress at ff (5.75 V against 5.5 V) and the charge of a photon early in the reset (up to 1137 fC against 550 fC), and the pixel cell, which is not drawn yet. Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 27.56 pJ at code 3 and 28.83 pJ at code 7 against 30 pJ.
+The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds two rows of the project's own, each with its analysis and attempts, the gate-pair stress at ff (5.75 V against 5.5 V) and the charge of a photon early in the reset (up to 1139 fC against 550 fC), and the pixel cell, which is not drawn yet. Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 27.55 pJ at code 3 and 28.78 pJ at code 7 against 30 pJ.
 
 ## Sign-off
 
@@ -93,4 +95,4 @@ make model-tb     # the model's self-checking bench and power-on test in Icarus
 make model-fit    # the model bench at tt: block runs, the fit, and the model's charge against the transistors'
 ```
 
-Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge slowed by extra load on SWG, 0 to 40 fF, in the switch's own bench), `make crossings` (each block's shortest bench, and the pixel bench, at the crossings outside the locked corners), `make plots` (the pixel at tt and the hold-off against code at each corner, about 3 min a corner), `make count-rate` (output count rate against photon rate from the pixel model in Icarus, codes 0, 3 and 7, `PARAMS=params.json` for fitted tt parameters, `RECORD_JOBS=2` for two runs at a time), `make reset-window` (detections from photons in reset, and their charge, at code 3) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs it when it is missing), Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
+Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge slowed by extra load on SWG, 0 to 40 fF, in the switch's own bench), `make crossings` (each block's shortest bench, and the pixel bench, at the crossings outside the locked corners), `make plots` (the pixel at tt and the hold-off against code at each corner, about 3 min in all), `make count-rate` (output count rate against photon rate from the pixel model in Icarus, codes 0, 3 and 7, `PARAMS=params.json` for fitted tt parameters, `RECORD_JOBS=2` for two runs at a time), `make reset-window` (detections from photons in reset, and their charge, at code 3) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs it when it is missing), Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
