@@ -195,25 +195,33 @@ def function(record, from_start=False):
     }
 
 
-def holdoff(record):
+def _holdoff_spans(record, photons, vdd, labels):
+    """Start and end of the hold-off after each photon, as the datasheet defines it."""
     time = record["time"]
+    # QG swings from 0 to VQ, so its start is read at half its idle level
+    qg = _vector(record, "qg")
+    idle = (time > photons[0] - 50e-9) & (time < photons[0])
+    if not idle.any():
+        raise MeasureError("the record holds no idle quench gate before the first photon")
+    half = float(np.median(qg[idle])) / 2
+    spans = []
+    for photon, label in zip(photons, labels):
+        start = measure.crossing(time, qg, half, "fall", after=photon, what=f"quench gate, {label}")
+        end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, {label}")
+        spans.append((start, end))
+    return spans
+
+
+def holdoff(record):
     photons = _photons(record)
     if photons.size != 8:
         raise MeasureError(f"expected 8 photons, found {photons.size}")
     vdd = float(np.median(_vector(record, "vdd")[-100:]))
-    # QG swings from 0 to VQ, so its start is read at half its idle level
-    qg = _vector(record, "qg")
-    idle = (time > photons[0] - 100e-9) & (time < photons[0])
-    if not idle.any():
-        raise MeasureError("the record holds no idle quench gate before the first photon")
-    half = float(np.median(qg[idle])) / 2
-    measured = []
-    for code, photon in enumerate(photons):
-        start = measure.crossing(time, qg, half, "fall", after=photon, what=f"quench gate, code {code}")
-        end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, code {code}")
-        if code < 7 and end > photons[code + 1]:
+    spans = _holdoff_spans(record, photons, vdd, [f"code {code}" for code in range(8)])
+    for code, (_, end) in enumerate(spans[:-1]):
+        if end > photons[code + 1]:
             raise MeasureError(f"code {code}: the hold-off runs into the next photon")
-        measured.append(end - start)
+    measured = [end - start for start, end in spans]
     nominal = HOLDOFF_FIXED + CODE_STEP * np.arange(8)
     error, reversals = measure.holdoff_errors(measured, nominal)
     figures = {"error_pct": error, "reversals": reversals}
@@ -223,24 +231,15 @@ def holdoff(record):
 
 def holdoff_burst(record):
     """Code 0 in a detection after idle and in the back-to-back detections after it."""
-    time = record["time"]
     photons = _photons(record)
     if photons.size != BURST_PHOTONS:
         raise MeasureError(f"expected {BURST_PHOTONS} photons, found {photons.size}")
     vdd = float(np.median(_vector(record, "vdd")))
-    qg = _vector(record, "qg")
-    idle = (time > photons[0] - 50e-9) & (time < photons[0])
-    if not idle.any():
-        raise MeasureError("the record holds no idle quench gate before the first photon")
-    half = float(np.median(qg[idle])) / 2
-    measured = []
-    for number, photon in enumerate(photons, 1):
-        start = measure.crossing(time, qg, half, "fall", after=photon, what=f"quench gate, photon {number}")
+    spans = _holdoff_spans(record, photons, vdd, [f"photon {number}" for number in range(1, BURST_PHOTONS + 1)])
+    for number, (photon, (start, _)) in enumerate(zip(photons, spans), 1):
         if start > photon + 3e-9:
             raise MeasureError(f"photon {number} started no quench within 3 ns")
-        end = measure.crossing(time, _vector(record, "rg"), vdd / 2, "rise", after=start, what=f"reset gate, photon {number}")
-        measured.append(end - start)
-    measured = np.array(measured)
+    measured = np.array([end - start for start, end in spans])
     errors = np.abs(measured - HOLDOFF_FIXED) / HOLDOFF_FIXED * 100
     starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
     return {
