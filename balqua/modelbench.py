@@ -18,7 +18,7 @@ MODEL = ROOT / "model" / "balqua_pixel.sv"
 # decks of benches/fit and the bench files each includes after the cells
 DECKS = {
     "pixel": ("cells/pixel.spice", "benches/spad.spice", "benches/rails.spice"),
-    "holdoff": ("cells/pixel.spice", "benches/spad.spice"),
+    "holdoff": ("cells/pixel.spice", "benches/spad.spice", "benches/rails.spice"),
     "dc": (),
     "blocks": ("benches/spad.spice",),
 }

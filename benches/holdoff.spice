@@ -11,17 +11,13 @@ Balqua hold-off bench: one photon at each code 0 to 7
 .include cells/mono.spice
 .include cells/kswitch.spice
 .include benches/spad.spice
+.include benches/rails.spice
 
 * Rails and bias start settled from the operating point. The code steps
 * during idle, 8 ns before each photon.
 .param first = 100n
 .param cycle = 20n
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f

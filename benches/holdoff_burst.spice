@@ -7,12 +7,7 @@ Balqua hold-off burst bench: code 0, a detection after idle and five back-to-bac
 * Rails and bias start settled from the operating point, so the first photon
 * finds the timer as it stands after a long idle.
 .param photon = 100n
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 xcode HO2 HO1 HO0 VDD 0 code_pins code=0
 
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel

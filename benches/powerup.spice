@@ -1,17 +1,13 @@
 Balqua power-up bench: blanking flag forced set, everything else idle
 .include cells/pixel.spice
 .include benches/spad.spice
+.include benches/rails.spice
 
 * Rails already up and the bias settled, so the operating point holds the
 * forced state: the flag set after a finished reset, with the blanking time
 * still running. The flag must clear by itself and the photon that arrives
 * while it is set must be counted once it clears.
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 RHO2 HO2 0 1k
 RHO1 HO1 0 1k
 RHO0 HO0 0 1k

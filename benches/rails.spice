@@ -14,6 +14,16 @@ IBIAS BIAS_FEED IBIAS pwl(0 0 1n 0 4n 2u)
 RBIAS BIAS_FEED IBIAS 100meg
 .ends rails
 
+* rails and bias already settled, for benches that start from the operating point
+.subckt settled_rails VDD VQ VK VKL IBIAS VSS
+VDD VDD VSS {vdd}
+VQ VQ VSS {vq}
+VK VK VSS {vk}
+VKL VKL VSS {vkl}
+IBIAS VDD IBIAS 2u
+RBIAS VDD IBIAS 100meg
+.ends settled_rails
+
 * static code pins, driven through 1 kOhm from VDD or VSS
 .subckt code_pins HO2 HO1 HO0 VDD VSS CODE=0
 BHO2 HO2_DRIVE VSS V = v(VDD, VSS) * ({floor(CODE / 4)})

@@ -9,12 +9,7 @@ Balqua photon-in-reset bench: a second photon during the reset, code 3
 * reaches idle within one hold-off and reset, long before the first photon.
 .param photon = 30n
 .param reset_photon = 0.1n
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 xcode HO2 HO1 HO0 VDD 0 code_pins code=3
 
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel

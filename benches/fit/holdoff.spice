@@ -3,12 +3,7 @@ Balqua model fit: hold-off at each code 0 to 7, from the operating point
 * The code steps 8 ns before each photon, as in the hold-off bench.
 .param first = 30n
 .param cycle = 20n
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
 xspad CATHODE ANODE PH spad
@@ -31,7 +26,8 @@ RHO2 HO2_DRIVE HO2 1k
 
 VPH PH 0 pulse(0 1 {first} 50p 50p 100p {cycle} 8)
 
-.tran 0.1n {first + 8 * cycle} 0 100p
+* a 10 ps step, as in the hold-off bench, which reads code 0 4% short at 100 ps
+.tran 10p {first + 8 * cycle} 0 10p
 
 .control
 run

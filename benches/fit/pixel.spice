@@ -3,12 +3,7 @@ Balqua model fit: the 2T pixel, one photon at code 3
 * Rails and bias start settled from the operating point, as in the
 * photon-in-reset bench.
 .param photon = 30n
-VDD VDD 0 {vdd}
-VQ VQ 0 {vq}
-VK VK 0 {vk}
-VKL VKL 0 {vkl}
-IBIAS VDD IBIAS 2u
-RBIAS VDD IBIAS 100meg
+xrails VDD VQ VK VKL IBIAS 0 settled_rails
 xcode HO2 HO1 HO0 VDD 0 code_pins code=3
 
 xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
