@@ -158,10 +158,10 @@ switch has released, the flag has cleared and the anode is within 50 mV of 0 V.
 Performance
 -----------
 
-The table below is generated from the values of the sign-off runs at commit
-1b87ba7 (``signoff run`` of each configuration in ``signoff/``, corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot). Its last column says which netlist made
-each figure: "extracted" for a drawn block in its own configuration, "pixel, every block
+The table below is generated from the values of the sign-off runs that ``bash
+.ci/run`` made on a clean clone at commit af21390 (``signoff run`` of each
+configuration in ``signoff/``, corners tt, ss_cold, ss_hot, ff_cold and
+ff_hot). Its last column says which netlist made each figure: "extracted" for a drawn block in its own configuration, "pixel, every block
 extracted" for the pixel benches, in which all five blocks are extracted and
 only the wires between them are estimates, and "model" for the real-number
 model.
@@ -171,7 +171,7 @@ model.
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
 that energy. At tt the 27.55 pJ of code 3 and the 28.78 pJ of code 7 split
-as below (the pixel bench's figures in the same run at commit 1b87ba7). VKL
+as below (the pixel bench's figures in the same CI run). VKL
 takes in 614 fC per detection from the cathode logic, which whatever holds VKL
 must sink.
 
@@ -358,17 +358,17 @@ The model bench (``python3 -m balqua.modelbench``, a command bench of
 block runs on the same netlists that sign-off simulates, the drawn blocks
 extracted, and compares the model's charge with the transistor pixel's at code
 3, Vov 3 V and Vho 1 V. The locked row holds the difference to 15%. The table
-comes from the run at commit 1b87ba7.
+comes from the same CI run.
 
 ===========================  ======  =======  ======  =======  ======
 Figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========================  ======  =======  ======  =======  ======
 Model charge, fC             371.6   370.6    371.5   371.4    372.2
 Transistor charge, fC        370.5   369.9    375.0   372.7    371.6
-Charge error, %              0.28    0.18     0.93    0.36     0.17
+Charge error, %              0.28    0.18     0.93    0.35     0.17
 Model quench delay, ns       0.878   0.895    1.081   0.734    0.858
 Transistor quench delay, ns  0.957   0.981    1.166   0.815    0.956
-Model dead time, ns          7.98    7.87     9.21    7.17     8.24
+Model dead time, ns          8.03    7.92     9.23    7.22     8.27
 Transistor dead time, ns     8.03    7.88     9.28    7.19     8.33
 C_AQC, fF                    22.7    21.9     22.2    23.0     22.9
 C_KSW, fF                    19.5    19.8     20.1    18.8     19.1
@@ -379,14 +379,14 @@ R_RS, Ohm                    599     565      775     490      650
 R_SW, Ohm                    906     845      1069    773      969
 V_TH, V                      1.086   1.171    1.098   1.063    0.988
 T_LOOP, ns                   0.687   0.704    0.868   0.563    0.669
-T_HO0, ns                    1.90    1.80     2.32    1.67     2.12
-T_HO1, ns                    2.95    2.78     3.28    2.74     3.20
-T_HO2, ns                    4.11    3.93     4.47    3.89     4.37
-T_HO3, ns                    5.05    4.86     5.40    4.83     5.32
-T_HO4, ns                    6.24    6.05     6.59    6.03     6.50
-T_HO5, ns                    7.41    7.22     7.73    7.21     7.66
-T_HO6, ns                    8.56    8.37     8.86    8.37     8.78
-T_HO7, ns                    9.58    9.42     9.83    9.43     9.78
+T_HO0, ns                    1.93    1.83     2.33    1.72     2.15
+T_HO1, ns                    2.98    2.82     3.29    2.78     3.22
+T_HO2, ns                    4.15    3.97     4.48    3.94     4.40
+T_HO3, ns                    5.09    4.90     5.42    4.88     5.35
+T_HO4, ns                    6.29    6.10     6.61    6.09     6.54
+T_HO5, ns                    7.46    7.28     7.76    7.27     7.69
+T_HO6, ns                    8.61    8.44     8.88    8.43     8.82
+T_HO7, ns                    9.64    9.49     9.86    9.49     9.82
 T_RS, ns                     0.959   0.991    1.307   0.736    0.975
 T_LS, ns                     -0.379  -0.361   -0.466  -0.318   -0.395
 W_MONO, ns                   2.55    2.58     3.32    2.01     2.58
@@ -456,8 +456,8 @@ and a held cathode, like the 1T reference, and is counted once blanking clears.
 The reset_photon bench (rows reset_photon_charge and reset_photon_count) times
 a second photon from the reset gate's rise at 0.1, 0.3, 0.6 and 1.0 ns.
 
-Each cell gives the second photon's avalanche charge (the run at commit
-1b87ba7, rows reset_photon_charge and reset_photon_count, every block
+Each cell gives the second photon's avalanche charge (the same CI run,
+rows reset_photon_charge and reset_photon_count, every block
 extracted).
 
 .. list-table::
@@ -630,9 +630,9 @@ kit's generated devices or its own strips of shared diffusion, and draws their
 straps by hand; ``make layout`` writes the GDS into ``build/layout/``. Each has
 a configuration of its own in ``signoff/``, whose run checks DRC (the kit's
 KLayout deck and Magic), LVS (Magic and Netgen) and one row on the extracted
-netlist at the five corners. The figures below come from the same runs at
-commit 1b87ba7. Wiring is signoff's wiring_fF, the extracted capacitance of the
-block's wires, rails included.
+netlist at the five corners. The figures below come from the same CI run.
+Wiring is signoff's wiring_fF, the extracted capacitance of the block's wires,
+rails included.
 
 .. list-table::
    :header-rows: 1
@@ -683,8 +683,8 @@ Magic writes a shorted dummy's whole diffusion as its source, so the switch's
 K net extracts about 3.4 fF high, which is pessimistic for the cathode.
 
 Four planted faults, each a patch that sign-off applies to a copy of the
-project, check that CI sees a designer's slip. Each was caught in the runs at
-commit 1b87ba7.
+project, check that CI sees a designer's slip. Each was caught in the same CI
+run.
 
 .. list-table::
    :header-rows: 1

@@ -492,7 +492,7 @@ SOURCE_B, NB and IBIAS down into the array. The cell is 36.2 x 37.7 um
 (1368 um^2) and carries 165 fF of wiring, of which NB has 51 fF, DRAIN_A
 21 fF, CAS 16 fF and RAMP 16 fF.
 
-The hold-off bench in the pixel's configuration (run at commit 1b87ba7) gives
+The hold-off bench in the pixel's configuration (CI run at commit af21390) gives
 these figures with the drawn cell and C0 = 2.4/1.35:
 
 ========  ===========  ===========  =========

@@ -332,4 +332,4 @@ row says extracted, they are schematic.
      - Minor
      - A 0.45 uA cascode bleed; C0 recentred.
      - holdoff_burst bench
-     - Closed: 19.7% worst (run at 1b87ba7)
+     - Closed: 19.7% worst (CI run at af21390)

@@ -23,7 +23,7 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` of every configuration at commit 1b87ba7. The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, and 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit af21390, with an empty HOME (14.2 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, and 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml`
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Quiescent current, all rails and the bias, no photons | at most 4 | 2.4801 | uA | tt | 2.4801 | 2.4801 | met |
 | Energy per detection, all rails, code 3 | at most 30 | 27.547 | pJ | tt | 27.547 | 27.547 | met |
-| Model charge per detection against the transistors | at most 15 | 0.93322 | % | ss_hot | 0.17253 | 0.93322 | met |
+| Model charge per detection against the transistors | at most 15 | 0.93269 | % | ss_hot | 0.17388 | 0.93269 | met |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.1596 | V | tt sample 14 | 1.1294 | 1.1596 | met |
