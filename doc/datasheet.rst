@@ -161,8 +161,9 @@ Performance
 The table below is generated from the values of the sign-off runs that ``bash
 .ci/run`` made on a clean clone at commit af21390 (``signoff run`` of each
 configuration in ``signoff/``, corners tt, ss_cold, ss_hot, ff_cold and
-ff_hot). Its last column says which netlist made each figure: "extracted" for a drawn block in its own configuration, "pixel, every block
-extracted" for the pixel benches, in which all five blocks are extracted and
+ff_hot). Its last column says which netlist made each figure: "extracted"
+for a drawn block in its own configuration, "pixel, every block extracted" for
+the pixel benches, in which all five blocks are extracted and
 only the wires between them are estimates, and "model" for the real-number
 model.
 
