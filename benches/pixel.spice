@@ -1,15 +1,16 @@
 Balqua pixel bench: 2T pixel and 1T reference, one photon, code 3 unless holdoff_code says otherwise
 .include cells/pixel.spice
+.include benches/pixel_probed.spice
 .include benches/spad.spice
 .include benches/rails.spice
 
 .param photon = 1.5u
 .param holdoff_code = 3
 
-* 2T pixel
+* 2T pixel, the top level with a current probe in each block's supply
 xrails VDD VQ VK VKL IBIAS 0 rails
 xcode HO2 HO1 HO0 VDD 0 code_pins code={holdoff_code}
-xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel
+xpixel ANODE CATHODE VDD VQ 0 VK VKL IBIAS HO2 HO1 HO0 OUT pixel_probed
 xspad CATHODE ANODE PH spad
 COUT OUT 0 20f
 

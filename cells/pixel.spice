@@ -2,26 +2,15 @@
 .subckt pixel ANODE CATHODE VDD VQ VSS VK VKL IBIAS HO2 HO1 HO0 OUT
 
 * anode domain
-xaqc ANODE DONE START LSP OUT NB AQC_VQ AQC_VDD VSS aqc
-xholdoff START DONE HO2 HO1 HO0 IBIAS NB HOLDOFF_VQ HOLDOFF_VDD VSS holdoff
+xaqc ANODE DONE START LSP OUT NB VQ VDD VSS aqc
+xholdoff START DONE HO2 HO1 HO0 IBIAS NB VQ VDD VSS holdoff
 
 * crossing into the cathode domain
-xlshift LSP LSK LSHIFT_VK LSHIFT_VKL VSS lshift
+xlshift LSP LSK VK VKL VSS lshift
 
 * cathode domain
-xmono LSK SWG SWD MONO_VK MONO_VKL mono
-xkswitch CATHODE SWG SWD KSWITCH_VK kswitch
-
-* supply current probes, one per block and rail, at 0 V
-VAQC_VDD VDD AQC_VDD 0
-VAQC_VQ VQ AQC_VQ 0
-VHOLDOFF_VDD VDD HOLDOFF_VDD 0
-VHOLDOFF_VQ VQ HOLDOFF_VQ 0
-VLSHIFT_VK VK LSHIFT_VK 0
-VLSHIFT_VKL VKL LSHIFT_VKL 0
-VMONO_VK VK MONO_VK 0
-VMONO_VKL VKL MONO_VKL 0
-VKSWITCH_VK VK KSWITCH_VK 0
+xmono LSK SWG SWD VK VKL mono
+xkswitch CATHODE SWG SWD VK kswitch
 
 * wire estimates between blocks, from the drawn blocks' pin positions in a
 * 60 um floorplan at 0.12 fF/um plus 0.5 fF of vias (design notes, whole pixel)

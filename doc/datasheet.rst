@@ -172,7 +172,9 @@ model.
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
 that energy. At tt the 27.55 pJ of code 3 and the 28.78 pJ of code 7 split
-as below (the pixel bench's figures in the same CI run). VKL
+as below (the pixel bench's figures in the same CI run). The bench reads each
+block's share through a 0 V probe in that block's supply, in its own copy of
+the top level; the top level delivered holds no source. VKL
 takes in 614 fC per detection from the cathode logic, which whatever holds VKL
 must sink.
 

@@ -19,7 +19,7 @@ Balqua is a SPAD pixel front end for time-resolved image sensors, sold as analog
                                                                anode domain, VDD 4.5..5.5 V
 ```
 
-Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. Every block (the AQC, the hold-off timer, the level shifter, the monostable and the cathode switch) is drawn by a Magic Tcl script in `layout/`, and the pixel benches simulate all five extracted. A real-number SystemVerilog model of the pixel (`model/balqua_pixel.sv`) runs in Icarus, with its parameters fitted at each corner from block runs (`balqua/modelbench.py`); it carries the logic's self-checking bench and the long records. The datasheet is `doc/datasheet.rst`.
+Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d10v5 and pfet_g5v0d10v5 only. `cells/pixel.spice` is the top level: the five blocks and the estimated wires between them, with no source in it. The pixel bench splits the energy by block through `benches/pixel_probed.spice`, a bench copy of the top level with a 0 V probe in each block's supply, which a test holds equal to it. The SPAD is a bench model (`benches/spad.spice`) of the traditional equivalent circuit. Every block (the AQC, the hold-off timer, the level shifter, the monostable and the cathode switch) is drawn by a Magic Tcl script in `layout/`, and the pixel benches simulate all five extracted. A real-number SystemVerilog model of the pixel (`model/balqua_pixel.sv`) runs in Icarus, with its parameters fitted at each corner from block runs (`balqua/modelbench.py`); it carries the logic's self-checking bench and the long records. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
