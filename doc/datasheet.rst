@@ -65,7 +65,10 @@ Pins
    * - OUT
      - anode
      - output
-     - detection pulse, high from the detection to the end of the hold-off
+     - detection pulse, high from the detection to the end of the hold-off.
+       The energy and timing figures are given with 20 fF on OUT, the load
+       of the sign-off benches. OUT's load adds to the energy per detection,
+       so a heavier load must be budgeted.
 
 Supply order
 ------------
@@ -165,7 +168,8 @@ ff_hot). Its last column says which netlist made each figure: "extracted"
 for a drawn block in its own configuration, "pixel, every block extracted" for
 the pixel benches, in which all five blocks are extracted and
 only the wires between them are estimates, and "model" for the real-number
-model.
+model. The cathode figure is the peak distance from VK from the shorting
+switch's release (SWG at mid-swing) to re-arm.
 
 .. include:: results.rst
 
