@@ -162,7 +162,7 @@ Performance
 -----------
 
 The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone at commit af21390 (``signoff run`` of each
+.ci/run`` made on a clean clone at commit f6eb826 (``signoff run`` of each
 configuration in ``signoff/``, corners tt, ss_cold, ss_hot, ff_cold and
 ff_hot). Its last column says which netlist made each figure: "extracted"
 for a drawn block in its own configuration, "pixel, every block extracted" for
@@ -286,12 +286,12 @@ photon 0.1 ns after the re-arm that the one before it leads to.
      - 10.2%
    * - ss_hot
      - 2.33
-     - 2.28 to 2.30
-     - 3.29
+     - 2.29 to 2.30
+     - 3.30
      - 4.48
      - 5.42
      - 6.61
-     - 7.76
+     - 7.75
      - 8.88
      - 9.86
      - 16.3%
@@ -323,7 +323,7 @@ the timer's output through the flag and the quench interlock to the reset
 gate, and the charge that the ramp gives to the mirror's drawn drain wiring at
 the start. Code 0 runs from 1.72 ns (ff_cold) to 2.33 ns (ss_hot) after idle,
 and back-to-back detections read up to 0.04 ns shorter. The 20 mismatch
-samples of the hold-off bench give 4.3 to 7.6% at tt and 15.2 to 18.0% at
+samples of the hold-off bench give 4.3 to 7.5% at tt and 15.2 to 18.0% at
 ss_hot. The 25 mismatch samples of the burst bench give 10.7 to 16.7% at
 ff_cold and 15.2 to 19.7% at ss_hot, so over corners, mismatch and count rate
 code 0 stays within 1.67 to 2.39 ns.
@@ -387,17 +387,17 @@ R_SW, Ohm                    906     845      1069    773      969
 V_TH, V                      1.086   1.171    1.098   1.063    0.988
 T_LOOP, ns                   0.687   0.704    0.868   0.563    0.669
 T_HO0, ns                    1.93    1.83     2.33    1.72     2.15
-T_HO1, ns                    2.98    2.82     3.29    2.78     3.22
+T_HO1, ns                    2.98    2.82     3.30    2.78     3.22
 T_HO2, ns                    4.15    3.97     4.48    3.94     4.40
 T_HO3, ns                    5.09    4.90     5.42    4.88     5.35
 T_HO4, ns                    6.29    6.10     6.61    6.09     6.54
-T_HO5, ns                    7.46    7.28     7.76    7.27     7.69
+T_HO5, ns                    7.46    7.28     7.75    7.27     7.69
 T_HO6, ns                    8.61    8.44     8.88    8.43     8.82
 T_HO7, ns                    9.64    9.49     9.86    9.49     9.82
 T_RS, ns                     0.959   0.991    1.307   0.736    0.975
 T_LS, ns                     -0.379  -0.361   -0.466  -0.318   -0.395
 W_MONO, ns                   2.55    2.58     3.32    2.01     2.58
-T_CLR, ns                    0.663   0.796    1.024   0.482    0.600
+T_CLR, ns                    0.663   0.796    1.024   0.481    0.600
 ===========================  ======  =======  ======  =======  ======
 
 The transistor figures in this table come from the model bench's own short
@@ -486,7 +486,7 @@ extracted).
      - 1016 fC
      - 1015 fC
      - 1120 fC
-     - 895 fC
+     - 897 fC
      - 1016 fC
    * - 0.6 ns
      - 822 fC
@@ -496,7 +496,7 @@ extracted).
      - 823 fC
    * - 1.0 ns
      - 464 fC
-     - 461 fC
+     - 469 fC
      - 658 fC
      - 394 fC
      - 439 fC
@@ -765,8 +765,9 @@ the same idea into 5 V MOS on one die:
 - A current pulse from a cascoded nMOS sink replaces the npn. The cascode's gate
   sits at VKL, which keeps the sink's gate-to-drain voltage within 5.5 V while
   its drain reaches 10 V against the substrate. The cascode alone sees more
-  than 5.5 V from drain to source (up to 6.45 V), inside the 10.5 V drain
-  rating of the g5v0d10v5 devices.
+  than 5.5 V from drain to source (up to 6.62 V, the stress bench in the CI
+  run at commit f6eb826), inside the 10.5 V drain rating of the g5v0d10v5
+  devices.
 - A pMOS of 6/0.5 with a half-size dummy replaces the pnp, and the switch turns
   on before the reset nMOS so the cathode is held while the anode falls.
 - R_KQ is 10 kOhm of res_high_po. With this SPAD the cathode capacitance (about

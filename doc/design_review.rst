@@ -333,3 +333,10 @@ row says extracted, they are schematic.
      - A 0.45 uA cascode bleed; C0 recentred.
      - holdoff_burst bench
      - Closed: 19.7% worst (CI run at af21390)
+   * - R33
+     - Nine ideal 0 V supply probes sat in the pixel's top level.
+     - Minor
+     - Moved into a bench copy, held equal to the top level by a test; no cell
+       may hold an ideal element.
+     - pixel bench; pytest
+     - Closed (CI run at f6eb826)
