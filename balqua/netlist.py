@@ -7,7 +7,8 @@ from balqua.measure import MeasureError
 MOS_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 
 
-def _logical_lines(text):
+def statements(text):
+    """A deck's lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -19,7 +20,8 @@ def _logical_lines(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return lines
+    # Drop inline comments.
+    return [re.split(r"\s;|\$ ", line)[0] for line in lines]
 
 
 def _nodes(fields):
@@ -33,9 +35,7 @@ def parse(text):
     subcircuits = {}
     top = []
     current = None
-    for line in _logical_lines(text):
-        # Drop the title line's kind of text and inline comments.
-        line = re.split(r"\s;|\$ ", line)[0]
+    for line in statements(text):
         # A braced expression can hold spaces and parentheses; only its place matters here.
         line = re.sub(r"\{[^{}]*\}", "0", line)
         fields = line.replace("(", " ").replace(")", " ").split()

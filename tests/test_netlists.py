@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from balqua.netlist import statements
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
 PROBED = ROOT / "benches" / "pixel_probed.spice"
@@ -18,30 +20,14 @@ IDEAL = {
 }
 
 
-def statements(path):
-    """The lines of a netlist, continuation lines joined, comments dropped."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path.name}: continuation line before any element")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def elements(path):
-    return [line for line in statements(path) if not line.startswith(".")]
+    return [line for line in statements(path.read_text()) if not line.startswith(".")]
 
 
 def subcircuit(path, name):
     """The ports and the element lines, as word lists, of subcircuit NAME."""
     ports, body, inside = None, [], False
-    for line in statements(path):
+    for line in statements(path.read_text()):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1] == name:
             ports, inside = words[2:], True
