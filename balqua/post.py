@@ -252,6 +252,37 @@ def holdoff_burst(record):
     }
 
 
+def holdoff_rearm(record):
+    """One code in a detection after idle and in one whose photon lands 0.1 ns after the first re-arms."""
+    photons = _photons(record)
+    if photons.size != 2:
+        raise MeasureError(f"expected 2 photons, found {photons.size}")
+    level = float(np.median(_vector(record, "code")))
+    code = int(round(level))
+    if abs(level - code) > 1e-6 or not 0 <= code <= 7:
+        raise MeasureError(f"the record's code {level} is not one of 0 to 7")
+    vdd = float(np.median(_vector(record, "vdd")))
+    vq = float(np.median(_vector(record, "vq")))
+    spans = _holdoff_spans(record, photons, vdd, ["after idle", "after re-arm"])
+    for label, photon, (start, _) in zip(("after idle", "after re-arm"), photons, spans):
+        if start > photon + 3e-9:
+            raise MeasureError(f"the photon {label} started no quench within 3 ns")
+    measured = np.array([end - start for start, end in spans])
+    nominal = HOLDOFF_FIXED + CODE_STEP * code
+    errors = np.abs(measured - nominal) / nominal * 100
+    # where the ramp stands as the second hold-off starts, against VQ
+    time = record["time"]
+    ramp_start = measure.value_at(time, _vector(record, "ramp"), spans[1][0])
+    starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
+    return {
+        "error_pct": float(errors.max()),
+        "idle_ns": measured[0] * 1e9,
+        "rearm_ns": measured[1] * 1e9,
+        "ramp_short_v": vq - ramp_start,
+        "count_errors": measure.count_errors(starts, outputs, 8e-9),
+    }
+
+
 def quiescent(record):
     time = record["time"]
     window = (time[-1] - 100e-9, time[-1])
@@ -329,6 +360,7 @@ BENCHES = {
     "powerup": powerup,
     "holdoff": holdoff,
     "holdoff_burst": holdoff_burst,
+    "holdoff_rearm": holdoff_rearm,
     "quiescent": quiescent,
     "sense": sense,
 }

@@ -190,6 +190,51 @@ def test_holdoff_burst_needs_six_photons():
         post.holdoff_burst(record)
 
 
+def rearm_record(measured, code):
+    photons = 60e-9 + 20e-9 * np.arange(2)
+    record = holdoff_record(measured, photons)
+    time = record["time"]
+    record["vq"] = np.full_like(time, 4.0)
+    record["code"] = np.full_like(time, code + 4e-16)
+    # the ramp stands 0.3 V under VQ as the second hold-off starts
+    record["ramp"] = np.where(time > 70e-9, 3.7, 4.0)
+    record["avalanche"] = np.zeros_like(time)
+    record["out"] = np.zeros_like(time)
+    for photon in photons:
+        record["avalanche"][(time >= photon) & (time < photon + 0.5e-9)] = 1e-3
+        record["out"][(time >= photon + 0.6e-9) & (time < photon + 2e-9)] = 5
+    return record
+
+
+@pytest.mark.parametrize("idle, rearm, worst", [(10.0, 7.0, 30.0), (8.0, 10.5, 20.0)])
+def test_holdoff_rearm_worst_of_the_two(idle, rearm, worst):
+    figures = post.holdoff_rearm(rearm_record(np.array([idle, rearm]) * 1e-9, 7))
+    assert figures["error_pct"] == pytest.approx(worst, abs=0.2)
+    assert figures["idle_ns"] == pytest.approx(idle, abs=0.01)
+    assert figures["rearm_ns"] == pytest.approx(rearm, abs=0.01)
+    assert figures["ramp_short_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["count_errors"] == 0
+
+
+def test_holdoff_rearm_nominal_follows_the_code():
+    # code 3 is 2 + 24/7 ns nominal
+    nominal = 2e-9 + 3 * 8e-9 / 7
+    figures = post.holdoff_rearm(rearm_record(np.array([nominal, 0.9 * nominal]), 3))
+    assert figures["error_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_holdoff_rearm_refuses_an_unknown_code():
+    with pytest.raises(MeasureError, match="not one of 0 to 7"):
+        post.holdoff_rearm(rearm_record(np.array([10e-9, 10e-9]), 2.5))
+
+
+def test_holdoff_rearm_needs_two_photons():
+    record = rearm_record(np.array([10e-9, 10e-9]), 7)
+    record["ph"][record["time"] > 70e-9] = 0
+    with pytest.raises(MeasureError, match="expected 2 photons"):
+        post.holdoff_rearm(record)
+
+
 def test_main_fails_without_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["pixel"]) == 1
