@@ -270,9 +270,9 @@ def holdoff_rearm(record):
     measured = np.array([end - start for start, end in spans])
     nominal = HOLDOFF_FIXED + CODE_STEP * code
     errors = np.abs(measured - nominal) / nominal * 100
-    # where the ramp stands as the second hold-off starts, against VQ
+    # how far under VQ the ramp stands as the second photon lands
     time = record["time"]
-    ramp_start = measure.value_at(time, _vector(record, "ramp"), spans[1][0])
+    ramp_start = measure.value_at(time, _vector(record, "ramp"), photons[1])
     starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
     return {
         "error_pct": float(errors.max()),

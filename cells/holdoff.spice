@@ -54,13 +54,17 @@ XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ramp precharge to VQ, released by START itself
-XMP_PRECHARGE RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Two 1.7/0.5 fingers refill the code 7 ramp from the trip level to within
+* about 15 mV of VQ before the pixel re-arms, 2.2 ns after START falls at
+* ff_cold, so a photon just after re-arm is timed like one after idle.
+XMP_PRECHARGE1 RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMP_PRECHARGE2 RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * ramp capacitors, nMOS in inversion (the ramp stays above 1.5 V until the trip)
 * C0 is the one knob for code 0, at about 0.05 ns per fF. It is sized on the
 * drawn cell so that code 0 is as far under 2 ns at ff_cold as over it at
 * ss_hot, with mismatch.
-XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMN_C0 VSS RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=1.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 * one unit, with its select junction and wiring, is about 1.14 ns at 28 uA
 XMN_UNIT0_1 VSS UNIT0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMN_UNIT1_1 VSS UNIT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -196,8 +196,8 @@ def rearm_record(measured, code):
     time = record["time"]
     record["vq"] = np.full_like(time, 4.0)
     record["code"] = np.full_like(time, code + 4e-16)
-    # the ramp stands 0.3 V under VQ as the second hold-off starts
-    record["ramp"] = np.where(time > 70e-9, 3.7, 4.0)
+    # the ramp stands 0.3 V under VQ as the second photon lands
+    record["ramp"] = np.where((time > 79e-9) & (time < 80.5e-9), 3.7, 4.0)
     record["avalanche"] = np.zeros_like(time)
     record["out"] = np.zeros_like(time)
     for photon in photons:
