@@ -9,7 +9,7 @@ LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RESET_PHOTONS := 0.1n,0.3n,0.6n,1.0n
 
-.PHONY: deps sim layout layout-png test photon-in-reset supply-order crossings switch-edge plots clean
+.PHONY: deps sim layout layout-png test photon-in-reset supply-order crossings switch-edge rearm-sweep plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -88,6 +88,18 @@ switch-edge: deps layout
 		signoff sim signoff/kswitch.toml kswitch --corner $$corner --at switch_load=$(SWITCH_LOADS) -j 2 \
 			--out build/signoff/switch_edge_$$corner | grep '^kswitch' || exit 1; \
 	done
+
+# each code with its second photon from 0.1 to 40 ns after re-arm, every corner
+REARM_OFFSETS := 0.1n,0.5n,1n,2n,5n,10n,20n,40n
+rearm-sweep: deps layout
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/balqua.toml holdoff_rearm --corner $$corner --samples 0 \
+			--at code=0,1,2,3,4,5,6,7 --at rearm_offset=$(REARM_OFFSETS) \
+			--out build/signoff/rearm_sweep_$$corner > build/rearm_sweep_$$corner.txt 2>&1; \
+		test "$$(grep -c 'error_pct=' build/rearm_sweep_$$corner.txt)" = 64 || \
+			{ cat build/rearm_sweep_$$corner.txt; echo "rearm-sweep: runs at $$corner gave no figures"; exit 1; }; \
+	done
+	@cat $(foreach corner,$(CORNERS),build/rearm_sweep_$(corner).txt) | grep -v '^row'
 
 clean:
 	rm -rf build

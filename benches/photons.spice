@@ -2,7 +2,7 @@
 
 * A 150 ps photon OFFSET seconds after ARM rises, timed by a 1 V/ns ramp
 .subckt photon_delay PH ARM OFFSET=0
-BRAMP 0 RAMP I = (v(ARM) > 0.5 && v(RAMP) < 5) ? 1m : 0
+BRAMP 0 RAMP I = (v(ARM) > 0.5 && v(RAMP) < {OFFSET * 1e9 + 1}) ? 1m : 0
 CRAMP RAMP 0 1p
 RRAMP RAMP 0 1g
 BPHOTON PH_SET 0 V = (v(RAMP) > {OFFSET * 1e9} && v(RAMP) < {OFFSET * 1e9 + 0.15}) ? 1 : 0

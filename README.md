@@ -23,50 +23,52 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit f6eb826, with an empty HOME (14.0 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, and 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit 799d8f1, with an empty HOME (26.5 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot, and 25 of each code 0 to 7 with a photon just after re-arm at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 377.02 | fC | ff_hot | 374.79 | 377.02 | met |
-| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.1666 | ns | ss_hot | 0.81447 | 1.1666 | met |
-| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.2663 | ns | ss_hot | 7.1799 | 9.2663 | met |
-| Cathode distance from VK when reset ends, code 3 | at most 50 | 28.386 | mV | ff_cold | 25.94 | 28.386 | met |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 16.309 | % | ss_hot | 6.2436 | 16.309 | met |
+| Avalanche charge per detection, Vov 3 V, Vho 1 V (extracted) | at most 550 | 377.02 | fC | ff_hot | 374.78 | 377.02 | met |
+| Photon to anode at 90% of Vov + Vho (extracted) | at most 2 | 1.1663 | ns | ss_hot | 0.81429 | 1.1663 | met |
+| Dead time at the 5 ns hold-off setting, code 3 | at most 12 | 9.2985 | ns | ss_hot | 7.191 | 9.2985 | met |
+| Cathode distance from VK when reset ends, code 3 | at most 50 | 28.57 | mV | ff_cold | 25.895 | 28.57 | met |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed | at most 25 | 16.166 | % | ss_hot | 5.7876 | 16.166 | met |
 | Adjacent codes whose hold-off does not increase | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Quiescent current, all rails and the bias, no photons | at most 4 | 2.4801 | uA | tt | 2.4801 | 2.4801 | met |
-| Energy per detection, all rails, code 3 | at most 30 | 27.547 | pJ | tt | 27.547 | 27.547 | met |
-| Model charge per detection against the transistors | at most 15 | 0.93269 | % | ss_hot | 0.17361 | 0.93269 | met |
+| Energy per detection, all rails, code 3 | at most 30 | 27.274 | pJ | tt | 27.274 | 27.274 | met |
+| Model charge per detection against the transistors | at most 15 | 0.93029 | % | ss_hot | 0.1881 | 0.93029 | met |
 | Detections missed or spurious over the photon sequence, typical | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Detections missed or spurious over the photon sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sense inverter threshold, 30 mismatch samples | at least 0.5, at most 1.4 | 1.1596 | V | tt sample 14 | 1.1294 | 1.1596 | met |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 7.549 | % | tt sample 6 | 4.2517 | 7.549 | met |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples, untrimmed | at most 25 | 8.6793 | % | tt sample 6 | 2.85 | 8.6793 | met |
 | Self-checks failed by the model's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-on | at most 0 | 0 |  | tt | 0 | 0 | met |
 | 2T charge over the 1T reference's | at most 0.85 | 0.9081 |  | ff_cold | 0.90468 | 0.9081 | missed (stretch) |
-| Energy per detection, stretch | at most 12 | 27.547 | pJ | tt | 27.547 | 27.547 | missed (stretch) |
+| Energy per detection, stretch | at most 12 | 27.274 | pJ | tt | 27.274 | 27.274 | missed (stretch) |
 | Time with quench and reset both conducting, over the photon sequence | at most 0 | 0 | ns | tt | 0 | 0 | met |
 | Detections missed or spurious after a power-up with the blanking flag set | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 28.845 | mV | ss_hot | 19.276 | 28.845 | met |
-| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.90911 | ns | ff_cold | 0.90911 | 1.4554 | met |
-| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7477 | V | ff_hot | 5.3921 | 5.7477 | missed |
-| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.6171 | V | ss_hot | 6.5079 | 6.6171 | met |
-| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | tt | 10 | 10.001 | met |
-| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.14939 | ns | ff_cold | 0.14939 | 0.22107 | met |
-| Energy per detection, all rails, code 7 | at most 30 | 28.782 | pJ | tt holdoff_code=7 | 28.782 | 28.782 | met |
-| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1139 | fC | ss_hot reset_photon=0.1n | 393.55 | 1139 | missed |
+| Anode distance from 0 V, peak from the reset release to re-arm, code 3 | at most 50 | 29.69 | mV | ss_hot | 19.03 | 29.69 | met |
+| Shorting switch release after the reset release, code 3 | at least 0.2 | 0.90247 | ns | ff_cold | 0.90247 | 1.4434 | met |
+| Largest voltage between a gate and any other terminal, power-up and one detection | at most 5.5 | 5.7477 | V | ff_hot | 5.3906 | 5.7477 | missed |
+| Largest drain to source voltage, power-up and one detection (the g5v0d10v5 drain rating) | at most 10.5 | 6.5968 | V | ff_cold | 6.5349 | 6.5968 | met |
+| Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | ss_cold | 10 | 10.001 | met |
+| Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.15234 | ns | ff_cold | 0.15234 | 0.22282 | met |
+| Energy per detection, all rails, code 7 | at most 30 | 28.401 | pJ | tt holdoff_code=7 | 28.401 | 28.401 | met |
+| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1141.5 | fC | ss_hot reset_photon=0.1n | 392.87 | 1141.5 | missed |
 | Detections missed or spurious with a second photon in reset, code 3 | at most 0 | 0 |  | tt reset_photon=0.1n | 0 | 0 | met |
-| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 18.012 | % | ss_hot sample 20 | 15.171 | 18.012 | met |
-| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections | at most 25 | 16.309 | % | ss_hot | 5.0094 | 16.309 | met |
-| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections, 25 mismatch samples, untrimmed | at most 25 | 19.686 | % | ss_hot sample 21 | 10.713 | 19.686 | met |
+| Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 18.114 | % | ss_hot sample 1 | 13.818 | 18.114 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections | at most 25 | 16.448 | % | ss_hot | 4.6694 | 16.448 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections, 25 mismatch samples, untrimmed | at most 25 | 18.641 | % | ss_hot sample 1 | 12.359 | 18.641 | met |
+| Worst hold-off error over a detection after idle and a photon 0.1 ns after its re-arm, each code 0 to 7 | at most 25 | 16.166 | % | ss_hot code=0 | 2.0901 | 16.166 | met |
+| Worst hold-off error over a detection after idle and a photon 0.1 ns after its re-arm, each code 0 to 7, 25 mismatch samples, untrimmed | at most 25 | 18.631 | % | ff_cold code=0 sample 6 | 1.4582 | 18.631 | met |
 | Hold-off with the code changed from 3 to 7 halfway through it, distance outside the range from code 3 to code 7 | at most 0 | 0 | ns | tt | 0 | 0 | met |
-| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.0811 | ns | ss_hot | 0.73369 | 1.0811 | met |
+| Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.0811 | ns | ss_hot | 0.73374 | 1.0811 | met |
 
 Each drawn block has its own configuration (kind analog), and each passes DRC, LVS and its one row on the extracted netlist at every corner (SIGNOFF PASS). The planted layout fault in `signoff/kswitch.toml` is caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Photon to anode at 90% of Vov + Vho, the anode quenching circuit alone with the SPAD model, cathode at VK (extracted) | at most 2 | 1.0741 | ns | ss_hot | 0.74007 | 1.0741 | met |
-| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed, the drawn timer extracted in the pixel's hold-off bench (extracted) | at most 25 | 16.309 | % | ss_hot | 6.2436 | 16.309 | met |
+| Worst hold-off error against 2 ns + code x 8/7 ns over codes 0 to 7, untrimmed, the drawn timer extracted in the pixel's hold-off bench (extracted) | at most 25 | 16.166 | % | ss_hot | 5.7876 | 16.166 | met |
 | Level-shifter pulses missed or spurious over a pulse train, the level shifter alone between its driver and the monostable's input (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Switch-gate pulses missed or spurious over a pulse train on LSK, the monostable alone between the level shifter's receiver and the shorting switch (extracted) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cathode distance from VK when the switch releases, the cathode resistor and switch alone after an avalanche dip (extracted) | at most 50 | 26.52 | mV | ff_cold | 23.067 | 26.52 | met |
