@@ -133,12 +133,14 @@ a deselected unit is held at VQ, so a code change during a hold-off gives a
 hold-off between the two settings. The mirror is split into a group that idles
 in triode and one that idles cut off, whose turn-on charges cancel on the bias
 node. A bleed of about 0.45 uA from VQ through the cascode holds the cascode
-node in idle at the level it reaches a few ns after each hold-off, so the first
-detection after a long idle is timed like one that follows another. START
+node in idle at the level it reaches a few ns after each hold-off, so code 0
+after a long idle is timed like code 0 in a burst of detections. START
 drives the mirror's switches and the precharge directly, so that little gate
-delay stands in code 0. A trip inverter on VQ ends the
-hold-off; its foot opens once it has tripped, so it draws current only
-through part of the ramp. The hold-off runs from the quench gate falling
+delay stands in code 0. The precharge is wide enough to refill even the
+code 7 ramp to within about 20 mV of VQ before the pixel re-arms, so a photon
+that lands just after re-arm starts a full hold-off. A trip inverter on VQ
+ends the hold-off; its foot opens once it has tripped, so it draws current
+only through part of the ramp. The hold-off runs from the quench gate falling
 through VQ/2 to the reset gate rising through VDD/2, and its nominal value is
 2 ns + code x 8/7 ns.
 
@@ -162,7 +164,7 @@ Performance
 -----------
 
 The table below is generated from the values of the sign-off runs that ``bash
-.ci/run`` made on a clean clone at commit f6eb826 (``signoff run`` of each
+.ci/run`` made on a clean clone at commit 8450856 (``signoff run`` of each
 configuration in ``signoff/``, corners tt, ss_cold, ss_hot, ff_cold and
 ff_hot). Its last column says which netlist made each figure: "extracted"
 for a drawn block in its own configuration, "pixel, every block extracted" for
@@ -175,7 +177,7 @@ switch's release (SWG at mid-swing) to re-arm.
 
 Energy counts what each rail delivers over the detection, less its idle power.
 A rail that takes current in earns no credit, because whatever holds it burns
-that energy. At tt the 27.55 pJ of code 3 and the 28.78 pJ of code 7 split
+that energy. At tt the 27.27 pJ of code 3 and the 28.40 pJ of code 7 split
 as below (the pixel bench's figures in the same CI run). The bench reads each
 block's share through a 0 V probe in that block's supply, in its own copy of
 the top level; the top level delivered holds no source. VKL
@@ -191,58 +193,64 @@ must sink.
      - Code 7
    * - AQC (sense, quench, reset, sequencer)
      - VDD
-     - 8.37 pJ
-     - 8.36 pJ
+     - 8.51 pJ
+     - 8.53 pJ
    * - AQC (quench lift)
      - VQ
      - 1.45 pJ
      - 1.47 pJ
    * - hold-off timer
      - VDD
-     - 1.72 pJ
-     - 1.81 pJ
+     - 1.61 pJ
+     - 1.65 pJ
    * - hold-off timer
      - VQ
-     - 2.86 pJ
-     - 3.98 pJ
+     - 2.57 pJ
+     - 3.58 pJ
    * - level shifter
      - VK
      - 4.50 pJ
-     - 4.49 pJ
+     - 4.51 pJ
    * - monostable
      - VK
-     - 4.92 pJ
      - 4.91 pJ
+     - 4.92 pJ
    * - cathode switch (the avalanche from VK)
      - VK
      - 4.14 pJ
-     - 4.14 pJ
+     - 4.13 pJ
 
-By rail the figure is VDD 10.00, VQ 4.24 and VK 13.23 pJ at code 3, and VKL
+By rail the figure is VDD 10.04, VQ 3.95 and VK 13.21 pJ at code 3, and VKL
 delivers 0.07 pJ. The avalanche and the quench lift are about 5.6 pJ of it.
-Code 7 costs 1.2 pJ more, nearly all of it the timer's VQ charge: the ramp's
+Code 7 costs 1.1 pJ more, nearly all of it the timer's VQ charge: the ramp's
 own charge and the precharge that refills it grow with the selected
-capacitance. The AQC's VDD share fell from 12.9 pJ in the previous release to
-8.4 pJ with the compact layout (101 fF of wiring against 175 fF) and a
+capacitance. The AQC's VDD share is 8.5 pJ, against 12.9 pJ in the previous
+release, with the compact layout (101 fF of wiring against 175 fF) and a
 sequencer whose flag latch and timing stages no longer fight or draw crowbar
 current. The cathode logic is the largest share now, because every
 femtofarad it swings is drawn from VK at 10 V. Over the corners the energy
-runs from 24.46 pJ (ss_cold) to 31.14 pJ (ff_hot); the specification gives the
+runs from 24.23 pJ (ss_cold) to 30.80 pJ (ff_hot); the specification gives the
 energy row at tt only.
 
-The hold-off codes, in ns, from the pixel's hold-off bench in the same run
-(without mismatch). Each code is read on a detection after idle. Code 0 takes
-the first photon, 100 ns after the bench starts from its operating point, and
-each later code a photon 20 ns after the one before. The column beside code 0
-gives code 0 in the five back-to-back detections of the burst bench, each
-photon 0.1 ns after the re-arm that the one before it leads to.
+The hold-off codes, in ns, from the same CI run (without mismatch), each read
+from the quench gate falling through VQ/2 to the reset gate rising through
+VDD/2. Each corner has three readings of every code:
+
+- 20 ns apart: the hold-off bench, which the hold-off rows read. Code 0 takes
+  the first photon, 100 ns after the bench starts from its operating point,
+  and each later code a photon 20 ns after the one before, with the code
+  stepped 8 ns before its photon.
+- after idle: the re-arm bench, one run a code from its operating point, its
+  first photon at 100 ns.
+- 0.1 ns after re-arm: the same run's second photon, which lands 0.1 ns after
+  the re-arm that the first leads to (row holdoff_rearm).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Photon
      - 0
-     - 0, back-to-back
      - 1
      - 2
      - 3
@@ -252,7 +260,7 @@ photon 0.1 ns after the re-arm that the one before it leads to.
      - 7
      - Error
    * - nominal
-     - 2.00
+     -
      - 2.00
      - 3.14
      - 4.29
@@ -263,70 +271,193 @@ photon 0.1 ns after the re-arm that the one before it leads to.
      - 10.00
      -
    * - tt
-     - 1.93
-     - 1.90 to 1.93
+     - 20 ns apart
+     - 1.92
      - 2.98
-     - 4.15
-     - 5.09
-     - 6.29
-     - 7.46
-     - 8.61
-     - 9.64
-     - 6.2%
+     - 4.16
+     - 5.11
+     - 6.34
+     - 7.52
+     - 8.69
+     - 9.74
+     - 5.8%
+   * -
+     - after idle
+     - 1.92
+     - 2.95
+     - 4.08
+     - 4.97
+     - 6.08
+     - 7.13
+     - 8.13
+     - 9.00
+     - 10.0%
+   * -
+     - 0.1 ns after re-arm
+     - 1.91
+     - 3.00
+     - 4.21
+     - 5.16
+     - 6.37
+     - 7.51
+     - 8.59
+     - 9.54
+     - 4.9%
    * - ss_cold
-     - 1.83
-     - 1.81 to 1.83
-     - 2.82
+     - 20 ns apart
+     - 1.82
+     - 2.80
      - 3.97
-     - 4.90
-     - 6.10
-     - 7.28
-     - 8.44
-     - 9.49
-     - 10.2%
-   * - ss_hot
-     - 2.33
-     - 2.29 to 2.30
-     - 3.30
-     - 4.48
-     - 5.42
-     - 6.61
-     - 7.75
-     - 8.88
-     - 9.86
-     - 16.3%
-   * - ff_cold
-     - 1.72
-     - 1.69 to 1.73
+     - 4.92
+     - 6.14
+     - 7.33
+     - 8.51
+     - 9.58
+     - 10.8%
+   * -
+     - after idle
+     - 1.82
      - 2.78
-     - 3.94
-     - 4.88
-     - 6.09
-     - 7.27
-     - 8.43
-     - 9.49
-     - 14.0%
+     - 3.89
+     - 4.75
+     - 5.85
+     - 6.89
+     - 7.88
+     - 8.74
+     - 12.6%
+   * -
+     - 0.1 ns after re-arm
+     - 1.81
+     - 2.83
+     - 4.02
+     - 4.97
+     - 6.18
+     - 7.32
+     - 8.41
+     - 9.35
+     - 9.9%
+   * - ss_hot
+     - 20 ns apart
+     - 2.32
+     - 3.30
+     - 4.50
+     - 5.45
+     - 6.67
+     - 7.83
+     - 8.98
+     - 10.01
+     - 16.2%
+   * -
+     - after idle
+     - 2.32
+     - 3.27
+     - 4.43
+     - 5.32
+     - 6.43
+     - 7.47
+     - 8.46
+     - 9.32
+     - 16.2%
+   * -
+     - 0.1 ns after re-arm
+     - 2.31
+     - 3.31
+     - 4.53
+     - 5.47
+     - 6.67
+     - 7.79
+     - 8.85
+     - 9.77
+     - 15.3%
+   * - ff_cold
+     - 20 ns apart
+     - 1.70
+     - 2.78
+     - 3.95
+     - 4.91
+     - 6.13
+     - 7.33
+     - 8.51
+     - 9.58
+     - 15.0%
+   * -
+     - after idle
+     - 1.70
+     - 2.76
+     - 3.87
+     - 4.75
+     - 5.86
+     - 6.91
+     - 7.91
+     - 8.78
+     - 15.0%
+   * -
+     - 0.1 ns after re-arm
+     - 1.69
+     - 2.81
+     - 4.01
+     - 4.97
+     - 6.19
+     - 7.35
+     - 8.44
+     - 9.39
+     - 15.3%
    * - ff_hot
+     - 20 ns apart
      - 2.15
-     - 2.11 to 2.14
+     - 3.24
+     - 4.43
+     - 5.39
+     - 6.61
+     - 7.78
+     - 8.92
+     - 9.95
+     - 7.4%
+   * -
+     - after idle
+     - 2.15
      - 3.22
-     - 4.40
-     - 5.35
-     - 6.54
-     - 7.69
-     - 8.82
-     - 9.82
-     - 7.6%
+     - 4.36
+     - 5.26
+     - 6.39
+     - 7.44
+     - 8.44
+     - 9.31
+     - 7.4%
+   * -
+     - 0.1 ns after re-arm
+     - 2.14
+     - 3.26
+     - 4.48
+     - 5.43
+     - 6.64
+     - 7.77
+     - 8.84
+     - 9.77
+     - 6.9%
+
+A photon just after re-arm starts a full hold-off: the worst error of the
+re-arm bench over the codes and corners is 16.2% (ss_hot, code 0), and every
+second photon is counted once. At code 7 such a photon reads 0.45 to 0.61 ns
+longer than one after idle, because the edges of START leave the bias node a
+little low for tens of ns; the later a code 7 photon comes, the closer it
+reads to the idle figure. ``make rearm-sweep`` on commit d2df5ad, the same circuits,
+moved the second photon from 0.1 to 40 ns after re-arm at every code and
+corner, and its worst error was 16.4% (ss_hot, code 0, 20 ns after re-arm).
 
 Most of the spread is still code 0, which carries the sequencer's path from
 the timer's output through the flag and the quench interlock to the reset
 gate, and the charge that the ramp gives to the mirror's drawn drain wiring at
-the start. Code 0 runs from 1.72 ns (ff_cold) to 2.33 ns (ss_hot) after idle,
-and back-to-back detections read up to 0.04 ns shorter. The 20 mismatch
-samples of the hold-off bench give 4.3 to 7.5% at tt and 15.2 to 18.0% at
-ss_hot. The 25 mismatch samples of the burst bench give 10.7 to 16.7% at
-ff_cold and 15.2 to 19.7% at ss_hot, so over corners, mismatch and count rate
-code 0 stays within 1.67 to 2.39 ns.
+the start. Code 0 runs from 1.70 ns (ff_cold) to 2.32 ns (ss_hot) after idle,
+and the five back-to-back detections of the burst bench, each photon 0.1 ns
+after the re-arm that the one before it leads to, read 1.69 to 2.33 ns. The
+20 mismatch samples of the hold-off bench give 2.9 to 8.7% at tt and 13.8 to
+18.1% at ss_hot. The 25 mismatch samples of the burst bench give 12.4 to 18.6%
+at ff_cold and 14.0 to 18.6% at ss_hot. With the same 25 samples every code
+of the re-arm bench stays within 18.6% (ff_cold, code 0), and over the five
+corners and those samples code 0 reads 1.63 to 2.36 ns and code 7 8.50 to
+10.05 ns there. In the burst bench code 0 stays within 1.63 to 2.37 ns over
+corners, mismatch and count rate.
 
 .. figure:: pixel_tt.png
 
@@ -450,7 +581,7 @@ reset-window`` with the model at commit 61a5558 and the same fitted
 parameters, the same seeds). From 1.3 Mcps up such a detection carries 600 to
 670 fC on average and up to 1.21 pC (the two at 113 kcps carried 809 fC on
 average), against 372 fC for one that finds the pixel armed. The transistor
-runs below give up to 1139 fC, at four photon times only; the model's reset
+runs below give up to 1133 fC, at four photon times only; the model's reset
 lasts the fitted 0.96 ns at tt.
 
 Photon during reset
@@ -477,29 +608,29 @@ extracted).
      - ff_cold
      - ff_hot
    * - 0.1 ns
-     - 1041 fC
-     - 1042 fC
-     - 1139 fC
-     - 957 fC
-     - 1058 fC
+     - 1037 fC
+     - 1035 fC
+     - 1133 fC
+     - 969 fC
+     - 1067 fC
    * - 0.3 ns
-     - 1016 fC
+     - 1022 fC
      - 1015 fC
-     - 1120 fC
-     - 897 fC
-     - 1016 fC
+     - 1122 fC
+     - 900 fC
+     - 1020 fC
    * - 0.6 ns
-     - 822 fC
-     - 829 fC
-     - 997 fC
-     - 547 fC
-     - 823 fC
+     - 831 fC
+     - 843 fC
+     - 1009 fC
+     - 561 fC
+     - 860 fC
    * - 1.0 ns
-     - 464 fC
-     - 469 fC
-     - 658 fC
-     - 394 fC
-     - 439 fC
+     - 455 fC
+     - 454 fC
+     - 704 fC
+     - 393 fC
+     - 483 fC
 
 Every second photon avalanched and was counted exactly once. The charge of an
 early one stays nearly twice the 550 fC row, because the reset lasts about 1 ns
@@ -663,7 +794,7 @@ rails included.
        both mirror groups centred on the array, a dummy at each end; the
        bleed's two 5/10 devices beside the cascode; the code capacitors
        interleaved 2 1 0 2 2 C0 1 2 beside their selects; one VSS p+ ring
-     - worst hold-off error 6.2 to 16.3%, the other blocks extracted too
+     - worst hold-off error 5.8 to 16.2%, the other blocks extracted too
    * - lshift
      - 24.6 x 8.7 um (213 um2)
      - 31 fF
@@ -765,8 +896,8 @@ the same idea into 5 V MOS on one die:
 - A current pulse from a cascoded nMOS sink replaces the npn. The cascode's gate
   sits at VKL, which keeps the sink's gate-to-drain voltage within 5.5 V while
   its drain reaches 10 V against the substrate. The cascode alone sees more
-  than 5.5 V from drain to source (up to 6.62 V, the stress bench in the CI
-  run at commit f6eb826), inside the 10.5 V drain rating of the g5v0d10v5
+  than 5.5 V from drain to source (up to 6.60 V, the stress bench in the CI
+  run at commit 8450856), inside the 10.5 V drain rating of the g5v0d10v5
   devices.
 - A pMOS of 6/0.5 with a half-size dummy replaces the pnp, and the switch turns
   on before the reset nMOS so the cathode is held while the anode falls.
@@ -793,13 +924,13 @@ Limits of this release
 Two rows of the project's own are open, each listed in ``signoff/pending``
 with its analysis and attempts and recorded in the design notes:
 
-- A photon early in the reset gives up to 1139 fC (ss_hot, 0.1 ns after the
+- A photon early in the reset gives up to 1133 fC (ss_hot, 0.1 ns after the
   reset gate rises) against the 550 fC of a normal detection's row, because
   the reset lasts about 1 ns and the photon avalanches until it releases.
 - Gate pairs reach 5.75 V at VDD = 5.5 V (ff_hot, 5.72 V at ff_cold): the
   sense load's switch, gated by LATCH at VDD, sees the stack node below it a
   little under ground through the hold-off, and the hold-off timer and level
-  shifter reach 5.61 and 5.57 V.
+  shifter reach 5.62 and 5.57 V.
 
 The pixel is not yet drawn as one cell. Its blocks are drawn and extracted one
 by one, the wires between them are estimates, and the spacings between the

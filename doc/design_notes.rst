@@ -468,8 +468,10 @@ When the mirror starts, group A gives a third of its channel charge back to
 NB and group B takes two thirds of its own, so to first order the two cancel
 at every corner and NB needs no dummy devices. START drives the mirror
 switches and the precharge itself, so the ramp starts one gate after the
-sequencer's latch. The idle holds follow START_N and are long (0.42/1), so
-the one gate of overlap at the start draws little from the cascode node.
+sequencer's latch. The precharge, two 1.7/0.5 fingers, refills even the
+code 7 ramp to within about 20 mV of VQ before the pixel re-arms. The idle
+holds follow START_N and are long (0.42/1), so the one gate of overlap at
+the start draws little from the cascode node.
 
 A bleed of about 0.45 uA, two 5/10 devices in series on NB, runs from the
 cascode node to VSS. In idle it keeps the cascode conducting, so the node
@@ -492,25 +494,28 @@ SOURCE_B, NB and IBIAS down into the array. The cell is 36.2 x 37.7 um
 (1368 um^2) and carries 165 fF of wiring, of which NB has 51 fF, DRAIN_A
 21 fF, CAS 16 fF and RAMP 16 fF.
 
-The hold-off bench in the pixel's configuration (CI run at commit af21390) gives
-these figures with the drawn cell and C0 = 2.4/1.35:
+The hold-off bench in the pixel's configuration (CI run at commit 8450856) gives
+these figures with the drawn cell, C0 = 1.7/1.35 and the precharge at two
+1.7/0.5 fingers:
 
 ========  ===========  ===========  =========
 Corner    Code 0 (ns)  Code 7 (ns)  Error (%)
 ========  ===========  ===========  =========
-tt        1.93         9.64         6.2
-ss_cold   1.83         9.49         10.2
-ss_hot    2.33         9.86         16.3
-ff_cold   1.72         9.49         14.0
-ff_hot    2.15         9.82         7.6
+tt        1.92         9.74         5.8
+ss_cold   1.82         9.58         10.8
+ss_hot    2.32         10.01        16.2
+ff_cold   1.70         9.58         15.0
+ff_hot    2.15         9.95         7.4
 ========  ===========  ===========  =========
 
-With 20 mismatch samples the worst error is 18.0% at ss_hot and 7.6% at tt.
-In the burst bench code 0 reads at most 0.04 ns shorter in back-to-back
-detections than after idle, and the worst error over its 25 mismatch samples
-is 16.7% at ff_cold and 19.7% at ss_hot. The pixel bench at tt gives
-27.55 pJ at code 3 and 28.78 pJ at code 7, of which the timer draws 4.58 and
-5.79 pJ.
+With 20 mismatch samples the worst error is 18.1% at ss_hot and 8.7% at tt.
+In the burst bench code 0 reads from 0.02 ns shorter to 0.04 ns longer in
+back-to-back detections than after idle, and the worst error over its 25 mismatch samples
+is 18.6% at ff_cold and at ss_hot. The re-arm bench, a photon 0.1 ns after
+re-arm at each code, gives 16.2% at worst over the corners and 18.6% over its
+25 mismatch samples at ff_cold and ss_hot. The pixel bench at tt gives
+27.27 pJ at code 3 and 28.40 pJ at code 7, of which the timer draws 4.18 and
+5.23 pJ.
 
 Mirror kick without the cancel dummies
    Taking the cancel dummies out of the first cut gave code steps of 0.50 to
@@ -685,6 +690,34 @@ Code 0 shorter in back-to-back detections
    quiescent current at tt from 2.03 to 3.04 uA, against 2.48 uA with the
    stack. Both hold-off benches now start from the operating point and run
    at a 10 ps step.
+
+Code 7 short just after re-arm
+   A photon 0.1 ns after re-arm read code 7 26.7 to 32.3% short over the
+   corners (6.77 ns at ff_cold) and code 6 21.8 to 28.0% short
+   (``signoff sim`` of the re-arm bench at each corner on commit c518531,
+   every block extracted). The precharge pMOS (0.84/0.5, gate on START)
+   refilled the code 7 ramp from the trip level more slowly than the pixel
+   re-arms, so as the second hold-off started the ramp still stood 0.44 to
+   0.52 V under VQ, and it tripped early. The hold-off bench missed it because
+   its photons come 20 ns apart, and the burst bench because it runs code 0
+   alone, whose small ramp is back by re-arm. The precharge is now two
+   1.7/0.5 fingers. Their drain junction and gate overlap lengthened code 0
+   after idle by 0.12 to 0.16 ns at ff_cold and ss_hot, and C0 went from
+   2.4/1.35 to 1.7/1.35 to centre it again.
+   With the ramp refilled, a photon just after re-arm reads longer than one
+   after idle, by up to 0.6 ns at code 7 (9.39 against 8.78 ns at ff_cold,
+   CI run at commit 8450856): the START edges pull NB about 13 mV down (a
+   scratch run at ff_cold, code 7), and it recovers over tens of ns.
+   ``make rearm-sweep`` on commit
+   d2df5ad (the second photon 0.1 to 40 ns after re-arm, codes 0 to 7, the
+   five corners) counted every photon once; code 7 fell steadily with the
+   delay at every corner, and the worst error was 16.4% (ss_hot, code 0,
+   20 ns after re-arm). For the sweep's long delays the bench photon's timing
+   ramp now stops 1 V past its offset instead of at 5 V. With the photon at
+   the same time, that alone moved the photon-in-reset charge at ss_hot,
+   0.1 ns, from 1141.5 to 1132.6 fC (``signoff sim`` of that one case with
+   either photon source), so at its 100 ps step that bench's charge carries
+   about 1% of numerical noise.
 
 Cathode side
 ------------

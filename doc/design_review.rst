@@ -340,3 +340,10 @@ row says extracted, they are schematic.
        may hold an ideal element.
      - pixel bench; pytest
      - Closed (CI run at f6eb826)
+   * - R34
+     - A photon just after re-arm read code 7 up to 32.3% short: the ramp
+       was still refilling.
+     - Minor
+     - A wider precharge; C0 recentred.
+     - holdoff_rearm bench, with mismatch; ``make rearm-sweep``
+     - Closed: 16.2%, 18.6% with mismatch (CI run at 8450856)

@@ -23,7 +23,7 @@ Every block is hand-written SPICE in `cells/`, one block a file, with nfet_g5v0d
 
 ## Results
 
-The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit 799d8f1, with an empty HOME (26.5 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot, and 25 of each code 0 to 7 with a photon just after re-arm at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
+The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml` that `bash .ci/run` made on a clean clone of commit 8450856, with an empty HOME (25.9 min wall time on 8 cores, with nothing else running). The pixel figures are from `signoff/balqua.toml` at the five locked corners, with 30 mismatch samples of the sense threshold, 20 of the hold-off at tt and 20 at ss_hot, 25 of code 0 in a burst of detections at ff_cold and 25 at ss_hot, and 25 of each code 0 to 7 with a photon just after re-arm at ff_cold and 25 at ss_hot. All five blocks are drawn and every pixel bench simulates them extracted, so the rows read "met". Only the wires between the blocks are still estimates (`cells/pixel.spice`, from the drawn blocks' pin positions), until the pixel is drawn as one cell. The model rows come from the real-number model: its charge against the transistors' at each corner (model bench), its self-checking bench and its power-on test in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,13 +53,13 @@ The tables below are `spec/table.md` of the runs `signoff run signoff/NAME.toml`
 | Largest drain or source to body voltage, power-up and one detection | at most 10.5 | 10.001 | V | ss_cold | 10 | 10.001 | met |
 | Shorting switch conducting (gate past 90% of its swing) before the reset gate reaches 1 V, code 3 | at least 0 | 0.15234 | ns | ff_cold | 0.15234 | 0.22282 | met |
 | Energy per detection, all rails, code 7 | at most 30 | 28.401 | pJ | tt holdoff_code=7 | 28.401 | 28.401 | met |
-| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1141.5 | fC | ss_hot reset_photon=0.1n | 392.87 | 1141.5 | missed |
+| Charge of a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, code 3 | at most 550 | 1132.6 | fC | ss_hot reset_photon=0.1n | 392.87 | 1132.6 | missed |
 | Detections missed or spurious with a second photon in reset, code 3 | at most 0 | 0 |  | tt reset_photon=0.1n | 0 | 0 | met |
 | Worst hold-off error over codes 0 to 7, 20 mismatch samples at ss_hot, untrimmed | at most 25 | 18.114 | % | ss_hot sample 1 | 13.818 | 18.114 | met |
-| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections | at most 25 | 16.448 | % | ss_hot | 4.6694 | 16.448 | met |
-| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections, 25 mismatch samples, untrimmed | at most 25 | 18.641 | % | ss_hot sample 1 | 12.359 | 18.641 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections | at most 25 | 16.447 | % | ss_hot | 4.6825 | 16.447 | met |
+| Worst hold-off error at code 0 over a detection after idle and five back-to-back detections, 25 mismatch samples, untrimmed | at most 25 | 18.639 | % | ss_hot sample 1 | 12.358 | 18.639 | met |
 | Worst hold-off error over a detection after idle and a photon 0.1 ns after its re-arm, each code 0 to 7 | at most 25 | 16.166 | % | ss_hot code=0 | 2.0901 | 16.166 | met |
-| Worst hold-off error over a detection after idle and a photon 0.1 ns after its re-arm, each code 0 to 7, 25 mismatch samples, untrimmed | at most 25 | 18.631 | % | ff_cold code=0 sample 6 | 1.4582 | 18.631 | met |
+| Worst hold-off error over a detection after idle and a photon 0.1 ns after its re-arm, each code 0 to 7, 25 mismatch samples, untrimmed | at most 25 | 18.629 | % | ff_cold code=0 sample 6 | 1.4582 | 18.629 | met |
 | Hold-off with the code changed from 3 to 7 halfway through it, distance outside the range from code 3 to code 7 | at most 0 | 0 | ns | tt | 0 | 0 | met |
 | Model photon to anode at 90% of Vov + Vho, the specification's quench-delay limit applied to the model | at most 2 | 1.0811 | ns | ss_hot | 0.73374 | 1.0811 | met |
 
@@ -81,7 +81,7 @@ Each drawn block has its own configuration (kind analog), and each passes DRC, L
 | mono | 29.7 x 20.3 um | 604 um2 | 145 fF |
 | kswitch | 10.3 x 16.4 um | 168 um2 | 26 fF |
 
-The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds two rows of the project's own, each with its analysis and attempts, the gate-pair stress at ff (5.75 V against 5.5 V) and the charge of a photon early in the reset (up to 1139 fC against 550 fC), and the pixel cell, which is not drawn yet. Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 27.55 pJ at code 3 and 28.78 pJ at code 7 against 30 pJ.
+The verdict of `signoff/balqua.toml` is SIGNOFF OPEN: every failing item is on the pending list, `signoff/pending`, which CI prints. It holds two rows of the project's own, each with its analysis and attempts, the gate-pair stress at ff (5.75 V against 5.5 V) and the charge of a photon early in the reset (up to 1133 fC against 550 fC), and the pixel cell, which is not drawn yet. Its three planted faults (a narrow reset nMOS, a narrow quench pMOS seen through the model's fit, and an event slip in the model) are each caught. The stretch rows (charge ratio 0.85, energy 12 pJ) are missed and gate nothing; the energy row itself is met at 27.27 pJ at code 3 and 28.40 pJ at code 7 against 30 pJ.
 
 ## Sign-off
 
@@ -97,4 +97,4 @@ make model-tb     # the model's self-checking bench and power-on test in Icarus
 make model-fit    # the model bench at tt: block runs, the fit, and the model's charge against the transistors'
 ```
 
-Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge slowed by extra load on SWG, 0 to 40 fF, in the switch's own bench), `make crossings` (each block's shortest bench, and the pixel bench, at the crossings outside the locked corners), `make plots` (the pixel at tt and the hold-off against code at each corner, about 3 min in all), `make count-rate` (output count rate against photon rate from the pixel model in Icarus, codes 0, 3 and 7, `PARAMS=params.json` for fitted tt parameters, `RECORD_JOBS=2` for two runs at a time), `make reset-window` (detections from photons in reset, and their charge, at code 3) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs it when it is missing), Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
+Runs outside CI, each recorded in the datasheet: `make photon-in-reset` (a second photon 0.1, 0.3, 0.6 and 1.0 ns after the reset gate rises, every corner), `make supply-order` (VK up while VQ is held at 0 V), `make switch-edge` (the switch's release edge slowed by extra load on SWG, 0 to 40 fF, in the switch's own bench), `make crossings` (each block's shortest bench, and the pixel bench, at the crossings outside the locked corners), `make rearm-sweep` (each code with a second photon 0.1 to 40 ns after re-arm, every corner, about 11 min), `make plots` (the pixel at tt and the hold-off against code at each corner, about 3 min in all), `make count-rate` (output count rate against photon rate from the pixel model in Icarus, codes 0, 3 and 7, `PARAMS=params.json` for fitted tt parameters, `RECORD_JOBS=2` for two runs at a time), `make reset-window` (detections from photons in reset, and their charge, at code 3) and `make layout-png` (the layout pictures, with the kit's Python, `$PYTHON_EXE`, which has the klayout module). The tools are ngspice 45, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs it when it is missing), Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots only), and `signoff`.
