@@ -212,6 +212,12 @@ def _holdoff_spans(record, photons, vdd, labels):
     return spans
 
 
+def _check_quench_started(photons, spans, labels):
+    for label, photon, (start, _) in zip(labels, photons, spans):
+        if start > photon + 3e-9:
+            raise MeasureError(f"{label} started no quench within 3 ns")
+
+
 def holdoff(record):
     photons = _photons(record)
     if photons.size != 8:
@@ -235,10 +241,9 @@ def holdoff_burst(record):
     if photons.size != BURST_PHOTONS:
         raise MeasureError(f"expected {BURST_PHOTONS} photons, found {photons.size}")
     vdd = float(np.median(_vector(record, "vdd")))
-    spans = _holdoff_spans(record, photons, vdd, [f"photon {number}" for number in range(1, BURST_PHOTONS + 1)])
-    for number, (photon, (start, _)) in enumerate(zip(photons, spans), 1):
-        if start > photon + 3e-9:
-            raise MeasureError(f"photon {number} started no quench within 3 ns")
+    labels = [f"photon {number}" for number in range(1, BURST_PHOTONS + 1)]
+    spans = _holdoff_spans(record, photons, vdd, labels)
+    _check_quench_started(photons, spans, labels)
     measured = np.array([end - start for start, end in spans])
     errors = np.abs(measured - HOLDOFF_FIXED) / HOLDOFF_FIXED * 100
     starts, outputs, _ = _detections(record, vdd, photons[0] - 5e-9)
@@ -263,10 +268,9 @@ def holdoff_rearm(record):
         raise MeasureError(f"the record's code {level} is not one of 0 to 7")
     vdd = float(np.median(_vector(record, "vdd")))
     vq = float(np.median(_vector(record, "vq")))
-    spans = _holdoff_spans(record, photons, vdd, ["after idle", "after re-arm"])
-    for label, photon, (start, _) in zip(("after idle", "after re-arm"), photons, spans):
-        if start > photon + 3e-9:
-            raise MeasureError(f"the photon {label} started no quench within 3 ns")
+    labels = ["the photon after idle", "the photon after re-arm"]
+    spans = _holdoff_spans(record, photons, vdd, labels)
+    _check_quench_started(photons, spans, labels)
     measured = np.array([end - start for start, end in spans])
     nominal = HOLDOFF_FIXED + CODE_STEP * code
     errors = np.abs(measured - nominal) / nominal * 100

@@ -147,8 +147,9 @@ def test_holdoff_quench_gate_never_high():
         post.holdoff(record)
 
 
-def burst_record(measured):
-    photons = 60e-9 + 6e-9 * np.arange(6)
+def burst_record(measured, photons=None):
+    if photons is None:
+        photons = 60e-9 + 6e-9 * np.arange(6)
     record = holdoff_record(measured, photons)
     time = record["time"]
     record["avalanche"] = np.zeros_like(time)
@@ -191,18 +192,12 @@ def test_holdoff_burst_needs_six_photons():
 
 
 def rearm_record(measured, code):
-    photons = 60e-9 + 20e-9 * np.arange(2)
-    record = holdoff_record(measured, photons)
+    record = burst_record(measured, 60e-9 + 20e-9 * np.arange(2))
     time = record["time"]
     record["vq"] = np.full_like(time, 4.0)
     record["code"] = np.full_like(time, code + 4e-16)
     # the ramp stands 0.3 V under VQ as the second photon lands
     record["ramp"] = np.where((time > 79e-9) & (time < 80.5e-9), 3.7, 4.0)
-    record["avalanche"] = np.zeros_like(time)
-    record["out"] = np.zeros_like(time)
-    for photon in photons:
-        record["avalanche"][(time >= photon) & (time < photon + 0.5e-9)] = 1e-3
-        record["out"][(time >= photon + 0.6e-9) & (time < photon + 2e-9)] = 5
     return record
 
 
