@@ -258,7 +258,7 @@ def holdoff_burst(record):
 
 
 def holdoff_rearm(record):
-    """One code in a detection after idle and in one whose photon lands 0.1 ns after the first re-arms."""
+    """One code in a detection after idle and in one whose photon lands shortly after the first re-arms."""
     photons = _photons(record)
     if photons.size != 2:
         raise MeasureError(f"expected 2 photons, found {photons.size}")

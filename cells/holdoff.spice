@@ -54,9 +54,9 @@ XMN_START_N START_N START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 XMP_START_N START_N START VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ramp precharge to VQ, released by START itself
-* Two 1.7/0.5 fingers refill the code 7 ramp from the trip level to within
-* about 15 mV of VQ before the pixel re-arms, 2.2 ns after START falls at
-* ff_cold, so a photon just after re-arm is timed like one after idle.
+* Two 1.7/0.5 fingers refill even the code 7 ramp from the trip level to
+* within about 20 mV of VQ by re-arm, a few ns after START falls, so a photon
+* just after re-arm starts a full hold-off.
 XMP_PRECHARGE1 RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XMP_PRECHARGE2 RAMP START VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
