@@ -572,9 +572,14 @@ Gate pairs in the output stage
    The same overshoot shows in the first cut's stress runs.
 
 History in the code 7 hold-off
-   Code 7 reads 9.5 to 9.9 ns in the code change bench, where it follows a
-   code 3 cycle, and 10.0 to 10.2 ns in the hold-off bench, where it follows
-   code 6. The cause was not isolated. Both benches space the photons by 20 ns.
+   Code 7 reads 8.93 to 9.48 ns in the code change bench, where it follows a
+   code 3 cycle by 20 ns at a 100 ps step, 9.58 to 10.01 ns in the hold-off
+   bench, where it follows code 6 by 20 ns, and 8.74 to 9.32 ns after a long
+   idle in the re-arm bench (CI run at commit 8450856). Part of the spread is
+   NB, which the START edges leave about 13 mV low for tens of ns after each
+   cycle (see Code 7 short just after re-arm). How much comes from the
+   previous code and how much from the code change bench's coarser step was
+   not isolated.
 
 Bias settling
    With 14 mirror units instead of 15 and no NB filter resistor, NB comes
